@@ -1,0 +1,78 @@
+# ==============================================================================
+# Makefile    gustapweight build, benches and tests
+# ==============================================================================
+
+CELLS   := vi_pair weight_array sum_load sign_switch trim_dac comparator test_mux
+XSCHEM  := xschem --rcfile cells/xschemrc -q -x --tcl 'set undo_type memory'
+CONFIG  := signoff/gustapweight.toml
+BENCH   ?= function
+CORNER  ?= tt
+PYTHON  ?= python3
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists symbols rtl main bench test logic signoff clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -n -s -o build/cells -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+cells/weight_array.sch: cells/weight_array.py
+	$(PYTHON) $<
+
+cells/trim_dac.sch: cells/trim_dac.py
+	$(PYTHON) $<
+
+symbols: $(CELLS:%=cells/%.sch)
+	@mkdir -p $(HOME)/.xschem
+	for cell in $(CELLS); do $(XSCHEM) --command 'xschem make_symbol; exit' cells/$$cell.sch || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/trim_ctrl.vvp
+
+build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s trim_ctrl -o $@ $<
+
+build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+logic: build/rtl/trim_ctrl_tb.vvp
+	vvp -n $<
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+main: all
+	signoff sim $(CONFIG) function --corner tt
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all logic
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

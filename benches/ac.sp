@@ -1,0 +1,29 @@
+* ac  bandwidth at code +31 with three further taps on the summing node
+.include core_harness.spice
+.param vin=0
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Three further taps at code 0
+* ----------------------------------------------------------------------------
+* Each array's source nodes are fed at IA by a copy of MA biased from VCM.
+
+.subckt further_tap SUMP SUMN VCM VDD VSS
+xma  sa VCM VDD VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xmb  sb VCM VDD VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xarray sa sb VSS VSS VSS VSS VSS SUMN SUMP VDD VSS weight_array
+.ends further_tap
+
+xtap1 sump sumn vcm vdd 0 further_tap
+xtap2 sump sumn vcm vdd 0 further_tap
+xtap3 sump sumn vcm vdd 0 further_tap
+
+.control
+set num_threads=1
+ac dec 40 10meg 20g
+let vout = abs(v(sump) - v(sumn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt vout
+.endc
+.end

@@ -1,0 +1,23 @@
+* function  products of the whole IP after the start-up trim
+.include function_stimulus.spice
+.include whole_harness.spice
+.option method=gear reltol=1e-4
+.save v(sump) v(sumn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done)
+
+.control
+set num_threads=1
+tran 20p 290n
+let vout = v(sump) - v(sumn)
+let vin = v(vdiffs)
+let w0 = v(w0)
+let w1 = v(w1)
+let w2 = v(w2)
+let w3 = v(w3)
+let w4 = v(w4)
+let w5 = v(w5)
+let trim_done = v(trim_done)
+set wr_singlescale
+set wr_vecnames
+wrdata function_wave.txt vout vin w0 w1 w2 w3 w4 w5 trim_done
+.endc
+.end

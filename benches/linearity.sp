@@ -1,0 +1,36 @@
+* linearity  output at code +31 over -300 to +300 mV
+.include core_harness.spice
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+dc vdiff -0.3 0.3 0.01
+let vout = v(sump) - v(sumn)
+let sweep = v(vdiff)
+let index = 0
+while index lt length(vout)
+  let volts = sweep[index]
+  let output = vout[index]
+  echo "point $&volts $&output" >> linearity_points.txt
+  let index = index + 1
+end
+
+* saturation margin of the device carrying the peak current
+* Each @ reference takes a let of its own, because ngspice drops an
+* expression that holds two of them.
+alter vdiff dc = -0.3
+op
+let ma_vsd = @n.xdut.xvi.xma1.nsg13_lv_pmos[vds]
+let ma_vdsat = @n.xdut.xvi.xma1.nsg13_lv_pmos[vdss]
+let ma_margin_v = ma_vsd - ma_vdsat
+let sa_v = v(xdut.sa)
+print ma_margin_v sa_v
+alter vdiff dc = 0.3
+op
+let mb_vsd = @n.xdut.xvi.xmb1.nsg13_lv_pmos[vds]
+let mb_vdsat = @n.xdut.xvi.xmb1.nsg13_lv_pmos[vdss]
+let mb_margin_v = mb_vsd - mb_vdsat
+let sb_v = v(xdut.sb)
+print mb_margin_v sb_v
+.endc
+.end

@@ -1,0 +1,30 @@
+* trim  offset before and after the start-up trim at zero input
+.include trim_stimulus.spice
+.include whole_harness.spice
+.option method=gear reltol=1e-4
+.save v(sump) v(sumn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done) v(rst_n)
++ v(xdut.xtap.t0) v(xdut.xtap.t1) v(xdut.xtap.t2) v(xdut.xtap.t3) v(xdut.xtap.t4)
+
+.control
+set num_threads=1
+tran 20p 190n
+let vout = v(sump) - v(sumn)
+let vin = v(vdiffs)
+let w0 = v(w0)
+let w1 = v(w1)
+let w2 = v(w2)
+let w3 = v(w3)
+let w4 = v(w4)
+let w5 = v(w5)
+let trim_done = v(trim_done)
+let rst_n = v(rst_n)
+let t0 = v(xdut.xtap.t0)
+let t1 = v(xdut.xtap.t1)
+let t2 = v(xdut.xtap.t2)
+let t3 = v(xdut.xtap.t3)
+let t4 = v(xdut.xtap.t4)
+set wr_singlescale
+set wr_vecnames
+wrdata trim_wave.txt vout vin w0 w1 w2 w3 w4 w5 trim_done rst_n t0 t1 t2 t3 t4
+.endc
+.end

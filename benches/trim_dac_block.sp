@@ -1,0 +1,57 @@
+* trim_dac block bench
+* ==============================================================================
+* trim_dac_block.sp    trim DAC current, steps and DNL over codes
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply, bias and held source nodes
+* ------------------------------------------------------------------------------
+vdd     vdd   0   {vdd}
+ibias   vcm   0   140u
+xrep    vcm   vcm vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=2 m=1
++       as=4.352p ad=2.432p ps=26.96u pd=13.56u
+vsa     sa    0   0.65
+vsb     sb    0   0.65
+
+* ------------------------------------------------------------------------------
+* Trim code
+* ------------------------------------------------------------------------------
+* The code is one swept source and the bits follow it as logic levels, so the
+* whole sweep is a single dc analysis with one mismatch draw.
+vcode   code  0   0
+bt0     t0    0   v = {vdd} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
+bt1     t1    0   v = {vdd} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
+bt2     t2    0   v = {vdd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
+bt3     t3    0   v = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
+bt4     t4    0   v = {vdd} * floor((v(code) + 0.5) / 16)
+
+xdac    t0 t1 t2 t3 t4 vcm sa sb vdd 0 trim_dac
+
+.control
+set num_threads=1
+
+* Newton from the previous point fails at every bit flip, so each point is
+* sent straight to gmin stepping, which shortens the run by up to a quarter.
+option noopiter
+dc vcode 0 31 1
+let idiff  = i(vsa) - i(vsb)
+let itotal = i(vsa) + i(vsb)
+
+* figures
+if length(idiff) eq 32
+  let step        = idiff[1,31] - idiff[0,30]
+  let mean_step   = (idiff[31] - idiff[0]) / 31
+  let unit_ua     = 1e6 * mean(itotal) / 31
+  let step_max_ua = 1e6 * vecmax(step)
+  let step_min_ua = 1e6 * vecmin(step)
+  let dnl_max_lsb = vecmax(abs(step / mean_step - 1))
+  print unit_ua
+  print step_max_ua
+  print step_min_ua
+  print dnl_max_lsb
+else
+  echo "trim_dac_block: the code sweep did not finish, no figures"
+end
+.endc
+
+.end

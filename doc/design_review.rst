@@ -1,0 +1,154 @@
+======================================================================
+gustapweight design review
+======================================================================
+
+1. Scope
+========
+
+The plan of the tap (blocks, ports and budgets) was reviewed before any
+design work against the specification and its locked rows. Ten faults were
+found, each with a failing case, and the plan was corrected. A second
+reading of the plan found five more cases. This document keeps both tables
+with the first-cut figure where one exists. Figures name the run that made
+them. "First-cut sign-off run" means the run of the sign-off configuration
+whose results are in the README, on schematics with estimated wire loads.
+
+2. Findings of the first review
+===============================
+
+The table below gives each finding, the fix now in the design, and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, first-cut figure
+   * - R1
+     - NMOS sign switches after the array put about 80 fF per tap on the
+       summing node, and four taps pull the -3 dB point to about 1.2 GHz.
+     - serious
+     - The plan moved the sign to transmission gates at the V-I inputs. The
+       first cut measured those gates at about 210 ohm and the input pole at
+       1.85 GHz, so the sign now selects one of two V-I pairs (straight and
+       crossed inputs) through PMOS source switches. The summing node
+       carries only array drains and the test-mux and comparator switches.
+     - Row bandwidth at every corner. See the README for the figure.
+   * - R2
+     - At +300 mV the high side carries about three times IA and MA is
+       pushed toward triode at ss_cold and 1.08 V.
+     - serious
+     - Headroom is budgeted at the peak current. The linearity bench
+       prints Vsd - Vdsat of the device carrying the peak current at -300
+       and +300 mV.
+     - Rows full_scale and endpoint_nl at every corner, margins printed by
+       the linearity bench.
+   * - R3
+     - Units of 16 uA at L = 0.13 um match to about 10 %, so the INL over
+       80 mismatch samples fails.
+     - serious
+     - Units of 2.6 um by 0.15 um with two fingers, each its own instance,
+       22.6 uA at rest, sigma(I)/I near 3.5 % from the kit's 2.2 mV um.
+     - Row weight_inl_mismatch, 20 samples at four corners.
+   * - R4
+     - Dump drains at VSS and output drains at the summing node bend the
+       weight curve through channel-length modulation.
+     - moderate
+     - L raised to 0.15 um and the output drain shared between two fingers.
+       The nominal bow fell from 0.67 to 0.34 LSB of the end-point step in
+       the prototype.
+     - Row weight_inl at every corner without mismatch.
+   * - R5
+     - The polarity was not closed end to end.
+     - moderate
+     - The wiring follows the plan's table. Every bench takes its LSB from
+       its own run, and the measurement refuses a LSB that is not positive.
+     - Row full_scale, the LSB check of every bench, and the unit tests of
+       the measurements.
+   * - R6
+     - Four full-weight taps on one load push the summing node to 0.62 V
+       and every unit into triode.
+     - serious
+     - The sum of abs(w) over taps that share one load is bounded in the
+       datasheet. See case S4 for the bound itself.
+     - Four-tap run outside CI, not built yet (listed as pending).
+   * - R7
+     - With the sign after the array the trim at +31 left other offsets
+       uncorrected at -31.
+     - moderate
+     - With the sign at the V-I pair, the load, array and trim DAC offsets
+       keep their polarity at both signs. The crossed pair has an offset of
+       its own that the trim does not see.
+     - Printed row offset_code_m31, 20 samples at four corners.
+   * - R8
+     - Taps that share a node and trim together make the same decisions.
+     - moderate
+     - Taps trim one at a time. See case S3 for how the others are held.
+     - Four taps trimming in turn, not built yet (listed as pending).
+   * - R9
+     - A testmode bench with CLK stopped from the start sees only +31 or 0.
+     - moderate
+     - The testmode bench runs the start-up trim and stops CLK after
+       TRIM_DONE.
+     - Row test_gain at every corner.
+   * - R10
+     - A 0.30 LSB trim step exceeds 0.4 LSB at ss_hot with 2 % DAC units.
+     - moderate
+     - Step near 0.27 LSB, DAC units biased from VCM so the step follows
+       the V-I current.
+     - Row trim_step, 20 samples at four corners.
+
+3. Cases from the second reading
+================================
+
+The cases below were checked by the shortest run that shows each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 50
+
+   * - No.
+     - Case
+     - Result
+     - Fix or state
+   * - S1
+     - With the sign ahead of the array, an offset that does not reverse
+       with the sign shows as weight INL at code 0.
+     - holds
+     - The inl bench at +150 mV with the trim at mid-scale, six mismatch
+       samples at tt by hand, gave an INL shape that peaks at code 0 and
+       reached 0.59 LSB. The row weight_inl_mismatch stays on the pending
+       list. The fix (an offset that reverses with the sign, or a trim
+       that holds at both signs) is open.
+   * - S2
+     - The core rows are held on schematics, not on the extracted core.
+     - holds
+     - No block is drawn yet. The drawn V-I pair, array and load, and the
+       core rows on their extracted netlists, are on the pending list.
+   * - S3
+     - Holding a trimmed tap in reset while the next one trims erases its
+       trim.
+     - holds
+     - The datasheet rule is that only untrimmed taps are held in reset.
+       Trimmed taps stay out of reset with W = 0 and TEST_EN low, where
+       every unit of the array dumps its current and the comparator is
+       isolated. The four-tap run is on the pending list.
+   * - S4
+     - The bound of 62 on the sum of abs(w) uses the resting current, not
+       the peak current at +300 mV.
+     - holds
+     - The first-cut fullscale bench puts the high summing node near
+       0.28 V for one tap at +31 and +300 mV, so two such taps reach about
+       0.56 V and push the output units toward triode. The bound must come
+       from the peak current, and the four-tap runs at tt, ss_cold and
+       ff_hot are on the pending list.
+   * - S5
+     - Every tap contains its own load, so joined taps divide the load.
+     - fixed
+     - gustapweight_tap is the tap without a load, and gustapweight is one
+       tap with sum_load. Further taps join SUMP and SUMN as
+       gustapweight_tap.

@@ -1,0 +1,50 @@
+# ==============================================================================
+# data.py    readers for bench output files
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+from .figures import MeasureError
+
+
+def points(path, tag="point", columns=2):
+    """Rows 'TAG a b ...' that a deck echoed, as tuples of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            row = tuple(float(word) for word in words[1:])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: '{line}' is not {columns} numbers") from None
+        if len(row) != columns or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: '{line}' is not {columns} finite numbers")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} has no '{tag}' rows")
+    return rows
+
+
+def table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows of data")
+    names, columns = lines[0], {name: [] for name in lines[0]}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(names)}")
+        try:
+            for name, word in zip(names, words):
+                columns[name].append(float(word))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a column is not a number") from None
+    return columns

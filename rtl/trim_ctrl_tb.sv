@@ -1,0 +1,328 @@
+// ============================================================================
+// trim_ctrl_tb.sv    self-checking bench for trim_ctrl
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module trim_ctrl_tb;
+
+    localparam logic [5:0] WEIGHT_TRIM    = 6'b011111;
+    localparam logic [4:0] TRIM_MID       = 5'b10000;
+    localparam int         DONE_EDGE      = 10;
+    localparam int         FIRST_DECISION = DONE_EDGE - 4;
+    localparam int         SETTLE_PERIODS = 4;
+    localparam int         HALF_RANGE     = 62;
+    localparam int         STEP           = 4;
+    localparam int         SWEEP_LIMIT    = 80;
+    localparam realtime    WATCHDOG       = 1.0e6;
+
+    // ------------------------------------------------------------------------
+    // Device under test
+    // ------------------------------------------------------------------------
+
+    logic       clk     = 1'b0;
+    logic       rst_n   = 1'b1;
+    logic       dec;
+    logic       test_en = 1'b0;
+    logic [5:0] w_pin   = 6'b000000;
+    logic [5:0] w_core;
+    logic [4:0] trim;
+    logic       cmp_en;
+    logic       trim_done;
+
+    trim_ctrl dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .dec       (dec),
+        .test_en   (test_en),
+        .w_pin     (w_pin),
+        .w_core    (w_core),
+        .trim      (trim),
+        .cmp_en    (cmp_en),
+        .trim_done (trim_done)
+    );
+
+    // ------------------------------------------------------------------------
+    // Clock
+    // ------------------------------------------------------------------------
+
+    realtime period   = 10.0;
+    bit      clock_on = 1'b0;
+
+    always begin
+        #(period / 2.0);
+        if (clock_on) clk = ~clk;
+    end
+
+    // ------------------------------------------------------------------------
+    // Analog loop model
+    // ------------------------------------------------------------------------
+    // Offsets are in quarter trim steps, referred to SUMP - SUMN with no trim
+    // current, so trim code c adds (15.5 - c) steps. The comparator decides on
+    // the falling edge and its latch holds the decision while it is isolated.
+    // It reads x when the core has seen +31 for less than the settle time.
+
+    int      offset_q     = 0;
+    realtime weight_since = 0.0;
+
+    always @(w_core)
+        if (w_core === WEIGHT_TRIM) weight_since = $realtime;
+
+    function automatic int difference(int offset, logic [4:0] code);
+        return offset + HALF_RANGE - STEP * int'(code);
+    endfunction
+
+    always @(negedge clk)
+        if (cmp_en === 1'b1) begin
+            if (w_core === WEIGHT_TRIM && !$isunknown(trim)
+                    && $realtime - weight_since >= SETTLE_PERIODS * period)
+                dec <= difference(offset_q, trim) > 0;
+            else
+                dec <= 1'bx;
+        end else if (cmp_en !== 1'b0) begin
+            dec <= 1'bx;
+        end
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+
+    // Highest code at which SUMP is still above SUMN
+    function automatic int expected_code(int offset);
+        int code = 0;
+        for (int c = 1; c <= 31; c++)
+            if (difference(offset, 5'(c)) > 0) code = c;
+        return code;
+    endfunction
+
+    // Code after a given rising edge, counted from the rise of rst_n
+    function automatic logic [4:0] expected_trim(int offset, int edge_count);
+        logic [4:0] code = TRIM_MID;
+        for (int step = 0; step < 5 && FIRST_DECISION + step <= edge_count; step++) begin
+            if (difference(offset, code) <= 0) code[4 - step] = 1'b0;
+            if (step < 4) code[3 - step] = 1'b1;
+        end
+        return code;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    int failures       = 0;
+    int reset_unknowns = 0;
+    int done_edges[$];
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    task automatic count_unknowns(input string when);
+        logic [12:0] outputs = {w_core, trim, cmp_en, trim_done};
+        int          unknown = 0;
+        for (int i = 0; i < $bits(outputs); i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+        if (unknown != 0)
+            $display("FAIL at %0.1f ns: %0d unknown output bits %s", $realtime, unknown, when);
+        reset_unknowns += unknown;
+    endtask
+
+    task automatic check_reset(input string when);
+        check(w_core === 6'b000000, $sformatf("w_core %b %s", w_core, when));
+        check(trim === TRIM_MID,    $sformatf("trim %b %s", trim, when));
+        check(cmp_en === 1'b0,      $sformatf("cmp_en %b %s", cmp_en, when));
+        check(trim_done === 1'b0,   $sformatf("trim_done %b %s", trim_done, when));
+    endtask
+
+    task automatic check_edge(input int offset, input int edge_count, input string label);
+        bit         done = edge_count >= DONE_EDGE;
+        logic [4:0] code = expected_trim(offset, edge_count);
+        string      where = $sformatf("%s, offset %0d/4, edge %0d", label, offset, edge_count);
+        check(trim === code,
+              $sformatf("%s: trim %b, expected %b", where, trim, code));
+        check(trim_done === done,
+              $sformatf("%s: trim_done %b", where, trim_done));
+        check(w_core === (done ? w_pin : WEIGHT_TRIM),
+              $sformatf("%s: w_core %b with w_pin %b", where, w_core, w_pin));
+        check(cmp_en === (done ? test_en : 1'b1),
+              $sformatf("%s: cmp_en %b with test_en %b", where, cmp_en, test_en));
+    endtask
+
+    task automatic check_result(input int offset, input string label);
+        int code     = expected_code(offset);
+        int residual = difference(offset, trim);
+        check(trim === 5'(code),
+              $sformatf("%s, offset %0d/4: code %0d, expected %0d", label, offset, trim, code));
+        if (offset >= -HALF_RANGE && offset <= HALF_RANGE)
+            check(residual >= 0 && residual <= STEP,
+                  $sformatf("%s, offset %0d/4: residual %0d/4 steps", label, offset, residual));
+        else
+            check(trim === (offset > 0 ? 5'd31 : 5'd0),
+                  $sformatf("%s, offset %0d/4: code %0d not at the end of the range", label, offset, trim));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // One start-up trim
+    // ------------------------------------------------------------------------
+    // rst_n is asserted and released phase ns after a rising edge. A nonzero
+    // abort_edge pulls rst_n low again after that edge. pause_edge >= 0 stops
+    // the clock after that edge (0 is right after the release) for pause ns.
+    // toggle_test_en drives a random test_en on every edge.
+
+    task automatic run_trim(input int      offset,
+                            input realtime phase,
+                            input int      edges,
+                            input int      abort_edge,
+                            input int      pause_edge,
+                            input realtime pause,
+                            input bit      toggle_test_en,
+                            input bit      show,
+                            input string   label);
+        int done_edge = 0;
+
+        @(posedge clk);
+        #(phase) rst_n = 1'b0;
+        #(0.01) check_reset({label, ", rst_n asserted"});
+        repeat (2) @(posedge clk);
+        offset_q = offset;
+        #(phase) rst_n = 1'b1;
+
+        for (int edge_count = 0; edge_count <= edges; edge_count++) begin
+            if (edge_count > 0) begin
+                @(posedge clk);
+                #(period / 10.0);
+                check_edge(offset, edge_count, label);
+                if (trim_done === 1'b1 && done_edge == 0) done_edge = edge_count;
+                if (show)
+                    $display("  %4d  %5b  %9b  %6b  %6b", edge_count, trim, trim_done, w_core, cmp_en);
+            end
+
+            if (edge_count == pause_edge) begin
+                logic [4:0] held = trim;
+                clock_on = 1'b0;
+                for (int i = 0; i < 8; i++) begin
+                    w_pin = 6'($urandom);
+                    #(pause / 8.0);
+                    check(trim === held && trim_done === (edge_count >= DONE_EDGE),
+                          $sformatf("%s: trim %b trim_done %b with the clock stopped", label, trim, trim_done));
+                    check(w_core === (edge_count >= DONE_EDGE ? w_pin : WEIGHT_TRIM),
+                          $sformatf("%s: w_core %b with the clock stopped", label, w_core));
+                end
+                clock_on = 1'b1;
+            end
+
+            if (edge_count == abort_edge && abort_edge > 0) begin
+                #(phase / 2.0) rst_n = 1'b0;
+                #(0.01) check_reset({label, ", restarted"});
+                return;
+            end
+
+            w_pin = 6'($urandom);
+            if (toggle_test_en) test_en = 1'($urandom);
+        end
+
+        check_result(offset, label);
+        check(done_edge == DONE_EDGE,
+              $sformatf("%s: trim_done on edge %0d, expected %0d", label, done_edge, DONE_EDGE));
+        done_edges.push_back(done_edge);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Weight pins and test mode after the trim
+    // ------------------------------------------------------------------------
+
+    task automatic check_pass_through(input string label);
+        for (int code = 0; code < 64; code++) begin
+            w_pin = 6'(code);
+            #1;
+            check(w_core === w_pin, $sformatf("%s: w_core %b with w_pin %b", label, w_core, w_pin));
+        end
+        for (int level = 0; level < 4; level++) begin
+            test_en = level[0];
+            #1;
+            check(cmp_en === test_en, $sformatf("%s: cmp_en %b with test_en %b", label, cmp_en, test_en));
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    int seed = 20260101;
+
+    initial begin
+        void'($urandom(seed));
+
+        // Reset test
+        w_pin = 6'b101010;
+        #1 rst_n = 1'b0;
+        #1 count_unknowns("after rst_n asserted, before any clock edge");
+        check_reset("before any clock edge");
+        clock_on = 1'b1;
+        repeat (3) @(posedge clk);
+        #1 count_unknowns("after three clock edges in reset");
+        check_reset("after three clock edges in reset");
+
+        // Cycle timing
+        $display("Trim at offset +5.25 steps, 100 MHz, edges counted from the rise of rst_n");
+        $display("  edge   trim  trim_done  w_core  cmp_en");
+        run_trim(21, 2.0, 12, 0, -1, 0, 1'b0, 1'b1, "timing");
+
+        // Offset sweep, both signs and beyond the range
+        for (int offset = -SWEEP_LIMIT; offset <= SWEEP_LIMIT; offset++)
+            run_trim(offset, 1.0 + (offset + SWEEP_LIMIT) % 9, 12, 0, -1, 0, 1'b0, 1'b0, "sweep");
+
+        // Restart by rst_n mid-trim
+        for (int abort = 1; abort < DONE_EDGE; abort++) begin
+            run_trim(-37, 3.0, DONE_EDGE, abort, -1, 0, 1'b0, 1'b0, "aborted");
+            run_trim(45, 3.0, 12, 0, -1, 0, 1'b0, 1'b0, "after restart");
+        end
+
+        // Test mode during and after the trim
+        for (int offset = -70; offset <= 70; offset += 7)
+            run_trim(offset, 4.0, 16, 0, -1, 0, 1'b1, 1'b0, "test_en toggled");
+        check_pass_through("clock running");
+
+        // Stopped clock
+        run_trim(13, 2.0, 12, 0, 0, 1000.0, 1'b0, 1'b0, "clock stopped at release");
+        run_trim(-29, 2.0, 12, 0, 7, 500.0, 1'b0, 1'b0, "clock stopped mid-trim");
+        run_trim(50, 2.0, 12, 0, 11, 200.0, 1'b0, 1'b0, "clock stopped after trim");
+        @(posedge clk);
+        #1 clock_on = 1'b0;
+        check_pass_through("clock stopped");
+        rst_n = 1'b0;
+        #1 check_reset("rst_n asserted with the clock stopped");
+        rst_n = 1'b1;
+        #100;
+        check(w_core === WEIGHT_TRIM && cmp_en === 1'b1 && trim === TRIM_MID && trim_done === 1'b0,
+              "released with the clock stopped: weight not held at +31");
+        clock_on = 1'b1;
+
+        // Maximum clock rate
+        period = 5.0;
+        for (int offset = -66; offset <= 66; offset += 11)
+            run_trim(offset, 0.5 + (offset + 66) % 4, 12, 0, -1, 0, 1'b0, 1'b0, "200 MHz");
+
+        // Summary
+        foreach (done_edges[i])
+            if (done_edges[i] != DONE_EDGE) $display("trim %0d finished on edge %0d", i, done_edges[i]);
+        $display("trims = %0d", done_edges.size());
+        $display("trim_done_edge = %0d", done_edges[0]);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("failures = %0d", failures);
+        if (failures != 0 || reset_unknowns != 0)
+            $fatal(1, "trim_ctrl bench failed");
+        $finish;
+    end
+
+    initial begin
+        #(WATCHDOG);
+        failures++;
+        $display("failures = %0d", failures);
+        $fatal(1, "watchdog: the bench did not finish within %0.0f ns", WATCHDOG);
+    end
+
+endmodule

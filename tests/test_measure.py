@@ -1,0 +1,183 @@
+# ==============================================================================
+# test_measure.py    known answers for the bench figures
+# ==============================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure import data, figures, transient
+from measure.figures import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ------------------------------------------------------------------------------
+# End-point nonlinearity
+# ------------------------------------------------------------------------------
+
+def test_endpoint_nl_of_a_cubic():
+    inputs = [step / 100 - 0.3 for step in range(61)]
+    outputs = [x - 2 * x ** 3 for x in inputs]
+    # the end-point line is y = 0.82 x
+    expected = max(abs(y - 0.82 * x) for x, y in zip(inputs, outputs)) / (outputs[-1] - outputs[0]) * 100
+    assert figures.endpoint_nl_pct(inputs, outputs) == pytest.approx(expected)
+    assert 4 < expected < 5
+
+
+def test_endpoint_nl_of_a_line_is_zero_in_any_order():
+    inputs = [0.3, -0.3, 0.0, 0.1]
+    assert figures.endpoint_nl_pct(inputs, [2 * x for x in inputs]) == pytest.approx(0, abs=1e-12)
+
+
+def test_endpoint_nl_rejects_an_inverted_output():
+    with pytest.raises(MeasureError):
+        figures.endpoint_nl_pct([-0.3, 0, 0.3], [0.3, 0, -0.3])
+
+
+# ------------------------------------------------------------------------------
+# INL and trim steps
+# ------------------------------------------------------------------------------
+
+def weights(bumps=None, lsb=0.008):
+    codes = list(range(-31, 32))
+    return codes, [lsb * code + (bumps or {}).get(code, 0.0) for code in codes]
+
+
+def test_inl_of_a_clean_line_is_zero():
+    assert figures.inl_lsb(*weights(), 0.016) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_picks_the_larger_bump_in_both_orders():
+    codes, outputs = weights({5: 0.004, -12: -0.002})
+    assert figures.inl_lsb(codes, outputs, 0.016) == pytest.approx(0.25)
+    codes, outputs = weights({5: 0.002, -12: -0.004})
+    assert figures.inl_lsb(list(reversed(codes)), list(reversed(outputs)), 0.008) == pytest.approx(0.5)
+
+
+def test_inl_of_an_offset_that_keeps_its_sign_shows_at_code_zero():
+    codes = list(range(-31, 32))
+    outputs = [0.008 * code + 0.004 * abs(code) / 31 for code in codes]
+    assert figures.inl_lsb(codes, outputs, 0.008) == pytest.approx(0.5)
+
+
+def test_inl_fails_on_negative_lsb_or_missing_end():
+    codes, outputs = weights()
+    with pytest.raises(MeasureError):
+        figures.inl_lsb(codes, [-value for value in outputs], 0.008)
+    with pytest.raises(MeasureError):
+        figures.inl_lsb(codes, outputs, -0.008)
+    with pytest.raises(MeasureError):
+        figures.inl_lsb(codes[1:], outputs[1:], 0.008)
+
+
+def test_step_max_in_both_orders():
+    codes = list(range(32))
+    outputs = [-0.002 * code for code in codes]
+    outputs[20] -= 0.001
+    assert figures.step_max_lsb(codes, outputs, 0.01) == pytest.approx(0.3)
+    assert figures.step_max_lsb(codes[::-1], outputs[::-1], 0.01) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        figures.step_max_lsb([0, 2, 3], [0, 1, 2], 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth
+# ------------------------------------------------------------------------------
+
+def test_f3db_of_one_pole():
+    frequencies = [10 ** (7 + step / 40) for step in range(140)]
+    magnitudes = [0.9 / math.sqrt(1 + (f / 3e9) ** 2) for f in frequencies]
+    assert figures.f3db_hz(frequencies, magnitudes) == pytest.approx(3e9, rel=0.01)
+
+
+def test_f3db_of_two_poles_is_below_each():
+    frequencies = [10 ** (7 + step / 40) for step in range(140)]
+    magnitudes = [1 / math.sqrt((1 + (f / 4e9) ** 2) * (1 + (f / 4e9) ** 2)) for f in frequencies]
+    assert figures.f3db_hz(frequencies, magnitudes) == pytest.approx(4e9 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_f3db_fails_without_a_crossing():
+    with pytest.raises(MeasureError):
+        figures.f3db_hz([1e7, 1e8, 1e9], [1, 0.99, 0.98])
+
+
+# ------------------------------------------------------------------------------
+# Whole-IP figures
+# ------------------------------------------------------------------------------
+
+def products(error=0.0, code_with_error=10, gain=0.25 / 0.3):
+    found = []
+    for volts in (0.3, -0.3, 0.15):
+        for code in (31, 10, 0, -31):
+            found.append((volts, code, gain * volts * code / 31 + (error if code == code_with_error else 0.0)))
+    return found
+
+
+def test_function_error_known_answer():
+    lsb = 0.25 / 31
+    assert figures.function_error_lsb(products()) == pytest.approx(0, abs=1e-9)
+    assert figures.function_error_lsb(products(error=0.5 * lsb)) == pytest.approx(0.5)
+    assert figures.function_error_lsb(products(error=-0.5 * lsb, code_with_error=-31)) == pytest.approx(0.5)
+
+
+def test_function_error_fails_on_negative_polarity_or_missing_reference():
+    with pytest.raises(MeasureError):
+        figures.function_error_lsb(products(gain=-1))
+    with pytest.raises(MeasureError):
+        figures.function_error_lsb([point for point in products() if not (point[0] == 0.15 and point[1] == 31)])
+
+
+def test_gain_match_ratio_in_both_orders():
+    lsb = 0.008
+    normal = {31: (0.25, -0.25), 0: (0.0, 0.0), 10: (0.08, -0.08)}
+    test = {**normal, 10: (0.08 * 1.01, -0.08 * 1.01)}
+    assert figures.gain_match_ratio(normal, test, lsb) == pytest.approx(0.5)
+    test = {**normal, 0: (0.0004, -0.0004)}
+    assert figures.gain_match_ratio(normal, test, lsb) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        figures.gain_match_ratio(normal, {31: (0.25, -0.25)}, lsb)
+
+
+# ------------------------------------------------------------------------------
+# Readers and the command
+# ------------------------------------------------------------------------------
+
+def test_points_reader_rejects_garbled_rows(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("point 1 2\npoint 3 oops\n")
+    with pytest.raises(MeasureError):
+        data.points(path)
+    path.write_text("nothing here\n")
+    with pytest.raises(MeasureError):
+        data.points(path)
+    with pytest.raises(MeasureError):
+        data.points(tmp_path / "absent.txt")
+
+
+def test_table_reader_rejects_short_rows(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time vout\n 0 1\n 1e-9\n")
+    with pytest.raises(MeasureError):
+        data.table(path)
+
+
+def test_settled_states_sample_each_held_state():
+    times = [step * 1e-10 for step in range(200)]
+    high = 1.2
+    columns = {"time": times, "vout": [0.01 if t < 10e-9 else 0.02 for t in times],
+               "vin": [0.3] * 200, "w5": [0.0] * 200}
+    for bit in range(5):
+        columns[f"w{bit}"] = [high if (t < 10e-9 or bit == 0) else 0.0 for t in times]
+    states = transient.settled_states(columns, high, 0.0)
+    assert [(volts, code) for volts, code, _, _ in states] == [(0.3, 31), (0.3, 1)]
+    assert [round(value, 6) for _, _, value, _ in states] == [0.01, 0.02]
+
+
+def test_command_fails_on_a_missing_folder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "measure", "inl", str(tmp_path / "none"), "--vdd", "1.2"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "missing" in done.stderr
