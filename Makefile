@@ -32,6 +32,9 @@ cells/weight_array.sch: cells/weight_array.py
 cells/trim_dac.sch: cells/trim_dac.py
 	$(PYTHON) $<
 
+cells/comparator.sch: cells/comparator.py
+	$(PYTHON) $<
+
 symbols: $(CELLS:%=cells/%.sch)
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do $(XSCHEM) --command 'xschem make_symbol; exit' cells/$$cell.sch || exit 1; done
@@ -71,7 +74,7 @@ test: all logic
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $$(nproc) || exit 1; \
 	done
 
 clean:

@@ -9,8 +9,8 @@
 * Each array's source nodes are fed at IA by a copy of MA biased from VCM.
 
 .subckt further_tap SUMP SUMN VCM VDD VSS
-xma  sa VCM VDD VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
-xmb  sb VCM VDD VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xma  sa VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
+xmb  sb VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
 xarray sa sb VSS VSS VSS VSS VSS SUMN SUMP VDD VSS weight_array
 .ends further_tap
 

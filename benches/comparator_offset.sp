@@ -34,8 +34,8 @@ save v(dout) v(clk) v(vdd)
 * Offset search
 * ------------------------------------------------------------------------------
 * Each trial holds its input for two cycles and reads DOUT late in the
-* second, because the first evaluation after the operating point does not
-* see the settled gate nodes of clocked operation.
+* second. The first evaluation after the operating point is skipped because
+* it can differ from clocked operation by more than 1 mV.
 let low      = -8m
 let high     = 8m
 let trial    = 0

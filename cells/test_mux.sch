@@ -1,4 +1,4 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -7,6 +7,12 @@ E {}
 T {test_mux  summing-node test path and comparator pin} 0 -420 0 0 0.4 0.4 {}
 T {In test mode SUMP and SUMN reach TP and TN through transmission gates, and CMP_OUT carries the decision.} 0 -370 0 0 0.2 0.2 {}
 T {Outside test mode TP and TN are pulled to VSS and CMP_OUT is held low.} 0 -345 0 0 0.2 0.2 {}
+T {enable buffers, minimum size} 200 -100 0 0 0.2 0.2 {}
+T {pass gates: 6u, 3 ns into 10 pF, 4 fF off on SUMP with the shared diffusion there} 550 -100 0 0 0.2 0.2 {}
+T {pin pull-downs outside test mode} 850 -100 0 0 0.2 0.2 {}
+T {gate DEC with TEST_EN} 200 250 0 0 0.2 0.2 {}
+T {taper of three for 10 pF on CMP_OUT, 0.5 ns edges} 550 250 0 0 0.2 0.2 {}
+T {wire estimate on the summing nodes} 1100 -100 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -255 0 0 {name=p1 lab=SUMP}
 C {ipin.sym} 0 -230 0 0 {name=p2 lab=SUMN}
 C {ipin.sym} 0 -205 0 0 {name=p3 lab=TEST_EN}
@@ -16,7 +22,6 @@ C {opin.sym} 0 -130 0 1 {name=p6 lab=TN}
 C {opin.sym} 0 -105 0 1 {name=p7 lab=CMP_OUT}
 C {iopin.sym} 0 -80 0 1 {name=p8 lab=VDD}
 C {iopin.sym} 0 -55 0 1 {name=p9 lab=VSS}
-T {enable buffers, minimum size} 200 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -40 0 0 {name=MPE1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -45,7 +50,6 @@ C {lab_pin.sym} 370 50 0 1 {name=l_MNE2_d lab=EN}
 C {lab_pin.sym} 330 80 0 0 {name=l_MNE2_g lab=ENB}
 C {lab_pin.sym} 370 110 0 1 {name=l_MNE2_s lab=VSS}
 C {lab_pin.sym} 370 80 0 1 {name=l_MNE2_b lab=VSS}
-T {pass gates: 6u, 3 ns into 10 pF, 4 fF off on SUMP with the shared diffusion there} 550 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 80 0 0 {name=MNP l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=1.14p ad=2.04p ps=6.76u pd=13.4u}
@@ -74,7 +78,6 @@ C {lab_pin.sym} 720 -10 0 1 {name=l_MPN_d lab=TN}
 C {lab_pin.sym} 680 -40 0 0 {name=l_MPN_g lab=ENB}
 C {lab_pin.sym} 720 -70 0 1 {name=l_MPN_s lab=SUMN}
 C {lab_pin.sym} 720 -40 0 1 {name=l_MPN_b lab=VDD}
-T {pin pull-downs outside test mode} 850 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 80 0 0 {name=MNPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -89,7 +92,6 @@ C {lab_pin.sym} 1020 50 0 1 {name=l_MNPD2_d lab=TN}
 C {lab_pin.sym} 980 80 0 0 {name=l_MNPD2_g lab=ENB}
 C {lab_pin.sym} 1020 110 0 1 {name=l_MNPD2_s lab=VSS}
 C {lab_pin.sym} 1020 80 0 1 {name=l_MNPD2_b lab=VSS}
-T {gate DEC with TEST_EN} 200 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MPA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -118,7 +120,6 @@ C {lab_pin.sym} 370 410 0 1 {name=l_MNA2_d lab=STACK}
 C {lab_pin.sym} 330 440 0 0 {name=l_MNA2_g lab=EN}
 C {lab_pin.sym} 370 470 0 1 {name=l_MNA2_s lab=VSS}
 C {lab_pin.sym} 370 440 0 1 {name=l_MNA2_b lab=VSS}
-T {taper of three for 10 pF on CMP_OUT, 0.5 ns edges} 550 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 320 0 0 {name=MPB1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
@@ -161,7 +162,6 @@ C {lab_pin.sym} 870 410 0 1 {name=l_MNB3_d lab=CMP_OUT}
 C {lab_pin.sym} 830 440 0 0 {name=l_MNB3_g lab=DRIVE2}
 C {lab_pin.sym} 870 470 0 1 {name=l_MNB3_s lab=VSS}
 C {lab_pin.sym} 870 440 0 1 {name=l_MNB3_b lab=VSS}
-T {wire estimate on the summing nodes} 1100 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CWP model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l_cwp_t lab=SUMP}
 C {lab_pin.sym} 1100 30 0 0 {name=l_cwp_b lab=VSS}

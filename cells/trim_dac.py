@@ -9,7 +9,7 @@ from pathlib import Path
 OUT = Path(__file__).with_name('trim_dac.sch')
 
 NSEG = 9
-WU = 7.7
+WU = 7.0
 LU = 0.13
 W0 = 0.5          # switch width per unit current, um
 LSW = 0.13
@@ -90,8 +90,8 @@ for i, (kind, net) in enumerate(pins):
 X0, Y0, DX, DY = 300, -640, 160, 100
 NUMBER = {8: 'eight', 9: 'nine', 10: 'ten'}
 text(f'Units: 31 stacks of {NUMBER.get(NSEG, NSEG)} {g(WU)}u/0.13u segments with their gates on VCM, one column each.', X0, Y0 - 160)
-text('Minimum-length segments share the halo threshold of the 0.13u replica, so the unit follows IBIAS over', X0, Y0 - 130)
-text(f'temperature (a single 1u-long device gains 28 % at ss_cold). The {NSEG * WU * LU:.1f} um2 of gate gives 0.9 % sigma(I)/I.', X0, Y0 - 100)
+text('Minimum-length segments carry a halo threshold like the short-channel replica, so the unit follows IBIAS over', X0, Y0 - 130)
+text(f'temperature (a single 1u-long device gains 28 % at ss_cold). The {NSEG * WU * LU:.1f} um2 of gate gives near 1 % sigma(I)/I.', X0, Y0 - 100)
 text('The end columns are dummies with every terminal at VDD.', X0, Y0 - 70)
 columns = [('dummy', d, None) for d in range(1)]
 columns += [('unit', b, u) for b in range(5) for u in range(2 ** b)]

@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -72 -6 0 0 0.3 0.3 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=SA dir=inout}
+L 7 130 -50 150 -50 {}
+T {SA} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=SB dir=inout}
+L 7 130 -30 150 -30 {}
+T {SB} 125 -34 0 1 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=D0 dir=in}
+L 4 -150 -50 -130 -50 {}
+T {D0} -125 -54 0 0 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=D1 dir=in}
+L 4 -150 -30 -130 -30 {}
+T {D1} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=D2 dir=in}
+L 4 -150 -10 -130 -10 {}
+T {D2} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=D3 dir=in}
+L 4 -150 10 -130 10 {}
+T {D3} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=D4 dir=in}
+L 4 -150 30 -130 30 {}
+T {D4} -125 26 0 0 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=OA dir=inout}
+L 7 130 -10 150 -10 {}
+T {OA} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=OB dir=inout}
+L 7 130 10 150 10 {}
+T {OB} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VDD dir=inout}
+L 7 130 30 150 30 {}
+T {VDD} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
+L 7 130 50 150 50 {}
+T {VSS} 125 46 0 1 0.2 0.2 {}

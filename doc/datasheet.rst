@@ -1,0 +1,129 @@
+======================================================================
+gustapweight datasheet
+======================================================================
+
+1. Description
+==============
+
+gustapweight is one tap of a linear feed-forward equalizer for a
+chip-to-chip link receiver, on IHP SG13G2 with sg13_lv devices. It forms the
+product of a differential input sample and a 5-bit-plus-sign weight as a
+differential current into a shared rppd summing load. The core is a
+code-select binary weighting circuit after the thesis "Design of a High
+Speed Mixed Signal CMOS Multiplying Circuit" (chapters 2 and 3). An offset
+trim runs once after reset, and a test mode brings the summing node and the
+comparator decision to tester pins.
+
+Every figure in this document is a simulation of the schematics with
+estimated wire loads, in ngspice with the kit's models. No block is drawn
+yet, so no figure comes from an extracted layout, and no figure comes from
+the model.
+
+2. Ports
+========
+
+The top level gustapweight has the ports listed below. Logic levels are VSS
+and VDD.
+
+=============  =========  ==================================================
+Port           Direction  Description
+=============  =========  ==================================================
+VDD, VSS       supply     1.08 to 1.32 V
+VINP, VINN     input      differential sample, common mode at VCM,
+                          +-300 mV differential full scale
+VCM            bias       replica diode node. The application sinks
+                          IBIAS = 140 uA here, and the preceding stage
+                          takes its common mode from it.
+W[5:0]         input      weight, W[5] sign (1 is negative), W[4:0]
+                          magnitude
+SUMP, SUMN     output     summing nodes with the load, shared with further
+                          taps
+CLK            input      comparator and trim clock, 100 MHz nominal,
+                          200 MHz maximum
+RST_N          input      low holds the trim in reset and the weight at 0.
+                          The trim starts when it rises.
+TEST_EN        input      test mode
+TP, TN         output     SUMP and SUMN in test mode, pulled to VSS
+                          otherwise
+CMP_OUT        output     comparator decision in test mode, low otherwise
+TRIM_DONE      output     high once the trim has finished
+=============  =========  ==================================================
+
+Further taps join SUMP and SUMN as gustapweight_tap, which has the same
+ports and no load.
+
+3. Operation
+============
+
+3.1 Product
+-----------
+
+A positive input with a positive weight lifts SUMP above SUMN. One LSB is
+the differential output at +300 mV input and code +31, divided by 31. W[5]
+low powers the V-I pair whose MA device sees VINP, and W[5] high powers the
+crossed pair. The weight may change at any time after TRIM_DONE and settles
+within 1 ns.
+
+3.2 Start-up trim
+-----------------
+
+The trim runs once after RST_N rises and takes ten clock cycles. The
+preceding stage must hold VINP and VINN at VCM with zero differential during
+that time. The sequence is as follows.
+
+1. While RST_N is low the trim code is 10000, the weight to the core is 0,
+   the comparator is isolated and TRIM_DONE is low.
+2. When RST_N rises the weight is forced to +31 and the comparator is
+   connected. RST_N is synchronised by two flip-flops, and four cycles let
+   the core settle.
+3. Five successive-approximation cycles follow, MSB first. The comparator
+   evaluates on the falling edge and the decision is registered on the next
+   rising edge. A trial bit is kept when SUMP is above SUMN.
+4. TRIM_DONE rises on the tenth rising edge after RST_N, the weight pins
+   take over, and the comparator is isolated unless TEST_EN is high.
+
+If RST_N rises within a setup time of a clock edge, TRIM_DONE may come one
+cycle later. If CLK stops, the trim never finishes and the weight stays at
++31. Pulling RST_N low restarts the trim. TEST_EN does not stop a running
+trim.
+
+3.3 Taps sharing a load
+-----------------------
+
+Taps that share a load must trim one at a time. A tap that has not trimmed
+yet is held in reset, where its weight is 0 and its comparator is isolated.
+A tap that has trimmed stays out of reset with W = 0 and TEST_EN low while
+the next one trims, so that its trim code is kept and its array dumps all of
+its current. The sum of abs(w) over taps sharing one load must keep the
+output units saturated at the peak current. The bound is not yet derived
+from the peak current at +-300 mV and is not yet shown by a run.
+
+3.4 Test mode
+-------------
+
+With TEST_EN high, SUMP and SUMN reach TP and TN through transmission gates
+and CMP_OUT carries the comparator decision, buffered for 10 pF. The
+comparator is connected to the summing node in test mode, which adds about
+1 pF to it, so the bandwidth is not specified in test mode.
+
+4. Characteristics
+==================
+
+CHARACTERISTICS_TABLE
+
+5. Tester procedure
+===================
+
+Load each test pin with the tester (1 Mohm and 10 pF). Then:
+
+1. Apply VDD, sink 140 uA from VCM, drive VINP and VINN to VCM and start
+   CLK at 100 MHz.
+2. Release RST_N and wait at least ten clock cycles for TRIM_DONE.
+3. Stop CLK, set TEST_EN high and wait 50 ns.
+4. For each weight code, apply +300 mV and then -300 mV differential input,
+   wait 40 ns after each change, and read TP - TN.
+5. The gain of each code is the difference of the two readings over
+   600 mV. It must match the normal-mode gain within 2 % or 0.1 LSB,
+   whichever is larger.
+6. For the comparator, apply a small positive and then a small negative
+   input at code +31 with CLK running and read CMP_OUT.
