@@ -24,7 +24,8 @@ let ma_vsd = @n.xdut.xvi.xma1.nsg13_lv_pmos[vds]
 let ma_vdsat = @n.xdut.xvi.xma1.nsg13_lv_pmos[vdss]
 let ma_margin_v = ma_vsd - ma_vdsat
 let sa_v = v(xdut.sa)
-print ma_margin_v sa_v
+let switch_drop_mv = (v(vdd) - v(xdut.cs1)) * 1000
+print ma_margin_v sa_v switch_drop_mv
 alter vdiff dc = 0.3
 op
 let mb_vsd = @n.xdut.xvi.xmb1.nsg13_lv_pmos[vds]

@@ -61,8 +61,9 @@ ports and no load.
 A positive input with a positive weight lifts SUMP above SUMN. One LSB is
 the differential output at +300 mV input and code +31, divided by 31. W[5]
 low powers the V-I pair whose MA device sees VINP, and W[5] high powers the
-crossed pair. The weight may change at any time after TRIM_DONE and settles
-within 1 ns.
+crossed pair. The weight may change at any time after TRIM_DONE. The
+function bench holds each weight and input for 5 ns and finds the product
+settled within its limit at every corner.
 
 3.2 Start-up trim
 -----------------
@@ -109,7 +110,43 @@ comparator is connected to the summing node in test mode, which adds about
 4. Characteristics
 ==================
 
-CHARACTERISTICS_TABLE
+The table below gives the worst figure of each characteristic over the
+four corners (tt 1.20 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C,
+ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
+at each corner. Every figure comes from the clean-clone sign-off run on
+schematics with estimated wire loads.
+
+==========================================  ==========  ==========  ==============
+Characteristic                              Limit       Worst       Where
+==========================================  ==========  ==========  ==============
+Full scale, +300 mV at code +31             >= 180 mV   196.6 mV    ss_hot
+Weight INL at +150 mV                       <= 0.5 LSB  0.25 LSB    ff_hot
+Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.60 LSB    ff_hot, missed
+End-point nonlinearity, +-300 mV            <= 6 %      2.40 %      ss_cold
+-3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.55 GHz    ss_hot
+Product error after trim, whole IP          <= 2 LSB    0.50 LSB    ff_hot
+Residual offset after trim, mismatch        <= 1.5 LSB  0.85 LSB    ff_hot
+Offset before trim, mismatch (printed)      --          0.75 LSB    ff_hot
+Offset at code -31 after trim (printed)     --          1.33 LSB    ff_hot
+Trim step, mismatch                         <= 0.4 LSB  0.35 LSB    ff_hot
+Test-mode gain match (ratio to its bound)   <= 1        TEST_GAIN
+Power at 1.2 V                              <= 5 mW     2.00 mW     tt
+Output noise, 1 MHz to 10 GHz (estimate)    --          334 uV rms  ss_hot
+==========================================  ==========  ==========  ==============
+
+The noise figure is an estimate from .noise of the core at code +31 and
+zero input. ngspice has no periodic noise analysis, so the noise of the
+clocked comparator and logic is not included. The full scale and LSB at
+each corner are listed below.
+
+===============  =====  =======  ======  ======
+Quantity         tt     ss_cold  ss_hot  ff_hot
+===============  =====  =======  ======  ======
+Full scale, mV   218.9  220.1    196.6   206.5
+LSB, mV          7.06   7.10     6.34    6.66
+Bandwidth, GHz   2.89   2.70     2.55    3.09
+===============  =====  =======  ======  ======
+
 
 5. Tester procedure
 ===================

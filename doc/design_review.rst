@@ -37,7 +37,8 @@ or run that covers it.
        1.85 GHz, so the sign now selects one of two V-I pairs (straight and
        crossed inputs) through PMOS source switches. The summing node
        carries only array drains and the test-mux and comparator switches.
-     - Row bandwidth at every corner. See the README for the figure.
+     - Row bandwidth at every corner, worst 2.55 GHz at ss_hot
+       (clean-clone sign-off run).
    * - R2
      - At +300 mV the high side carries about three times IA and MA is
        pushed toward triode at ss_cold and 1.08 V.
@@ -45,23 +46,27 @@ or run that covers it.
      - Headroom is budgeted at the peak current. The linearity bench
        prints Vsd - Vdsat of the device carrying the peak current at -300
        and +300 mV.
-     - Rows full_scale and endpoint_nl at every corner, margins printed by
-       the linearity bench.
+     - Rows full_scale and endpoint_nl at every corner (worst 196.6 mV at
+       ss_hot and 2.40 % at ss_cold). The V-I device at the peak current is
+       10 to 20 mV into triode at ss_cold and ss_hot (clean-clone sign-off
+       run).
    * - R3
      - Units of 16 uA at L = 0.13 um match to about 10 %, so the INL over
        80 mismatch samples fails.
      - serious
      - Units of 2.6 um by 0.15 um with two fingers, each its own instance,
        22.6 uA at rest, sigma(I)/I near 3.5 % from the kit's 2.2 mV um.
-     - Row weight_inl_mismatch, 20 samples at four corners.
+     - Row weight_inl_mismatch, 20 samples at four corners, worst 0.60
+       LSB (clean-clone sign-off run, pending).
    * - R4
      - Dump drains at VSS and output drains at the summing node bend the
        weight curve through channel-length modulation.
      - moderate
      - L raised to 0.15 um and the output drain shared between two fingers.
-       The nominal bow fell from 0.67 to 0.34 LSB of the end-point step in
-       the prototype.
-     - Row weight_inl at every corner without mismatch.
+       The nominal bow fell from 0.67 to 0.34 LSB of the end-point step
+       at +150 mV in the prototype.
+     - Row weight_inl at every corner without mismatch, worst 0.25 LSB
+       at ff_hot (clean-clone sign-off run).
    * - R5
      - The polarity was not closed end to end.
      - moderate
@@ -83,7 +88,8 @@ or run that covers it.
      - With the sign at the V-I pair, the load, array and trim DAC offsets
        keep their polarity at both signs. The crossed pair has an offset of
        its own that the trim does not see.
-     - Printed row offset_code_m31, 20 samples at four corners.
+     - Printed row offset_code_m31, 20 samples at four corners, worst
+       1.33 LSB at ff_hot (clean-clone sign-off run).
    * - R8
      - Taps that share a node and trim together make the same decisions.
      - moderate
@@ -100,7 +106,8 @@ or run that covers it.
      - moderate
      - Step near 0.27 LSB, DAC units biased from VCM so the step follows
        the V-I current.
-     - Row trim_step, 20 samples at four corners.
+     - Row trim_step, 20 samples at four corners, worst 0.35 LSB at
+       ff_hot (clean-clone sign-off run).
 
 3. Cases from the second reading
 ================================
@@ -119,11 +126,13 @@ The cases below were checked by the shortest run that shows each one.
      - With the sign ahead of the array, an offset that does not reverse
        with the sign shows as weight INL at code 0.
      - holds
-     - The inl bench at +150 mV with the trim at mid-scale, six mismatch
-       samples at tt by hand, gave an INL shape that peaks at code 0 and
-       reached 0.59 LSB. The row weight_inl_mismatch stays on the pending
-       list. The fix (an offset that reverses with the sign, or a trim
-       that holds at both signs) is open.
+     - The inl bench at +150 mV with the trim at mid-scale gave an INL
+       shape that peaks near code 0. In the first sign-off run 15 of 80
+       samples exceeded 0.5 LSB (worst 0.91 LSB). Lengthening the V-I pair
+       to 0.2 um cut this to 4 of 80 (worst 0.60 LSB, clean-clone sign-off
+       run). The row weight_inl_mismatch stays on the pending list. The fix
+       (an offset that reverses with the sign, or a trim that holds at
+       both signs) is open.
    * - S2
      - The core rows are held on schematics, not on the extracted core.
      - holds
@@ -141,9 +150,9 @@ The cases below were checked by the shortest run that shows each one.
      - The bound of 62 on the sum of abs(w) uses the resting current, not
        the peak current at +300 mV.
      - holds
-     - The first-cut fullscale bench puts the high summing node near
-       0.28 V for one tap at +31 and +300 mV, so two such taps reach about
-       0.56 V and push the output units toward triode. The bound must come
+     - The fullscale bench puts the high summing node at 0.22 to 0.24 V
+       for one tap at +31 and +300 mV (clean-clone sign-off run), so two
+       such taps reach about 0.47 V and push the output units toward triode. The bound must come
        from the peak current, and the four-tap runs at tt, ss_cold and
        ff_hot are on the pending list.
    * - S5

@@ -10,14 +10,13 @@ the typical corner, before the xschem cells existed, and are not kept.
 1. PMOS transconductance below the estimate
 ===========================================
 
-The plan sized MA and MB for a PMOS K' near 150 uA/V2. A square-law fit of
-sg13_lv_pmos (W = 10 um, L = 0.2 um, source at the well, 100 and 400 uA)
-gives 69 uA/V2 at tt, 76 at ss_cold, 56 at ss_hot and 64 at ff_hot, with
-|Vth| of 0.37, 0.45, 0.38 and 0.28 V. The NMOS gives 199, 232, 156 and
-163 uA/V2 and 0.29, 0.38, 0.29 and 0.18 V. At L = 0.13 um the fit gives
-|Vth| near 0.39 V and K' near 73 uA/V2. MA and MB were therefore made
-64 um wide for 700 uA at about 0.2 V of overdrive, and the replica
-12.8 um.
+The plan sized MA and MB for a PMOS K' near 150 uA/V2. The devices bench
+(square-law fit of W = 10 um, L = 0.2 um at 100 and 400 uA, source at the
+well, |Vds| = 0.6 V, hand runs at each corner) gives 66 uA/V2 at tt, 73 at
+ss_cold, 54 at ss_hot and 61 at ff_hot, with |Vth| of 0.37, 0.45, 0.38 and
+0.28 V. The NMOS gives 200, 233, 157 and 163 uA/V2 and 0.30, 0.39, 0.30
+and 0.20 V. MA and MB were therefore made 64 um wide at L = 0.13 um for
+700 uA at about 0.2 V of overdrive (later 98 um at 0.2 um, see entry 6).
 
 2. Sign switch at the V-I inputs limits the bandwidth
 =====================================================
@@ -67,3 +66,60 @@ dropped without an error, so each reference takes a let of its own. A
 vector made after an analysis belongs to that analysis's plot and is gone
 from the next one, so loop variables are made before the first analysis and
 each figure is printed right after its own analysis.
+
+6. Weight INL under mismatch from V-I length mismatch
+=====================================================
+
+In the first sign-off run (MA and MB at 64 um by 0.13 um, R_L = 150 ohm),
+15 of the 80 mismatch samples of the inl bench exceeded 0.5 LSB, the worst
+at 0.91 LSB (ff_hot, sample 18). The INL shape peaked at code 0, so the
+cause was an offset that keeps its sign when the weight changes sign. The
+offset before trim reached 1.69 LSB and the residual at code -31 after the
+trim 2.49 LSB, far above the 0.2 LSB that the kit's 2.2 mV um threshold
+figure gives for the V-I pairs. At L = 0.13 um the kit's length mismatch
+dominates the current mismatch of MA and MB.
+
+MA, MB, MA2 and MB2 were lengthened to 0.2 um (98 um wide, the replica
+19.6 um), which cut sample 18 at ff_hot from 0.91 to 0.38 LSB and the
+residual at -31 of sample 12 at ff_hot from 1.66 to 0.93 LSB (hand runs
+with the sign-off seeds). The longer pair lowered the bandwidth at ss_hot
+from 2.64 to 2.44 GHz, so R_L was lowered from 150 to 130 ohm, which gave
+2.61 GHz and a full scale of 196 mV at ss_hot (hand runs). The shorter
+replica threshold then moved the trim step at ff_hot to 0.34 LSB, so the
+trim unit was narrowed from 7.7 to 7.0 um, giving 0.18 LSB at ss_cold and
+0.31 LSB at ff_hot (hand runs of the trimdac bench, nominal).
+
+In the sign-off run of the clean clone with these changes, 4 of the 80
+samples still exceed 0.5 LSB, the worst at 0.60 LSB (ff_hot, sample 19),
+again with the shape of an offset that keeps its sign. The row stays on the
+list of open items after these two recorded attempts. An offset that
+reverses with the sign, or a trim that holds at both signs, is the next
+step.
+
+7. Comparator offset of the single-stage StrongARM
+==================================================
+
+A PMOS-input StrongARM at the trim common mode (0.12 V) and 1.08 V had too
+little gain ahead of its latch (about 1.2 to 1.7), because the input pair
+entered triode before the NMOS latch turned on, and the tail step kicked
+the gates behind the isolation switches by 0.24 V. Its offset sigma was
+about 2.5 mV at tt, against 4 mV for the worst of the samples (block runs
+in a scratch folder). The cell is now a two-stage dynamic comparator: a
+PMOS-input dynamic preamplifier with 32 um by 1.5 um inputs, an NMOS-input
+latch and a NOR latch for DOUT, with a 0.5 pF gate capacitor on each
+internal input to absorb the kick. Its offset is 1.11 mV sigma and 2.89 mV
+worst over 40 fixed-seed samples at tt (comparator_offset bench). At 0.35 V
+common mode and ss_hot its decision takes 2.52 ns, just over the half
+period at 200 MHz, so the trim clock should stay at 100 MHz for common
+modes above the trim point.
+
+8. Trim DAC unit tracking and switch saturation
+===============================================
+
+A single 1 um long unit source gained 28 % against the short-channel
+replica at ss_cold, which would break the 0.4 LSB step limit, so each unit
+is a stack of nine minimum-length segments. With the steering gates at VSS
+the switches sat in triode and added about 6 fF per unit to SA and SB, so
+the on level is an internal node at 0.2 VDD from an rppd divider. At ss the
+units then sit below their knee, which costs about 8 % of their current
+there (block bench runs in a scratch folder).

@@ -1,0 +1,57 @@
+* budget  source-node and summing-node capacitance and poles at code +31
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Core blocks wired as in gustapweight_core, with probes on SA and SUMP
+* ----------------------------------------------------------------------------
+
+vsupply  vdd   0    {vdd}
+ibias    vcm   0    140u
+rsourcep vcm   vinp 50
+rsourcen vcm   vinn 50
+vlow     low   0    0
+vhigh    high  0    {vdd}
+
+xsign    low cs1 cs2 vdd 0                               sign_switch
+xvi      vinp vinn cs1 cs2 sa sb vcm vdd 0               vi_pair
+xarray   sa sb high high high high high sumn sump vdd 0  weight_array
+xtrim    low low low low high vcm sa sb vdd 0            trim_dac
+xcmp     sump sumn low low dec vdd 0                     comparator
+xmux     sump sumn low dec tp tn cmpout vdd 0            test_mux
+xload    sump sumn 0                                     sum_load
+
+* three further taps at code 0, fed at IA from VCM
+.subckt budget_tap SUMP SUMN VCM VDD VSS
+xma  sa VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
+xmb  sb VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
+xarray sa sb VSS VSS VSS VSS VSS SUMN SUMP VDD VSS weight_array
+.ends budget_tap
+xtap1 sump sumn vcm vdd 0 budget_tap
+xtap2 sump sumn vcm vdd 0 budget_tap
+xtap3 sump sumn vcm vdd 0 budget_tap
+
+iprobes  0  sa    dc 0 ac 1
+iprobeo  0  sump  dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 1 1meg 1g
+let zs = v(sa)
+let ys_low = 1 / zs[0]
+let ys_high = 1 / zs[3]
+let cs_ff = imag(ys_high) / (2 * pi * 1e9) * 1e15
+let gs_ms = real(ys_low) * 1e3
+let fs_ghz = gs_ms * 1e-3 / (2 * pi * cs_ff * 1e-15) * 1e-9
+print cs_ff gs_ms fs_ghz
+alter iprobes acmag = 0
+alter iprobeo acmag = 1
+ac dec 1 1meg 1g
+let zo = v(sump)
+let yo_low = 1 / zo[0]
+let yo_high = 1 / zo[3]
+let csum_ff = imag(yo_high) / (2 * pi * 1e9) * 1e15
+let gout_ms = real(yo_low) * 1e3
+let fout_ghz = gout_ms * 1e-3 / (2 * pi * csum_ff * 1e-15) * 1e-9
+print csum_ff gout_ms fout_ghz
+.endc
+.end

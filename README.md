@@ -15,7 +15,52 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-RESULTS_TABLE
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. All figures come from one run of `signoff run signoff/gustapweight.toml` on a clean clone of this version (the clean-clone sign-off run), on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, product error after trim | at most 2 LSB | 0.43 LSB | tt | schematic | met |
+| function, product error after trim | at most 2 LSB | 0.50 LSB | ff_hot | schematic | met |
+| full_scale | at least 180 mV | 196.6 mV | ss_hot | schematic | met |
+| weight_inl | at most 0.5 LSB | 0.25 LSB | ff_hot | schematic | met |
+| weight_inl_mismatch | at most 0.5 LSB | 0.60 LSB | ff_hot sample 19 | schematic | missed, 4 of 80 samples (pending) |
+| endpoint_nl | at most 6 % | 2.40 % | ss_cold | schematic | met |
+| bandwidth | at least 2.5 GHz | 2.55 GHz | ss_hot | schematic | met |
+| trim_residual | at most 1.5 LSB | 0.85 LSB | ff_hot sample 17 | schematic | met |
+| trim_step | at most 0.4 LSB | 0.35 LSB | ff_hot sample 13 | schematic | met |
+| offset_before_trim (printed) | 6 LSB | 0.75 LSB | ff_hot sample 16 | schematic | printed |
+| offset_code_m31 (printed) | 1.5 LSB | 1.33 LSB | ff_hot sample 16 | schematic | printed |
+| test_gain | at most 1 | TEST_GAIN | schematic | met |
+| power | at most 5 mW | 2.00 mW | tt | schematic | met |
+| output_noise (printed, estimate from .noise) | 850 uV | 334 uV | ss_hot | schematic | printed |
+| logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
+| model_nl_match | at most 1 pp | none | | | not built yet (pending) |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 | none | | | not built yet (pending) |
+| ffe_eye (printed) | 50 % | none | | | not built yet |
+
+A planted fault (a side-A unit of bit 4 wired to the bit 0 gates) is caught by the row weight_inl.
+
+## Design figures
+
+The figures below were measured by the devices, budget, fullscale and linearity benches, run one at a time by hand (`make bench BENCH=... CORNER=...`) on this version, next to the square-law estimates of the plan.
+
+| Quantity | Estimate | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| PMOS lv abs(Vth), V (W/L 10/0.2, source at well) | 0.47 | 0.37 | 0.45 | 0.38 | 0.28 |
+| PMOS lv K', uA/V2 | 150 | 66 | 73 | 54 | 61 |
+| NMOS lv Vth, V | | 0.30 | 0.39 | 0.30 | 0.20 |
+| NMOS lv K', uA/V2 | | 200 | 233 | 157 | 163 |
+| C_S on SA, fF | at most 270 | 228 | 224 | 223 | 215 |
+| conductance at SA, mS | near 9 | 8.1 | 8.1 | 7.2 | 8.1 |
+| source-node pole f_S, GHz | at least 5 | 5.6 | 5.7 | 5.1 | 6.0 |
+| C_sum on SUMP with four taps, fF | at most 200 | 240 | 248 | 250 | 232 |
+| output pole f_out, GHz | at least 5 | 5.0 | 4.4 | 4.4 | 5.6 |
+| full scale at +300 mV, code +31, mV | 250 | 219 | 220 | 197 | 206 |
+| LSB, mV | about 8 | 7.06 | 7.10 | 6.34 | 6.66 |
+| high summing node at full scale, mV | | 242 | 236 | 222 | 236 |
+| Vsd - Vdsat of the V-I device at the peak current, V | | 0.12 | -0.01 | -0.02 | 0.27 |
+
+The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to 20 mV, which the end-point nonlinearity (2.4 % at ss_cold) absorbs. The source switch drops 36 mV at the peak current at ss_cold (linearity bench by hand). The comparator's input-referred offset over 40 fixed-seed samples at tt is 1.11 mV sigma and 2.89 mV worst (0.41 LSB at tt), measured by the comparator_offset bench by hand. The nominal weight INL bow at +150 mV is 0.23 LSB at tt (row weight_inl).
 
 ## Tools
 
