@@ -129,7 +129,7 @@ Residual offset after trim, mismatch        <= 1.5 LSB  0.85 LSB    ff_hot
 Offset before trim, mismatch (printed)      --          0.75 LSB    ff_hot
 Offset at code -31 after trim (printed)     --          1.33 LSB    ff_hot
 Trim step, mismatch                         <= 0.4 LSB  0.35 LSB    ff_hot
-Test-mode gain match (ratio to its bound)   <= 1        TEST_GAIN
+Test-mode gain match (ratio to its bound)   <= 1        0.11        ss_cold
 Power at 1.2 V                              <= 5 mW     2.00 mW     tt
 Output noise, 1 MHz to 10 GHz (estimate)    --          334 uV rms  ss_hot
 ==========================================  ==========  ==========  ==============

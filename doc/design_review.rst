@@ -100,7 +100,8 @@ or run that covers it.
      - moderate
      - The testmode bench runs the start-up trim and stops CLK after
        TRIM_DONE.
-     - Row test_gain at every corner.
+     - Row test_gain at every corner, worst 0.11 at ss_cold (clean-clone
+       sign-off run).
    * - R10
      - A 0.30 LSB trim step exceeds 0.4 LSB at ss_hot with 2 % DAC units.
      - moderate

@@ -12,8 +12,8 @@ the typical corner, before the xschem cells existed, and are not kept.
 
 The plan sized MA and MB for a PMOS K' near 150 uA/V2. The devices bench
 (square-law fit of W = 10 um, L = 0.2 um at 100 and 400 uA, source at the
-well, |Vds| = 0.6 V, hand runs at each corner) gives 66 uA/V2 at tt, 73 at
-ss_cold, 54 at ss_hot and 61 at ff_hot, with |Vth| of 0.37, 0.45, 0.38 and
+well, abs(Vds) = 0.6 V, hand runs at each corner) gives 66 uA/V2 at tt, 73 at
+ss_cold, 54 at ss_hot and 61 at ff_hot, with abs(Vth) of 0.37, 0.45, 0.38 and
 0.28 V. The NMOS gives 200, 233, 157 and 163 uA/V2 and 0.30, 0.39, 0.30
 and 0.20 V. MA and MB were therefore made 64 um wide at L = 0.13 um for
 700 uA at about 0.2 V of overdrive (later 98 um at 0.2 um, see entry 6).

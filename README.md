@@ -30,7 +30,7 @@ The table below holds every row of the specification with the worst figure over 
 | trim_step | at most 0.4 LSB | 0.35 LSB | ff_hot sample 13 | schematic | met |
 | offset_before_trim (printed) | 6 LSB | 0.75 LSB | ff_hot sample 16 | schematic | printed |
 | offset_code_m31 (printed) | 1.5 LSB | 1.33 LSB | ff_hot sample 16 | schematic | printed |
-| test_gain | at most 1 | TEST_GAIN | schematic | met |
+| test_gain | at most 1 | 0.11 | ss_cold | schematic | met |
 | power | at most 5 mW | 2.00 mW | tt | schematic | met |
 | output_noise (printed, estimate from .noise) | 850 uV | 334 uV | ss_hot | schematic | printed |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
