@@ -2,12 +2,13 @@
 # Makefile    gustapweight build, benches and tests
 # ==============================================================================
 
-CELLS   := vi_pair weight_array sum_load sign_switch trim_dac comparator test_mux
-XSCHEM  := xschem --rcfile cells/xschemrc -q -x --tcl 'set undo_type memory'
-CONFIG  := signoff/gustapweight.toml
-BENCH   ?= function
-CORNER  ?= tt
-PYTHON  ?= python3
+CELLS     := vi_pair weight_array sum_load sign_switch trim_dac comparator test_mux
+GENERATED := weight_array trim_dac comparator
+XSCHEM    := xschem --rcfile cells/xschemrc -q -x --tcl 'set undo_type memory'
+CONFIG    := signoff/gustapweight.toml
+BENCH     ?= function
+CORNER    ?= tt
+PYTHON    ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
@@ -38,6 +39,8 @@ cells/comparator.sch: cells/comparator.py
 symbols: $(CELLS:%=cells/%.sch)
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do $(XSCHEM) --command 'xschem make_symbol; exit' cells/$$cell.sch || exit 1; done
+	# make_symbol saves the schematic again, so the typed-out ones are typed out anew
+	for cell in $(GENERATED); do $(PYTHON) cells/$$cell.py || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Logic
