@@ -20,15 +20,7 @@ xcmp     sump sumn low low dec vdd 0                     comparator
 xmux     sump sumn low dec tp tn cmpout vdd 0            test_mux
 xload    sump sumn 0                                     sum_load
 
-* three further taps at code 0, fed at IA from VCM
-.subckt budget_tap SUMP SUMN VCM VDD VSS
-xma  sa VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
-xmb  sb VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
-xarray sa sb VSS VSS VSS VSS VSS SUMN SUMP VDD VSS weight_array
-.ends budget_tap
-xtap1 sump sumn vcm vdd 0 budget_tap
-xtap2 sump sumn vcm vdd 0 budget_tap
-xtap3 sump sumn vcm vdd 0 budget_tap
+.include further_taps.spice
 
 iprobes  0  sa    dc 0 ac 1
 iprobeo  0  sump  dc 0 ac 0
