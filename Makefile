@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS     := vi_pair weight_array sum_load sign_switch trim_dac comparator test_mux
-GENERATED := weight_array trim_dac comparator
+GENERATED := vi_pair weight_array trim_dac comparator
 XSCHEM    := xschem --rcfile cells/xschemrc -q -x --tcl 'set undo_type memory'
 CONFIG    := signoff/gustapweight.toml
 BENCH     ?= function
@@ -27,6 +27,9 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 	$(XSCHEM) -n -s -o build/cells -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+cells/vi_pair.sch: cells/vi_pair.py
+	$(PYTHON) $<
+
 cells/weight_array.sch: cells/weight_array.py
 	$(PYTHON) $<
 
@@ -38,7 +41,7 @@ cells/comparator.sch: cells/comparator.py
 
 symbols: $(CELLS:%=cells/%.sch)
 	@mkdir -p $(HOME)/.xschem
-	for cell in $(CELLS); do $(XSCHEM) --command 'xschem make_symbol; exit' cells/$$cell.sch || exit 1; done
+	for cell in $(CELLS); do rm -f cells/$$cell.sym; $(XSCHEM) --command 'xschem make_symbol; exit' cells/$$cell.sch || exit 1; done
 	# make_symbol saves the schematic again, so the typed-out ones are typed out anew
 	for cell in $(GENERATED); do $(PYTHON) cells/$$cell.py || exit 1; done
 

@@ -1,12 +1,15 @@
 * ============================================================================
-* core_harness.spice    core, shared load and its surroundings
+* core_harness.spice    core on its summing node, with its surroundings
 * ============================================================================
 * Static benches alter the level sources from .control. The tester pins
-* carry their 1 Mohm and 10 pF although test mode is off.
+* carry their 1 Mohm and 10 pF although test mode is off, and the
+* comparator is isolated.
 
 .include $ROOT/netlist/gustapweight_core.spice
+.include $ROOT/netlist/gustapweight_node.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vin=0.3 w0=1 w1=1 w2=1 w3=1 w4=1 w5=0 t0=0 t1=0 t2=0 t3=0 t4=1
+.param vin=0.3 weight=31 trim=16 th=0
 
 * ----------------------------------------------------------------------------
 * Supply, bias, preceding stage
@@ -23,18 +26,25 @@ rsourcen  inn   vinn  50
 * ----------------------------------------------------------------------------
 * Code levels through a buffer's 200 ohm
 * ----------------------------------------------------------------------------
+* The weight and the trim code are each one source, vweight (-31 to +31) and
+* vtrim (0 to 31), and the bits follow them as logic levels, so a code sweep
+* is one dc analysis that starts each point from the last.
 
-vw0  w0s  0  {w0*vdd}
-vw1  w1s  0  {w1*vdd}
-vw2  w2s  0  {w2*vdd}
-vw3  w3s  0  {w3*vdd}
-vw4  w4s  0  {w4*vdd}
-vw5  w5s  0  {w5*vdd}
-vt0  t0s  0  {t0*vdd}
-vt1  t1s  0  {t1*vdd}
-vt2  t2s  0  {t2*vdd}
-vt3  t3s  0  {t3*vdd}
-vt4  t4s  0  {t4*vdd}
+vweight  weight  0  {weight}
+vtrim    trim    0  {trim}
+.func bit(code, k) {floor((abs(code) + 0.5) / 2 ** k) - 2 * floor((abs(code) + 0.5) / 2 ** (k + 1))}
+bw0  w0s  0  v = {vdd} * bit(v(weight), 0)
+bw1  w1s  0  v = {vdd} * bit(v(weight), 1)
+bw2  w2s  0  v = {vdd} * bit(v(weight), 2)
+bw3  w3s  0  v = {vdd} * bit(v(weight), 3)
+bw4  w4s  0  v = {vdd} * bit(v(weight), 4)
+bw5  w5s  0  v = {vdd} * (v(weight) < -0.5 ? 1 : 0)
+bt0  t0s  0  v = {vdd} * bit(v(trim), 0)
+bt1  t1s  0  v = {vdd} * bit(v(trim), 1)
+bt2  t2s  0  v = {vdd} * bit(v(trim), 2)
+bt3  t3s  0  v = {vdd} * bit(v(trim), 3)
+bt4  t4s  0  v = {vdd} * bit(v(trim), 4)
+vth  ths  0  {th*vdd}
 rw0  w0s  w0  200
 rw1  w1s  w1  200
 rw2  w2s  w2  200
@@ -46,17 +56,19 @@ rt1  t1s  t1  200
 rt2  t2s  t2  200
 rt3  t3s  t3  200
 rt4  t4s  t4  200
+rth  ths  th  200
 vclk     clk    0  0
-vcmpen   cmpen  0  0
+vcmpreq  cmpreq 0  0
 vtesten  testen 0  0
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut  vinp vinn vcm w0 w1 w2 w3 w4 w5 t0 t1 t2 t3 t4 clk cmpen testen dec
-+     sump sumn tp tn cmpout vdd 0 gustapweight_core
-xload sump sumn 0 sum_load
+xdut  vinp vinn vcm w0 w1 w2 w3 w4 w5 t0 t1 t2 t3 t4 th sump sumn vdd 0
++     gustapweight_core
+xnode sump sumn clk cmpreq cmpreq testen dec tp tn cmpout vdd 0
++     gustapweight_node
 
 rtp   tp     0  1meg
 ctp   tp     0  10p

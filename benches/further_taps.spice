@@ -1,14 +1,16 @@
 * ============================================================================
 * further_taps.spice    three further taps at code 0 on the summing node
 * ============================================================================
-* Each array's source nodes are fed at IA by a copy of MA biased from VCM.
+* Each further core has its own bias and holds its inputs at its own VCM,
+* so its V-I pair runs at IA and its array dumps all of it, exactly as a
+* joined tap after its trim with W = 0.
 
-.subckt further_tap SUMP SUMN VCM VDD VSS
-xma  sa VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
-xmb  sb VCM VDD VDD sg13_lv_pmos w=98u l=0.2u ng=8 as=22.3p ad=18.6p ps=126u pd=101u
-xarray sa sb VSS VSS VSS VSS VSS SUMN SUMP VDD VSS weight_array
+.subckt further_tap SUMP SUMN VDD VSS
+ibias  vcm 0 140u
+xcore  vcm vcm vcm VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS
++      SUMP SUMN VDD VSS gustapweight_core
 .ends further_tap
 
-xtap1 sump sumn vcm vdd 0 further_tap
-xtap2 sump sumn vcm vdd 0 further_tap
-xtap3 sump sumn vcm vdd 0 further_tap
+xtap1 sump sumn vdd 0 further_tap
+xtap2 sump sumn vdd 0 further_tap
+xtap3 sump sumn vdd 0 further_tap

@@ -20,16 +20,16 @@ end
 * expression that holds two of them.
 alter vdiff dc = -0.3
 op
-let ma_vsd = @n.xdut.xvi.xma1.nsg13_lv_pmos[vds]
-let ma_vdsat = @n.xdut.xvi.xma1.nsg13_lv_pmos[vdss]
+let ma_vsd = @n.xdut.xvi.xma1_0.nsg13_lv_pmos[vds]
+let ma_vdsat = @n.xdut.xvi.xma1_0.nsg13_lv_pmos[vdss]
 let ma_margin_v = ma_vsd - ma_vdsat
 let sa_v = v(xdut.sa)
 let switch_drop_mv = (v(vdd) - v(xdut.cs1)) * 1000
 print ma_margin_v sa_v switch_drop_mv
 alter vdiff dc = 0.3
 op
-let mb_vsd = @n.xdut.xvi.xmb1.nsg13_lv_pmos[vds]
-let mb_vdsat = @n.xdut.xvi.xmb1.nsg13_lv_pmos[vdss]
+let mb_vsd = @n.xdut.xvi.xmb1_0.nsg13_lv_pmos[vds]
+let mb_vdsat = @n.xdut.xvi.xmb1_0.nsg13_lv_pmos[vdss]
 let mb_margin_v = mb_vsd - mb_vdsat
 let sb_v = v(xdut.sb)
 print mb_margin_v sb_v

@@ -2,29 +2,25 @@
 .include core_harness.spice
 .param vin=0
 .option method=gear reltol=1e-4
+.save v(sump) v(sumn) v(trim)
 
 .control
 set num_threads=1
-let supply = @vsupply[dc]
-let trim = 0
-while trim lt 32
-  alter vt0 dc = supply * (trim % 2)
-  alter vt1 dc = supply * (floor(trim / 2) % 2)
-  alter vt2 dc = supply * (floor(trim / 4) % 2)
-  alter vt3 dc = supply * (floor(trim / 8) % 2)
-  alter vt4 dc = supply * (floor(trim / 16) % 2)
-  op
-  let vout = v(sump) - v(sumn)
-  echo "point $&trim $&vout" >> trimdac_points.txt
-  let trim = trim + 1
+
+* trim sweep, each point from the last
+dc vtrim 0 31 1
+let vout = v(sump) - v(sumn)
+let codes = v(trim)
+let index = 0
+while index lt length(vout)
+  let code = codes[index]
+  let output = vout[index]
+  echo "point $&code $&output" >> trimdac_points.txt
+  let index = index + 1
 end
 
-* LSB from the full-scale product at mid-scale trim
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = supply
+* LSB from the full-scale product at the balanced mid code
+alter vtrim dc = 16
 alter vdiff dc = 0.3
 op
 let vout = v(sump) - v(sumn)

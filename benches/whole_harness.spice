@@ -33,8 +33,9 @@ rrst    rsts    rst_n   200
 rtesten testens test_en 200
 rclk    clks    clk     50
 
-xdut  vinp vinn vcm w0 w1 w2 w3 w4 w5 clk rst_n test_en
-+     sump sumn tp tn cmpout trim_done vdd 0 gustapweight
+* One tap alone, so no further request reaches CMP_REQ_IN.
+xdut  vinp vinn vcm w0 w1 w2 w3 w4 w5 clk rst_n test_en 0
++     sump sumn tp tn cmpout dec trim_done vdd 0 gustapweight
 
 * ----------------------------------------------------------------------------
 * Tester loads

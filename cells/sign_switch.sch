@@ -6,26 +6,26 @@ S {}
 E {}
 T {sign_switch  source switches of the two V-I pairs} 0 -360 0 0 0.4 0.4 {}
 T {SGN low powers the straight pair (CS1), SGN high the crossed pair (CS2).} 0 -310 0 0 0.22 0.22 {}
-T {1.4 to 2.2 mA through 20 ohm:} 200 80 0 0 0.2 0.2 {}
-T {40 mV of headroom and 12 % of gm} 200 100 0 0 0.2 0.2 {}
+T {1.6 to 2.5 mA through 10 ohm:} 200 80 0 0 0.2 0.2 {}
+T {about 20 mV of headroom at the peak} 200 100 0 0 0.2 0.2 {}
 T {matched to MS1} 400 80 0 0 0.2 0.2 {}
 T {first inverter, small input load} 600 80 0 0 0.2 0.2 {}
-T {drives 160 fF of switch gate in 0.2 ns} 800 80 0 0 0.2 0.2 {}
+T {drives 320 fF of switch gate in 0.4 ns} 800 80 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -240 0 0 {name=p1 lab=SGN}
 C {iopin.sym} 0 -210 0 1 {name=p2 lab=CS1}
 C {iopin.sym} 0 -180 0 1 {name=p3 lab=CS2}
 C {iopin.sym} 0 -150 0 1 {name=p4 lab=VDD}
 C {iopin.sym} 0 -120 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS1 l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS1 l=0.13u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=24.6p ad=22.8p ps=140u pd=128u}
+as=48.6p ad=45.6p ps=269.7u pd=249.1u}
 C {lab_pin.sym} 220 30 0 1 {name=l1 lab=CS1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=SGNBUF}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MS2 l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MS2 l=0.13u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=24.6p ad=22.8p ps=140u pd=128u}
+as=48.6p ad=45.6p ps=269.7u pd=249.1u}
 C {lab_pin.sym} 420 30 0 1 {name=l5 lab=CS2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=SGNB}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}

@@ -1,11 +1,11 @@
 * ============================================================================
-* gustapweight_core.spice    analog blocks of one tap, no load
+* gustapweight_core.spice    analog blocks of one tap
 * ============================================================================
-* The summing load is shared by the taps, so it sits one level up. Further
-* taps join SUMP and SUMN as this cell.
+* The core puts only array drains on SUMP and SUMN. Load, comparator and
+* test mux belong to the summing node, which further taps share.
 
-.subckt gustapweight_core VINP VINN VCM W0 W1 W2 W3 W4 W5 T0 T1 T2 T3 T4
-+ CLK CMP_EN TEST_EN DEC SUMP SUMN TP TN CMP_OUT VDD VSS
+.subckt gustapweight_core VINP VINN VCM W0 W1 W2 W3 W4 W5 T0 T1 T2 T3 T4 TH
++ SUMP SUMN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Sign and V-I conversion
@@ -22,13 +22,6 @@ xvi     VINP VINN cs1 cs2 sa sb VCM VDD VSS       vi_pair
 * weight lifts SUMP above SUMN.
 
 xarray  sa sb W0 W1 W2 W3 W4 SUMN SUMP VDD VSS    weight_array
-xtrim   T0 T1 T2 T3 T4 VCM sa sb VDD VSS          trim_dac
-
-* ----------------------------------------------------------------------------
-* Comparator and test path
-* ----------------------------------------------------------------------------
-
-xcmp    SUMP SUMN CLK CMP_EN DEC VDD VSS          comparator
-xmux    SUMP SUMN TEST_EN DEC TP TN CMP_OUT VDD VSS test_mux
+xtrim   T0 T1 T2 T3 T4 TH VCM sa sb VDD VSS       trim_dac
 
 .ends gustapweight_core

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt trim_logic CLK RST_N DEC TEST_EN W0 W1 W2 W3 W4 W5
-+ WC0 WC1 WC2 WC3 WC4 WC5 T0 T1 T2 T3 T4 CMP_EN TRIM_DONE VDD VSS
++ WC0 WC1 WC2 WC3 WC4 WC5 T0 T1 T2 T3 T4 CMP_REQ TRIM_DONE VDD VSS
 
 * ----------------------------------------------------------------------------
 * Input sensing
@@ -31,7 +31,7 @@ asense [%vd(CLK VSS) %vd(RST_N VSS) %vd(DEC VSS) %vd(TEST_EN VSS)
 
 alogic [clk_d rst_n_d dec_d test_en_d w5_d w4_d w3_d w2_d w1_d w0_d]
 +      [wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d t4_d t3_d t2_d t1_d t0_d
-+       cmp_en_d trim_done_d]
++       cmp_req_d trim_done_d]
 +      trim_logic_rtl
 
 .model trim_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=100p
@@ -43,10 +43,10 @@ alogic [clk_d rst_n_d dec_d test_en_d w5_d w4_d w3_d w2_d w1_d w0_d]
 * kit's own buffers.
 
 adrive [wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d t4_d t3_d t2_d t1_d t0_d
-+       cmp_en_d trim_done_d]
++       cmp_req_d trim_done_d]
 +      [%vd(wc5_g VSS) %vd(wc4_g VSS) %vd(wc3_g VSS) %vd(wc2_g VSS)
 +       %vd(wc1_g VSS) %vd(wc0_g VSS) %vd(t4_g VSS)  %vd(t3_g VSS)
-+       %vd(t2_g VSS)  %vd(t1_g VSS)  %vd(t0_g VSS)  %vd(cmp_en_g VSS)
++       %vd(t2_g VSS)  %vd(t1_g VSS)  %vd(t0_g VSS)  %vd(cmp_req_g VSS)
 +       %vd(trim_done_g VSS)]
 +      trim_logic_drive
 
@@ -68,7 +68,7 @@ xbuf_t1        T1        t1_g        VDD VSS sg13g2_buf_2
 xbuf_t2        T2        t2_g        VDD VSS sg13g2_buf_2
 xbuf_t3        T3        t3_g        VDD VSS sg13g2_buf_2
 xbuf_t4        T4        t4_g        VDD VSS sg13g2_buf_2
-xbuf_cmp_en    CMP_EN    cmp_en_g    VDD VSS sg13g2_buf_2
+xbuf_cmp_req   CMP_REQ   cmp_req_g   VDD VSS sg13g2_buf_2
 xbuf_trim_done TRIM_DONE trim_done_g VDD VSS sg13g2_buf_2
 
 .ends trim_logic

@@ -14,7 +14,7 @@ module trim_ctrl (
     input  logic [5:0] w_pin,
     output logic [5:0] w_core,
     output logic [4:0] trim,
-    output logic       cmp_en,
+    output logic       cmp_req,
     output logic       trim_done
 );
 
@@ -78,6 +78,6 @@ module trim_ctrl (
         else if (trim_done) w_core = w_pin;
         else                w_core = WEIGHT_TRIM;
 
-    assign cmp_en = rst_n & (trim_done ? test_en : 1'b1);
+    assign cmp_req = rst_n & (trim_done ? test_en : 1'b1);
 
 endmodule

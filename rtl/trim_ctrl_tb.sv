@@ -27,7 +27,7 @@ module trim_ctrl_tb;
     logic [5:0] w_pin   = 6'b000000;
     logic [5:0] w_core;
     logic [4:0] trim;
-    logic       cmp_en;
+    logic       cmp_req;
     logic       trim_done;
 
     trim_ctrl dut (
@@ -38,7 +38,7 @@ module trim_ctrl_tb;
         .w_pin     (w_pin),
         .w_core    (w_core),
         .trim      (trim),
-        .cmp_en    (cmp_en),
+        .cmp_req    (cmp_req),
         .trim_done (trim_done)
     );
 
@@ -73,13 +73,13 @@ module trim_ctrl_tb;
     endfunction
 
     always @(negedge clk)
-        if (cmp_en === 1'b1) begin
+        if (cmp_req === 1'b1) begin
             if (w_core === WEIGHT_TRIM && !$isunknown(trim)
                     && $realtime - weight_since >= SETTLE_PERIODS * period)
                 dec <= difference(offset_q, trim) > 0;
             else
                 dec <= 1'bx;
-        end else if (cmp_en !== 1'b0) begin
+        end else if (cmp_req !== 1'b0) begin
             dec <= 1'bx;
         end
 
@@ -121,7 +121,7 @@ module trim_ctrl_tb;
     endtask
 
     task automatic count_unknowns(input string when);
-        logic [12:0] outputs = {w_core, trim, cmp_en, trim_done};
+        logic [12:0] outputs = {w_core, trim, cmp_req, trim_done};
         int          unknown = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
@@ -133,7 +133,7 @@ module trim_ctrl_tb;
     task automatic check_reset(input string when);
         check(w_core === 6'b000000, $sformatf("w_core %b %s", w_core, when));
         check(trim === TRIM_MID,    $sformatf("trim %b %s", trim, when));
-        check(cmp_en === 1'b0,      $sformatf("cmp_en %b %s", cmp_en, when));
+        check(cmp_req === 1'b0,      $sformatf("cmp_req %b %s", cmp_req, when));
         check(trim_done === 1'b0,   $sformatf("trim_done %b %s", trim_done, when));
     endtask
 
@@ -147,8 +147,8 @@ module trim_ctrl_tb;
               $sformatf("%s: trim_done %b", where, trim_done));
         check(w_core === (done ? w_pin : WEIGHT_TRIM),
               $sformatf("%s: w_core %b with w_pin %b", where, w_core, w_pin));
-        check(cmp_en === (done ? test_en : 1'b1),
-              $sformatf("%s: cmp_en %b with test_en %b", where, cmp_en, test_en));
+        check(cmp_req === (done ? test_en : 1'b1),
+              $sformatf("%s: cmp_req %b with test_en %b", where, cmp_req, test_en));
     endtask
 
     task automatic check_result(input int offset, input string label);
@@ -197,7 +197,7 @@ module trim_ctrl_tb;
                 check_edge(offset, edge_count, label);
                 if (trim_done === 1'b1 && done_edge == 0) done_edge = edge_count;
                 if (show)
-                    $display("  %4d  %5b  %9b  %6b  %6b", edge_count, trim, trim_done, w_core, cmp_en);
+                    $display("  %4d  %5b  %9b  %6b  %6b", edge_count, trim, trim_done, w_core, cmp_req);
             end
 
             if (edge_count == pause_edge) begin
@@ -243,7 +243,7 @@ module trim_ctrl_tb;
         for (int level = 0; level < 4; level++) begin
             test_en = level[0];
             #1;
-            check(cmp_en === test_en, $sformatf("%s: cmp_en %b with test_en %b", label, cmp_en, test_en));
+            check(cmp_req === test_en, $sformatf("%s: cmp_req %b with test_en %b", label, cmp_req, test_en));
         end
     endtask
 
@@ -268,7 +268,7 @@ module trim_ctrl_tb;
 
         // Cycle timing
         $display("Trim at offset +5.25 steps, 100 MHz, edges counted from the rise of rst_n");
-        $display("  edge   trim  trim_done  w_core  cmp_en");
+        $display("  edge   trim  trim_done  w_core  cmp_req");
         run_trim(21, 2.0, 12, 0, -1, 0, 1'b0, 1'b1, "timing");
 
         // Offset sweep, both signs and beyond the range
@@ -297,7 +297,7 @@ module trim_ctrl_tb;
         #1 check_reset("rst_n asserted with the clock stopped");
         rst_n = 1'b1;
         #100;
-        check(w_core === WEIGHT_TRIM && cmp_en === 1'b1 && trim === TRIM_MID && trim_done === 1'b0,
+        check(w_core === WEIGHT_TRIM && cmp_req === 1'b1 && trim === TRIM_MID && trim_done === 1'b0,
               "released with the clock stopped: weight not held at +31");
         clock_on = 1'b1;
 
