@@ -9,12 +9,14 @@ CONFIG    := signoff/gustapweight.toml
 BENCH     ?= function
 CORNER    ?= tt
 PYTHON    ?= python3
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols rtl main bench test logic signoff clean
+.PHONY: all netlists symbols layout rtl main bench test logic signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ------------------------------------------------------------------------------
 # Cells
@@ -41,6 +43,20 @@ symbols: $(CELLS:%=cells/%.sch)
 	for cell in $(CELLS); do $(XSCHEM) --command 'xschem make_symbol; exit' cells/$$cell.sch || exit 1; done
 	# make_symbol saves the schematic again, so the typed-out ones are typed out anew
 	for cell in $(GENERATED); do $(PYTHON) cells/$$cell.py || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: build/layout/sum_load.gds
+
+build/layout/sum_load.gds: layout/sum_load.tcl layout/extblock.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/sum_load.tcl
+	$(KLAYOUT) -r layout/extblock.py -rd source=build/layout/sum_load_magic.gds -rd target=$@
+
+doc/sum_load_layout.png: build/layout/sum_load.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -64,13 +64,14 @@ The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the chip machine, together with ngspice 45 (with d_cosim for Icarus), xschem, Icarus Verilog and the IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the chip machine, together with ngspice 45 (with d_cosim for Icarus), xschem, Icarus Verilog, Magic, KLayout and the IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make main` | builds the cell netlists and the trim logic, then runs the function bench (whole IP with the trim logic acting) at the typical corner |
+| `make layout` | draws the summing load in Magic and writes its GDS under `build/layout/` |
 | `make test` | builds everything, runs the unit tests and the trim-logic testbench, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `make bench BENCH=inl CORNER=ss_hot` runs one bench at one corner while designing.
@@ -81,6 +82,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols; `weight_array.sch`, `trim_dac.sch` and `comparator.sch` are typed out by the script of the same name beside them |
 | `netlist/` | `gustapweight_core` (analog blocks of one tap), `trim_logic` (trim_ctrl co-simulated in Icarus), `gustapweight_tap` (a tap without a load) and `gustapweight` (one tap with the summing load), as SPICE subcircuits |
+| `layout/` | one Magic script per drawn block, the EXTBlock step that the rppd GDS needs, and the plot script for `doc/` |
 | `rtl/` | `trim_ctrl.sv` and its self-checking testbench |
 | `benches/` | ngspice decks of the sign-off benches; the whole-IP stimuli are typed out by `stimulus.py` |
 | `measure/` | the figures computed from bench output (end-point line, INL, -3 dB point, product error, gain ratio) |
@@ -90,4 +92,4 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 
 ## Not done yet
 
-The kit's latch-up rule LU.b and the wide-line spacing rules were to be measured by a script of the project's own. No block is drawn yet, and once blocks are drawn signoff's drc runs the kit's main and extra rule decks, which hold both rules. The project writes no check that signoff makes, so this item stays open. Every other open item is in `signoff/pending`.
+The kit's latch-up rule LU.b and the wide-line spacing rules were to be measured by a script of the project's own. For the drawn blocks signoff's drc runs the kit's main and extra rule decks, which hold both rules. The project writes no check that signoff makes, so this item stays open. Every other open item is in `signoff/pending`.
