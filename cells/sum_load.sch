@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {sum_load  rppd summing load, shared by the taps} 0 -420 0 0 0.4 0.4 {}
-T {12 um by 5.4 um a side, nine times the first cut's area at the same 0.45 squares,
-so the sides match to about 0.27 % sigma instead of 0.84 %} 0 -380 0 0 0.25 0.25 {}
-T {the end resistance falls with width, so a side is 123 ohm at tt (first cut 134 ohm)
-and load_l is the value to retune} 0 -340 0 0 0.25 0.25 {}
+T {12 um by 4.9 um a side, about eight times the first cut's area, so the sides
+match to about 0.27 % sigma instead of 0.84 %} 0 -380 0 0 0.25 0.25 {}
+T {load_l sets full scale against the output pole: 4.9 um gives about 112 ohm at tt
+and near 198 mV full scale at ss_hot with IA at 770 uA} 0 -340 0 0 0.25 0.25 {}
 T {each side is two 6 um segments in parallel, drawn D P N N P D about one centre} 0 -290 0 0 0.25 0.25 {}
 T {dummies are segments too, at both ends of the row and tied to VSS} 0 -265 0 0 0.25 0.25 {}
 T {wide body keeps the 2 mA peak well under the kit's current density} 0 -240 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} 700 -420 0 0 {name=SIZES only_toplevel=false value=".param load_w=12e-6 load_l=5.4e-6 segment_w=\{load_w/2\}"}
+C {devices/code_shown.sym} 700 -420 0 0 {name=SIZES only_toplevel=false value=".param load_w=12e-6 load_l=4.9e-6 segment_w=\{load_w/2\}"}
 C {iopin.sym} 0 -120 0 1 {name=p1 lab=SUMP}
 C {iopin.sym} 0 -90 0 1 {name=p2 lab=SUMN}
 C {iopin.sym} 0 -60 0 1 {name=p3 lab=VSS}

@@ -159,4 +159,12 @@ rppd('RTOP', XL, YL + 100, 'VDD', 'STEER_LOW', 'VSS', 1.0, 43)
 rppd('RBOT', XL + 200, YL + 100, 'STEER_LOW', 'VSS', 'VSS', 1.0, 10.5)
 mos('pmos', 'MDEC', XL + 450, YL + 100, 'VDD', 'STEER_LOW', 'VDD', 'VDD', 10, 5)
 
+# wire estimates
+text('wire estimates until drawn: the SA and SB runs to the array', XL + 700, YL)
+for index, net in enumerate(('SA', 'SB')):
+    x = XL + 700 + 120 * index
+    lines.append(f'C {{sg13g2_pr/cap_cpara.sym}} {x} {YL + 100} 0 0 {{name=CW{net} model=cparasitic C=10f spiceprefix=X}}')
+    label(x, YL + 70, net, 1)
+    label(x, YL + 130, 'VSS', 1)
+
 open(OUT, 'w').write('\n'.join(lines) + '\n')

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 set load_width      12.0
-set load_length     5.4
+set load_length     4.9
 set segments        2
 
 set segment_width   [expr {$load_width / $segments}]
