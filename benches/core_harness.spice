@@ -28,10 +28,11 @@ rsourcen  inn   vinn  50
 * ----------------------------------------------------------------------------
 * The weight and the trim code are each one source, vweight (-31 to +31) and
 * vtrim (0 to 31), and the bits follow them as logic levels, so a code sweep
-* is one dc analysis that starts each point from the last.
+* is one analysis with one mismatch draw. vtrim also carries a PWL that a
+* deck can replace, because its dc sweep fails to converge at every step.
 
 vweight  weight  0  {weight}
-vtrim    trim    0  {trim}
+vtrim    trim    0  dc {trim} pwl(0 {trim} 1 {trim})
 .func bit(code, k) {floor((abs(code) + 0.5) / 2 ** k) - 2 * floor((abs(code) + 0.5) / 2 ** (k + 1))}
 bw0  w0s  0  v = {vdd} * bit(v(weight), 0)
 bw1  w1s  0  v = {vdd} * bit(v(weight), 1)
