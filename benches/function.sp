@@ -1,12 +1,14 @@
 * function  products of the whole IP after the start-up trim
 .include function_stimulus.spice
 .include whole_harness.spice
+* The print step sets the largest time step, and 0.25 ns resolves every
+* edge that the measurement reads.
 .option method=gear reltol=1e-4
 .save v(sump) v(sumn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done)
 
 .control
 set num_threads=1
-tran 20p 290n
+tran 0.25n 290n
 let vout = v(sump) - v(sumn)
 let vin = v(vdiffs)
 let w0 = v(w0)

@@ -57,11 +57,14 @@ def function():
 
 
 def trim():
+    # TRIM_DONE rises near 105 ns, so the clock stops after its edge at 115 ns
+    # and the states that follow are held with no clock edge in them.
     done = 130e-9
-    schedule = [(0.0, 0.0, 31), (done + 20e-9, 0.0, -31), (done + 40e-9, 0.3, 31)]
+    schedule = [(0.0, 0.0, 31), (done + 10e-9, 0.0, -31), (done + 20e-9, 0.3, 31)]
     lines = [pwl("vdiff", "vdiffs", [(time, volts) for time, volts, _ in schedule], scale="")]
     lines += weight_sources([(time, code) for time, _, code in schedule])
-    lines += [pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]), clock(), "vtesten testens 0 0", f".param stop_time={done * 1e9 + 60:.3f}n"]
+    lines += [pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]), clock(stop=done - 5e-9), "vtesten testens 0 0",
+              f".param stop_time={done * 1e9 + 30:.3f}n"]
     return deck_text("trim stimulus: start-up trim, then codes +31 and -31 at zero input, then full scale", lines)
 
 

@@ -1,12 +1,14 @@
 * testmode  gain at the test pins against the normal gain, every code
 .include testmode_stimulus.spice
 .include whole_harness.spice
+* The print step sets the largest time step, and 0.25 ns resolves every
+* edge that the measurement reads.
 .option method=gear reltol=1e-4
 .save v(sump) v(sumn) v(tp) v(tn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done) v(test_en)
 
 .control
 set num_threads=1
-tran 50p 2110n
+tran 0.25n 2110n
 let vout = v(sump) - v(sumn)
 let vtest = v(tp) - v(tn)
 let vin = v(vdiffs)
