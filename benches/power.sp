@@ -16,7 +16,7 @@ vtesten testens 0  0
 
 .control
 set num_threads=1
-tran 20p 330n
+tran 0.25n 330n
 let supply_power = -v(vdd) * i(vsupply)
 meas tran total_w avg supply_power from=130n to=330n
 let total_mw = total_w * 1000

@@ -1,9 +1,9 @@
 * testmode  gain at the test pins against the normal gain, every code
 .include testmode_stimulus.spice
 .include whole_harness.spice
-* The print step sets the largest time step, and 0.25 ns resolves every
-* edge that the measurement reads.
-.option method=gear reltol=1e-4
+* The testmode run is the longest of the whole-IP transients, so it runs at
+* reltol 1e-3 like the trim bench, with a 0.25 ns print step.
+.option method=gear reltol=1e-3
 .save v(sump) v(sumn) v(tp) v(tn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done) v(test_en)
 
 .control

@@ -8,8 +8,12 @@
 * ------------------------------------------------------------------------------
 vdd     vdd   0   {vdd}
 ibias   vcm   0   140u
-xrep    vcm   vcm vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=2 m=1
-+       as=4.352p ad=2.432p ps=26.96u pd=13.56u
+xrep0   vcm   vcm csr vdd sg13_lv_pmos w=9.8u l=0.2u ng=2 m=1
++       as=3.332p ad=1.862p ps=20.96u pd=10.56u
+xrep1   vcm   vcm csr vdd sg13_lv_pmos w=9.8u l=0.2u ng=2 m=1
++       as=3.332p ad=1.862p ps=20.96u pd=10.56u
+xsr     csr   0   vdd vdd sg13_lv_pmos w=21.8u l=0.13u ng=4 m=1
++       as=5.777p ad=4.142p ps=34.82u pd=23.32u
 vsa     sa    0   0.65
 vsb     sb    0   0.65
 
@@ -25,7 +29,8 @@ bt2     t2    0   v = {vdd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) 
 bt3     t3    0   v = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
 bt4     t4    0   v = {vdd} * floor((v(code) + 0.5) / 16)
 
-xdac    t0 t1 t2 t3 t4 vcm sa sb vdd 0 trim_dac
+vth     th    0   0
+xdac    t0 t1 t2 t3 t4 th vcm sa sb vdd 0 trim_dac
 
 .control
 set num_threads=1

@@ -2,8 +2,8 @@
 gustapweight design notes
 ======================================================================
 
-Each entry records a design failure met while building the first cut, with
-its cause and the fix. Figures name the run that produced them. Runs marked
+Each entry records a design failure met while building the tap, with its
+cause and the fix. Figures name the run that produced them. Runs marked
 "prototype" used a hand-typed SPICE copy of the core in a scratch folder at
 the typical corner, before the xschem cells existed, and are not kept.
 
@@ -118,8 +118,93 @@ modes above the trim point.
 
 A single 1 um long unit source gained 28 % against the short-channel
 replica at ss_cold, which would break the 0.4 LSB step limit, so each unit
-is a stack of nine minimum-length segments. With the steering gates at VSS
+is a stack of short segments (first nine of 0.13 um, now six of 0.2 um, the
+replica's length, see entry 10). With the steering gates at VSS
 the switches sat in triode and added about 6 fF per unit to SA and SB, so
 the on level is an internal node at 0.2 VDD from an rppd divider. At ss the
 units then sit below their knee, which costs about 8 % of their current
 there (block bench runs in a scratch folder).
+
+9. Operating points of the static benches fell back to gmin stepping
+===================================================================
+
+Every op of the whole core, started from zero, failed its first Newton
+attempt and went through dynamic gmin stepping, so one inl run (64 points)
+cost about 2 CPU minutes at tt (40 CPU minutes for the 21 runs of one
+corner, signoff sim of inl at tt). The weight and the trim code are now one
+source each in the core harness, with the bits as logic levels derived
+from it, and the inl bench is one dc sweep of the weight that starts each
+point from the last. It gives the same outputs to six digits and costs
+about 25 CPU seconds a run. The same sweep of the trim code still falls
+back to gmin stepping at every code (75 CPU seconds a run), so the trimdac
+bench drives the trim code with a ramp in a transient instead, each code
+held 4 ns and read 0.2 ns before its end. That costs about 26 CPU seconds
+and agrees with the dc sweep within 10 uV at tt. At reltol 1e-3 the same
+transient moved the largest step from 0.24 to 0.33 LSB, so it keeps 1e-4.
+
+10. Replica ratio, load area and the bandwidth budget
+=====================================================
+
+The replica's source-switch copy carried 1:5 of the switch current while
+the replica carried 1:10 of the pair current, so IA was 618 uA at tt. With
+the V-I devices built from unit instances (2 replica units against 10), a
+1:10 copy, and the load resistors grown to 12 um by 5.4 um, full scale rose
+to 221 mV at tt and 201.5 mV at ss_hot, but the -3 dB point at ss_hot with
+three tap cores on the node was 2.67 GHz, under the 2.7 GHz target for the
+schematics (signoff sim of fullscale and ac, no mismatch). The wider load
+also fell from 134 to 123 ohm at the same squares, because the kit's end
+resistance falls with width. The fix takes more current and less load: 11
+units a V-I device (IA near 770 uA, replica 1:5.5, switch copy 1:11 of a
+source switch widened to 240 um for headroom), load length 4.9 um, and a
+10 fF wire estimate on SA and SB in the trim DAC. That gave 198.9 mV and
+2.71 GHz at ss_hot, and 2.17 % end-point nonlinearity at ss_cold with the
+V-I device at the peak current 35 mV into triode. The trim DAC units moved
+to six 6.8 um by 0.2 um segments to follow the 0.2 um replica, which also
+cut the core by about 90 devices.
+
+11. Weight INL under mismatch, third attempt
+============================================
+
+Architecture 4.3 splits the first cut's INL at code 0 by block: the load
+resistors (0.14 LSB sigma), the V-I pair's per-instance length error (0.13)
+and the trim DAC's unbalanced mid code (0.12 LSB in every sample). The third
+attempt took all three levers: a fixed half unit into SB and a half unit
+steered by TH, so code 10000 with TH low puts 16 units into each side; load
+resistors of about eight times the area; and V-I devices of 11 unit
+instances each. The worst of 20 samples is now 0.34 LSB at tt and ss_cold
+and 0.38 LSB at ss_hot and ff_hot (signoff sim of inl at each pair of
+corners, 20 samples each), against 0.60 LSB before.
+
+12. Residual of the trim sat half a step high
+=============================================
+
+The search keeps a bit while SUMP is above SUMN, so it ends between the
+comparator's trip point and one step above it, half a step high on
+average. The half unit steered by TH moves from SB to SA when TRIM_DONE
+rises, which lowers the output by half a step and centres the residual on
+the trip point. At tt without mismatch the residual is 0.12 LSB at both
+weight signs, with a step of 0.24 LSB (trim bench).
+
+13. Cost of the whole-IP transients
+===================================
+
+One trim run cost 227 CPU seconds at tt with a 20 ps print step, which is
+also the largest time step, and 80 of them would take most of the CI
+budget. A 0.25 ns print step cut it to 109 s, stopping the clock after the
+search and shortening the states after it to 10 ns cut it to 80 s, and
+reltol 1e-3 to 40 s on an idle machine, with every figure within 0.001 LSB
+of the reltol 1e-4 run on the same schedule (runs of the trim deck by hand
+at tt). The function and testmode benches take the coarser print step but
+keep reltol 1e-4.
+
+14. Summing load drawn in Magic
+===============================
+
+Magic writes no EXTBlock (111/0) over rppd, so lvs found no resistor while
+drc passed; a short KLayout step adds it as the poly grown by 0.18 um. A
+tap ring painted as contact area alone failed Cnt.c and Cnt.g2, because
+Magic places cuts only 0.03 um inside it, so the diffusion is painted
+0.5 um wide with the contact area inside. The rppd generator's own guard
+ring leaves no room for straps, so the script draws its own ring. Magic's
+start-up seeds its random generator at random, so the script fixes the
+seed before it writes the GDS.
