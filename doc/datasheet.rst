@@ -14,10 +14,17 @@ Speed Mixed Signal CMOS Multiplying Circuit" (chapters 2 and 3). An offset
 trim runs once after reset, and a test mode brings the summing node and the
 comparator decision to tester pins.
 
-Every figure in this document is a simulation of the schematics with
-estimated wire loads, in ngspice with the kit's models. No block is drawn
-yet, so no figure comes from an extracted layout, and no figure comes from
-the model.
+Every figure in this document is a simulation in ngspice with the kit's
+models. The summing load is drawn and every figure uses its extracted
+netlist (capacitance only). The other blocks are schematics with estimated
+wire loads. No figure comes from the model.
+
+The IP is built in three SPICE levels. gustapweight_core holds the sign
+switch, the V-I pairs, the weighting array and the trim DAC of one tap.
+gustapweight_tap adds the tap's trim logic. gustapweight_node holds what
+the taps on one summing node share: the load, the comparator, the test mux
+and the OR of the comparator requests. The top level gustapweight is one
+tap on one node.
 
 2. Ports
 ========
@@ -38,19 +45,24 @@ W[5:0]         input      weight, W[5] sign (1 is negative), W[4:0]
                           magnitude
 SUMP, SUMN     output     summing nodes with the load, shared with further
                           taps
-CLK            input      comparator and trim clock, 100 MHz nominal,
-                          200 MHz maximum
+CLK            input      comparator and trim clock, 100 MHz
 RST_N          input      low holds the trim in reset and the weight at 0.
                           The trim starts when it rises.
 TEST_EN        input      test mode
+CMP_REQ_IN     input      comparator requests of further taps, ORed at the
+                          node. Tie low for one tap.
 TP, TN         output     SUMP and SUMN in test mode, pulled to VSS
                           otherwise
 CMP_OUT        output     comparator decision in test mode, low otherwise
+DEC            output     the node's held comparator decision, for the
+                          trim logic of further taps
 TRIM_DONE      output     high once the trim has finished
 =============  =========  ==================================================
 
-Further taps join SUMP and SUMN as gustapweight_tap, which has the same
-ports and no load.
+Further taps join SUMP and SUMN as gustapweight_tap, which has the ports
+of gustapweight less TP, TN and CMP_OUT, with DEC as an input and a
+CMP_REQ output that goes to the node's CMP_REQ_IN (through an OR gate of
+the application where more than one further tap requests).
 
 3. Operation
 ============
@@ -81,7 +93,10 @@ that time. The sequence is as follows.
    evaluates on the falling edge and the decision is registered on the next
    rising edge. A trial bit is kept when SUMP is above SUMN.
 4. TRIM_DONE rises on the tenth rising edge after RST_N, the weight pins
-   take over, and the comparator is isolated unless TEST_EN is high.
+   take over, and the comparator is isolated unless TEST_EN is high. A
+   half-unit source of the trim DAC moves from SB to SA with TRIM_DONE,
+   which lowers the output by half a trim step and centres the residual on
+   the comparator's trip point.
 
 If RST_N rises within a setup time of a clock edge, TRIM_DONE may come one
 cycle later. If CLK stops, the trim never finishes and the weight stays at
@@ -92,7 +107,7 @@ trim.
 -----------------------
 
 Taps that share a load must trim one at a time. A tap that has not trimmed
-yet is held in reset, where its weight is 0 and its comparator is isolated.
+yet is held in reset, where its weight is 0 and it requests no comparator.
 A tap that has trimmed stays out of reset with W = 0 and TEST_EN low while
 the next one trims, so that its trim code is kept and its array dumps all of
 its current. The sum of abs(w) over taps sharing one load must keep the
@@ -113,25 +128,26 @@ comparator is connected to the summing node in test mode, which adds about
 The table below gives the worst figure of each characteristic over the
 four corners (tt 1.20 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C,
 ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
-at each corner. Every figure comes from the clean-clone sign-off run on
+at each corner. Every figure comes from the clean-clone sign-off run of
+this version, with the summing load extracted and the other blocks on
 schematics with estimated wire loads.
 
 ==========================================  ==========  ==========  ==============
 Characteristic                              Limit       Worst       Where
 ==========================================  ==========  ==========  ==============
-Full scale, +300 mV at code +31             >= 180 mV   196.6 mV    ss_hot
-Weight INL at +150 mV                       <= 0.5 LSB  0.25 LSB    ff_hot
-Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.60 LSB    ff_hot, missed
-End-point nonlinearity, +-300 mV            <= 6 %      2.40 %      ss_cold
--3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.55 GHz    ss_hot
-Product error after trim, whole IP          <= 2 LSB    0.50 LSB    ff_hot
-Residual offset after trim, mismatch        <= 1.5 LSB  0.85 LSB    ff_hot
-Offset before trim, mismatch (printed)      --          0.75 LSB    ff_hot
-Offset at code -31 after trim (printed)     --          1.33 LSB    ff_hot
-Trim step, mismatch                         <= 0.4 LSB  0.35 LSB    ff_hot
-Test-mode gain match (ratio to its bound)   <= 1        0.11        ss_cold
-Power at 1.2 V                              <= 5 mW     2.00 mW     tt
-Output noise, 1 MHz to 10 GHz (estimate)    --          334 uV rms  ss_hot
+Full scale, +300 mV at code +31             >= 180 mV   198.9 mV    ss_hot
+Weight INL at +150 mV                       <= 0.5 LSB  0.17 LSB    tt
+Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.38 LSB    ff_hot
+End-point nonlinearity, +-300 mV            <= 6 %      2.15 %      ss_cold
+-3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.71 GHz    ss_hot
+Product error after trim, whole IP          <= 2 LSB    0.42 LSB    ff_hot
+Residual offset after trim, mismatch        <= 1.5 LSB  0.64 LSB    ff_hot
+Offset before trim, mismatch (printed)      --          0.28 LSB    ss_hot
+Offset at code -31 after trim (printed)     --          0.67 LSB    ff_hot
+Trim step, mismatch                         <= 0.4 LSB  0.29 LSB    ss_hot
+Test-mode gain match (ratio to its bound)   <= 1        0.10        ss_cold
+Power at 1.2 V                              <= 5 mW     2.39 mW     tt
+Output noise, 1 MHz to 10 GHz (estimate)    --          312 uV rms  ss_hot
 ==========================================  ==========  ==========  ==============
 
 The noise figure is an estimate from .noise of the core at code +31 and
@@ -142,9 +158,9 @@ each corner are listed below.
 ===============  =====  =======  ======  ======
 Quantity         tt     ss_cold  ss_hot  ff_hot
 ===============  =====  =======  ======  ======
-Full scale, mV   218.9  220.1    196.6   206.5
-LSB, mV          7.06   7.10     6.34    6.66
-Bandwidth, GHz   2.89   2.70     2.55    3.09
+Full scale, mV   219.5  221.8    198.9   204.0
+LSB, mV          7.08   7.15     6.42    6.58
+Bandwidth, GHz   3.03   2.89     2.71    3.18
 ===============  =====  =======  ======  ======
 
 

@@ -8,8 +8,9 @@ gustapweight design review
 The plan of the tap (blocks, ports and budgets) was reviewed before any
 design work against the specification and its locked rows. Ten faults were
 found, each with a failing case, and the plan was corrected. A second
-reading of the plan found five more cases. This document keeps both tables
-with the first-cut figure where one exists. Figures name the run that made
+reading of the plan found five more cases, and a review of the first cut
+found thirteen more (section 4). This document keeps the tables with the
+first-cut figure where one exists. Figures name the run that made
 them. "First-cut sign-off run" means the run of the sign-off configuration
 whose results are in the README, on schematics with estimated wire loads.
 
@@ -131,14 +132,14 @@ The cases below were checked by the shortest run that shows each one.
        shape that peaks near code 0. In the first sign-off run 15 of 80
        samples exceeded 0.5 LSB (worst 0.91 LSB). Lengthening the V-I pair
        to 0.2 um cut this to 4 of 80 (worst 0.60 LSB, clean-clone sign-off
-       run). The row weight_inl_mismatch stays on the pending list. The fix
-       (an offset that reverses with the sign, or a trim that holds at
-       both signs) is open.
+       run). The third attempt (balanced trim mid code, larger load
+       resistors, V-I devices from unit instances) brought the worst of
+       the 80 samples to 0.38 LSB (notes, entry 11).
    * - S2
      - The core rows are held on schematics, not on the extracted core.
      - holds
-     - No block is drawn yet. The drawn V-I pair, array and load, and the
-       core rows on their extracted netlists, are on the pending list.
+     - The summing load is drawn and every row simulates its extracted
+       netlist. The drawn V-I pair and array are on the pending list.
    * - S3
      - Holding a trimmed tap in reset while the next one trims erases its
        trim.
@@ -162,3 +163,117 @@ The cases below were checked by the shortest run that shows each one.
      - gustapweight_tap is the tap without a load, and gustapweight is one
        tap with sum_load. Further taps join SUMP and SUMN as
        gustapweight_tap.
+
+4. Findings of the review of the first cut
+==========================================
+
+The first cut was read as a design review and measured on cases outside
+CI, and the revised plan was read once more. The table below gives each
+finding, the fix in this version and the run that covers it. "Hand run"
+means signoff sim of the named bench at the named corners on this version,
+on the schematics with the summing load extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R11
+     - A further tap joined as gustapweight_tap brought its own comparator
+       switches and test mux onto the node, which took the -3 dB point at
+       ss_hot to 2.37 GHz.
+     - serious
+     - Load, comparator, test mux and the OR of the comparator requests
+       form gustapweight_node. gustapweight_core and gustapweight_tap put
+       only array drains on SUMP and SUMN, and gustapweight is one tap on
+       one node.
+     - Row bandwidth with three tap cores on the node, 2.71 GHz at ss_hot
+       (hand run of ac).
+   * - R12
+     - The trim DAC had no wire estimate on SA and SB.
+     - serious
+     - 10 fF on each in the trim DAC schematic, and the bandwidth budget
+       set again (notes, entry 10).
+     - Row bandwidth, same run.
+   * - R13
+     - A wide V-I device drawn as one instance keeps the kit's 2 nm length
+       error in full.
+     - serious
+     - Each V-I device is 11 instances of 9.8 um by 0.2 um, the replica 2,
+       and every trim unit 6 segment instances.
+     - Row weight_inl_mismatch, 20 samples at four corners, worst 0.38
+       LSB at ss_hot and ff_hot (hand runs of inl).
+   * - R14
+     - Trim code 10000 put 16 units into SA and 15 into SB.
+     - moderate
+     - A fixed half unit into SB and a half unit steered by TH, so code
+       10000 with TH low is balanced.
+     - Output at code 10000, zero input and +31 is 36 uV at tt (hand run
+       of trimdac, nominal); row weight_inl_mismatch.
+   * - R15
+     - The replica's switch copy was 1:5 while the replica carries 1:10 of
+       the pair current.
+     - moderate
+     - The copy carries the replica's ratio (1:11 of a 240 um source
+       switch, with 11 V-I units against 2 replica units), and full scale,
+       output pole and headroom were set again at ss (notes, entry 10).
+     - Rows full_scale (198.9 mV at ss_hot), endpoint_nl (2.17 % at
+       ss_cold) and trim_step (0.29 LSB at ss_hot), hand runs.
+   * - R16
+     - A trim DAC with no current passes every row.
+     - moderate
+     - Not fixed in this version: the trimdac measurement still takes the
+       largest step without a sign check or floor.
+     - Listed in the open items (trimdac_floor).
+   * - R17
+     - The residual sat half a step high in every sample.
+     - moderate
+     - The half unit steered by TH follows TRIM_DONE and moves to SA after
+       the last decision, which centres the residual (notes, entry 12).
+     - Row trim_residual, 20 samples at four corners.
+   * - R18
+     - The comparator is a double-tail design, not the PMOS-input
+       StrongARM that the specification names.
+     - moderate
+     - Not fixed in this version. The comparator moved to the node
+       unchanged.
+     - Listed in the open items (comparator_strongarm).
+   * - R19
+     - CMP_OUT is never simulated, and the function measurement accepts a
+       run that stopped early.
+     - moderate
+     - Not fixed in this version.
+     - Listed in the open items (testmode_cmp_out, function_schedule).
+   * - R20
+     - A further tap had no way to request the comparator or read its
+       decision.
+     - serious
+     - gustapweight brings out DEC and takes CMP_REQ_IN, ORed with the
+       tap's CMP_REQ at the node.
+     - Four taps trimming in turn, not built yet (four_tap_runs).
+   * - R21
+     - Three gustapweight_tap cells on the ac bench would need four Icarus
+       images in one ngspice process.
+     - moderate
+     - The ac bench loads three gustapweight_core at code 0, each with its
+       own bias and inputs at its own VCM.
+     - Row bandwidth.
+   * - R22
+     - CI took 77 minutes on 8 cores.
+     - serious
+     - The inl bench is one dc sweep, the trimdac bench a staircase
+       transient, and the whole-IP transients take a 0.25 ns print step,
+       the trim and testmode benches at reltol 1e-3 (notes, entries 9
+       and 13).
+     - The clean-clone CI run, timed in the README.
+   * - R23
+     - The summing load was the largest single term of the INL at code 0.
+     - serious
+     - Each load resistor is two 6 um segments of 4.9 um, drawn D P N N P
+       D between dummies, at about eight times the first cut's area.
+     - Row load_match of the sum_load configuration, 0.25 % sigma over 40
+       samples at tt; row weight_inl_mismatch.

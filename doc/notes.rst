@@ -194,8 +194,10 @@ budget. A 0.25 ns print step cut it to 109 s, stopping the clock after the
 search and shortening the states after it to 10 ns cut it to 80 s, and
 reltol 1e-3 to 40 s on an idle machine, with every figure within 0.001 LSB
 of the reltol 1e-4 run on the same schedule (runs of the trim deck by hand
-at tt). The function and testmode benches take the coarser print step but
-keep reltol 1e-4.
+at tt). The testmode bench takes the same print step and reltol 1e-3: at tt its
+gain-match ratio was 0.0559 against 0.0562 at reltol 1e-4, in 377 against
+782 CPU seconds. The function bench takes the coarser print step and keeps
+reltol 1e-4.
 
 14. Summing load drawn in Magic
 ===============================

@@ -2,47 +2,62 @@
 
 gustapweight is a 5-bit-plus-sign tap-weight multiplier for the linear feed-forward equalizer of a chip-to-chip link receiver, on IHP SG13G2 with sg13_lv devices. It multiplies a differential input sample by a sign-magnitude weight from -31 to +31 and delivers the product as a differential current into an rppd summing load that further taps share. An offset trim runs at start-up and a test mode serves production testers. Supply is 1.08 to 1.32 V and temperature -20 to 85 C.
 
-The core uses code-select binary weighting. A pseudo-differential pair of short-channel PMOS devices converts the input to two currents, each of which enters a source node (SA, SB) and is split by five binary-weighted groups of PMOS units (1 to 16 units a side) between the summing node and a dump at VSS. Every unit conducts at every code, so the source-node time constant does not depend on the weight. The sign selects one of two V-I pairs, one with straight and one with crossed inputs, through PMOS source switches, which keeps every switch out of the signal path. A replica diode at VCM carries the bench bias current and gives the input common mode to the preceding stage.
+The core uses code-select binary weighting. A pseudo-differential pair of short-channel PMOS devices converts the input to two currents, each of which enters a source node (SA, SB) and is split by five binary-weighted groups of PMOS units (1 to 16 units a side) between the summing node and a dump at VSS. Every unit conducts at every code, so the source-node time constant does not depend on the weight. The sign selects one of two V-I pairs, one with straight and one with crossed inputs, through PMOS source switches, which keeps every switch out of the signal path. A replica diode at VCM carries the bench bias current and gives the input common mode to the preceding stage. Each V-I device is 11 unit instances and the replica 2, so the kit's per-instance length error averages out.
+
+The IP has three SPICE levels. gustapweight_core is the analog part of one tap and puts only array drains on SUMP and SUMN. gustapweight_tap adds the trim logic. gustapweight_node holds what the taps on one node share: the summing load, the comparator, the test mux and the OR of the comparator requests. gustapweight is one tap on one node, and further taps join it as gustapweight_tap through SUMP, SUMN, DEC and CMP_REQ_IN.
 
 ```
              W[5]                              W[4:0]
               |                                  |
-VINP ─┬─ MA1/MB1 (CS1) ─┐              ┌──────── weight_array A ── OA ──► SUMN ─┬─ sum_load
-VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                                         ├─ comparator ─► trim_ctrl
+VINP ─┬─ MA1/MB1 (CS1) ─┐              ┌──────── weight_array A ── OA ──► SUMN ─┬─ sum_load          (node)
+VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                                         ├─ comparator ─► DEC ─► trim_ctrl of each tap
        sign_switch: CS1 or CS2 to VDD   └──────── weight_array B ── OB ──► SUMP ─┴─ test_mux ─► TP, TN, CMP_OUT
        vi_pair replica on VCM (bench sinks IBIAS)      trim_dac ─► SA, SB
 ```
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. All figures come from one run of `signoff run signoff/gustapweight.toml` on a clean clone of this version (the clean-clone sign-off run), on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. All figures come from one run of `.ci/run` on a clean clone of commit "Trim DAC block bench on the new replica, open items, design notes" (the clean-clone sign-off run). The summing load is drawn and every row simulates its extracted netlist (capacitance only). Every other block is a schematic with estimated wire loads, so the source column says schematic. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_tt, product error after trim | at most 2 LSB | 0.43 LSB | tt | schematic | met |
-| function, product error after trim | at most 2 LSB | 0.50 LSB | ff_hot | schematic | met |
-| full_scale | at least 180 mV | 196.6 mV | ss_hot | schematic | met |
-| weight_inl | at most 0.5 LSB | 0.25 LSB | ff_hot | schematic | met |
-| weight_inl_mismatch | at most 0.5 LSB | 0.60 LSB | ff_hot sample 19 | schematic | missed, 4 of 80 samples (pending) |
-| endpoint_nl | at most 6 % | 2.40 % | ss_cold | schematic | met |
-| bandwidth | at least 2.5 GHz | 2.55 GHz | ss_hot | schematic | met |
-| trim_residual | at most 1.5 LSB | 0.85 LSB | ff_hot sample 17 | schematic | met |
-| trim_step | at most 0.4 LSB | 0.35 LSB | ff_hot sample 13 | schematic | met |
-| offset_before_trim (printed) | 6 LSB | 0.75 LSB | ff_hot sample 16 | schematic | printed |
-| offset_code_m31 (printed) | 1.5 LSB | 1.33 LSB | ff_hot sample 16 | schematic | printed |
-| test_gain | at most 1 | 0.11 | ss_cold | schematic | met |
-| power | at most 5 mW | 2.00 mW | tt | schematic | met |
-| output_noise (printed, estimate from .noise) | 850 uV | 334 uV | ss_hot | schematic | printed |
-| logic_bench, logic_reset | 0 | 0 and 0 | Icarus | RTL | met |
-| model_nl_match | at most 1 pp | none | | | not built yet (pending) |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0 | none | | | not built yet (pending) |
-| ffe_eye (printed) | 50 % | none | | | not built yet |
+| Row | Limit | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt, product error after trim | at most 2 LSB | 0.38 LSB | tt | 1.62 LSB | schematic, load extracted | met |
+| function, product error after trim | at most 2 LSB | 0.42 LSB | ff_hot | 1.58 LSB | schematic, load extracted | met |
+| full_scale | at least 180 mV | 198.9 mV | ss_hot | 18.9 mV | schematic, load extracted | met |
+| weight_inl | at most 0.5 LSB | 0.17 LSB | tt | 0.33 LSB | schematic, load extracted | met |
+| weight_inl_mismatch | at most 0.5 LSB | 0.38 LSB | ff_hot sample 16 | 0.12 LSB | schematic, load extracted | met |
+| endpoint_nl | at most 6 % | 2.15 % | ss_cold | 3.85 pp | schematic, load extracted | met |
+| bandwidth | at least 2.5 GHz | 2.71 GHz | ss_hot | 0.21 GHz | schematic, load extracted | met |
+| trim_residual | at most 1.5 LSB | 0.64 LSB | ff_hot sample 8 | 0.86 LSB | schematic, load extracted | met |
+| trim_step | at most 0.4 LSB | 0.29 LSB | ss_hot sample 4 | 0.11 LSB | schematic, load extracted | met |
+| offset_before_trim (printed) | 6 LSB | 0.28 LSB | ss_hot sample 19 | | schematic, load extracted | printed |
+| offset_code_m31 (printed) | 1.5 LSB | 0.67 LSB | ff_hot sample 7 | | schematic, load extracted | printed |
+| test_gain | at most 1 | 0.10 | ss_cold | 0.90 | schematic, load extracted | met |
+| power | at most 5 mW | 2.39 mW | tt | 2.61 mW | schematic, load extracted | met |
+| output_noise (printed, estimate from .noise) | 850 uV | 312 uV | ss_hot | | schematic, load extracted | printed |
+| logic_bench, logic_reset | 0 | 0 and 0 | Icarus | | RTL | met |
+| model_nl_match | at most 1 pp | none | | | | not built yet (pending) |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 | none | | | | not built yet (pending) |
+| ffe_eye (printed) | 50 % | none | | | | not built yet |
 
-A planted fault (a side-A unit of bit 4 wired to the bit 0 gates) is caught by the row weight_inl.
+The verdict of that run is SIGNOFF OPEN for gustapweight, where only the four rows that are not built yet failed, and SIGNOFF PASS for sum_load (drc zero errors, lvs match, pex, and load_match at 0.25 % sigma over 40 samples at tt against its own 0.35 %). A planted fault (a side-A unit of bit 4 wired to the bit 0 gates) is caught by the row weight_inl, and a planted layout fault (a SUMP segment drawn on SUMN) is caught by lvs.
+
+### CI time
+
+The whole `.ci/run` of the clean clone took 249 CPU minutes (14865 s user and 76 s system), above the budget of 200, and 85 minutes of wall time on 8 cores that were shared with other simulations. The split by bench below is an estimate: each bench's summed run time in the run folders, scaled to the measured total, because signoff keeps no CPU time per run. Build, unit tests, the logic testbench, the fault rerun and the sum_load configuration take the remaining few minutes.
+
+| Bench | Runs | Estimated CPU minutes |
+|---|---|---|
+| trim | 80 | 125 |
+| trimdac | 80 | 46 |
+| inl | 84 | 39 |
+| testmode | 4 | 20 |
+| function | 4 | 12 |
+| ac, linearity, power, fullscale, noise | 17 | 5 |
 
 ## Design figures
 
-The figures below were measured by the devices, budget, fullscale and linearity benches, run one at a time by hand (`make bench BENCH=... CORNER=...`) on this version, next to the square-law estimates of the plan.
+The figures below were measured on the first cut, before the changes of this version (unit-instance V-I devices at about 770 uA, balanced trim DAC, larger load), by the devices, budget, fullscale and linearity benches run one at a time by hand (`make bench BENCH=... CORNER=...`), next to the square-law estimates of the plan. The device figures still hold. The budget figures (capacitances, poles, full scale, headroom) were not measured again on this version, whose full scale, bandwidth and headroom at their worst corners are in the results table and in design note 10.
 
 | Quantity | Estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -80,13 +95,13 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics and symbols; `weight_array.sch`, `trim_dac.sch` and `comparator.sch` are typed out by the script of the same name beside them |
-| `netlist/` | `gustapweight_core` (analog blocks of one tap), `trim_logic` (trim_ctrl co-simulated in Icarus), `gustapweight_tap` (a tap without a load) and `gustapweight` (one tap with the summing load), as SPICE subcircuits |
+| `cells/` | leaf cells as xschem schematics and symbols; `vi_pair.sch`, `weight_array.sch`, `trim_dac.sch` and `comparator.sch` are typed out by the script of the same name beside them |
+| `netlist/` | `gustapweight_core` (analog blocks of one tap), `trim_logic` (trim_ctrl co-simulated in Icarus), `gustapweight_tap` (a tap with its logic), `gustapweight_node` (load, comparator, test mux) and `gustapweight` (one tap on one node), as SPICE subcircuits |
 | `layout/` | one Magic script per drawn block, the EXTBlock step that the rppd GDS needs, and the plot script for `doc/` |
 | `rtl/` | `trim_ctrl.sv` and its self-checking testbench |
 | `benches/` | ngspice decks of the sign-off benches; the whole-IP stimuli are typed out by `stimulus.py` |
 | `measure/` | the figures computed from bench output (end-point line, INL, -3 dB point, product error, gain ratio) |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `signoff/` | sign-off configurations (`gustapweight.toml` for the IP, `sum_load.toml` for the drawn load alone), the locked limits and the open items |
 | `tests/` | unit tests of the measurements and the planted faults |
 | `doc/` | datasheet, design review and design notes |
 
