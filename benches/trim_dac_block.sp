@@ -46,7 +46,7 @@ let itotal = i(vsa) + i(vsb)
 if length(idiff) eq 32
   let step        = idiff[1,31] - idiff[0,30]
   let mean_step   = (idiff[31] - idiff[0]) / 31
-  let unit_ua     = 1e6 * mean(itotal) / 31
+  let unit_ua     = 1e6 * mean(itotal) / 32
   let step_max_ua = 1e6 * vecmax(step)
   let step_min_ua = 1e6 * vecmin(step)
   let dnl_max_lsb = vecmax(abs(step / mean_step - 1))
