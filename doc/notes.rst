@@ -157,8 +157,10 @@ resistance falls with width. The fix takes more current and less load: 11
 units a V-I device (IA near 770 uA, replica 1:5.5, switch copy 1:11 of a
 source switch widened to 240 um for headroom), load length 4.9 um, and a
 10 fF wire estimate on SA and SB in the trim DAC. That gave 198.9 mV and
-2.71 GHz at ss_hot, and 2.17 % end-point nonlinearity at ss_cold with the
-V-I device at the peak current 35 mV into triode. The trim DAC units moved
+2.71 GHz at ss_hot. The linearity bench at ss_cold, run with 11 units but
+before the load length changed, gave 2.17 % end-point nonlinearity with the
+V-I device at the peak current 35 mV into triode, and the clean-clone
+sign-off run gives 2.15 % with the final load. The trim DAC units moved
 to six 6.8 um by 0.2 um segments to follow the 0.2 um replica, which also
 cut the core by about 90 devices.
 
