@@ -1,7 +1,8 @@
 * noise  output noise at code +31, estimated from .noise
 .include core_harness.spice
 .param vin=0
-.option method=gear reltol=1e-4
+* ngspice 45 runs no .noise under KLU, so this deck keeps Sparse 1.3.
+.option method=gear reltol=1e-4 sparse
 
 .control
 set num_threads=1

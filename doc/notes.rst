@@ -212,3 +212,21 @@ Magic places cuts only 0.03 um inside it, so the diffusion is painted
 ring leaves no room for straps, so the script draws its own ring. Magic's
 start-up seeds its random generator at random, so the script fixes the
 seed before it writes the GDS.
+
+15. Sparse matrix factoring dominated the whole-IP runs
+=======================================================
+
+The clean-clone CI took 246 CPU minutes against 200, half of it in the 80
+trim runs. ngspice's resource report of one trim run at ss_cold gave 99 s,
+of which 42 s went to factoring the matrix in the default Sparse 1.3
+solver over 2081 time points and 8947 iterations. The KLU solver factors
+the same matrix in 1.9 s: the trim run took 62 s, with the same offset
+before the trim (0.0196), residual (0.1027), offset at -31 (0.1028) and
+final code 16. The trimdac run at ss_cold fell from 44 s to 19 s with the
+same largest step (0.2177 LSB). At tt, power (2.385 mW), ac (3.027 GHz),
+fullscale, linearity and inl gave the figures of Sparse runs beside them to
+five digits; function gave 0.3793 LSB (0.38 in the last clean-clone run) and
+testmode 0.0559 (as in design note 13). Fix: KLU for every deck through the
+configuration's options. The noise deck keeps Sparse 1.3: ngspice 45 stops
+.noise under KLU ("Noise simulation is not (yet) supported with 'option
+KLU'"). (Hand runs of each deck, one corner each.)
