@@ -120,7 +120,7 @@ from the peak current at +-300 mV and is not yet shown by a run.
 With TEST_EN high, SUMP and SUMN reach TP and TN through transmission gates
 and CMP_OUT carries the comparator decision, buffered for 10 pF. The
 comparator is connected to the summing node in test mode, which adds about
-1 pF to it, so the bandwidth is not specified in test mode.
+0.42 pF to each side of it, so the bandwidth is not specified in test mode.
 
 4. Characteristics
 ==================

@@ -239,9 +239,10 @@ on the schematics with the summing load extracted.
      - The comparator is a double-tail design, not the PMOS-input
        StrongARM that the specification names.
      - moderate
-     - Not fixed in this version. The comparator moved to the node
-       unchanged.
-     - Listed in the open items (comparator_strongarm).
+     - A static PMOS preamplifier now precedes a PMOS-input StrongARM
+       latch (notes, entry 16).
+     - comparator_offset bench at the trim and test-mode common modes, by
+       hand, 40 samples at tt; rows trim_residual and trim_step.
    * - R19
      - CMP_OUT is never simulated, and the function measurement accepts a
        run that stopped early.

@@ -230,3 +230,23 @@ testmode 0.0559 (as in design note 13). Fix: KLU for every deck through the
 configuration's options. The noise deck keeps Sparse 1.3: ngspice 45 stops
 .noise under KLU ("Noise simulation is not (yet) supported with 'option
 KLU'"). (Hand runs of each deck, one corner each.)
+
+16. PMOS-input StrongARM behind a static preamplifier
+====================================================
+
+A PMOS-input StrongARM at the trim common mode has little gain ahead of its
+latch, because its pair leaves saturation before the cross-coupled devices
+turn on (entry 7). The cell now places a static PMOS preamplifier ahead of
+the StrongARM: 4 units of 30 um by 0.6 um a side into 10 kohm rppd loads,
+with a gain of about 6 at tt, which lifts the latch inputs to about 0.33 V,
+where the StrongARM pair stays saturated long enough for its own gain to
+divide the latch offset. A NAND latch holds DOUT through the reset phase.
+The preamplifier draws current only while EN is high. Over 40 fixed-seed
+samples at tt the offset is 0.49 mV sigma and 1.27 mV worst at the trim
+common mode (0.09 V), and 0.49 mV sigma and 1.26 mV worst at the test-mode
+common mode (0.25 V), 0.18 LSB at tt. It decides at 0.5 mV overdrive in
+1.76 ns at tt and 2.73 ns at ss_hot (comparator_offset bench, run by hand
+at each corner, samples through a scratch row that is not committed). The
+ss_hot figure is longer than the 2.5 ns half period of a 200 MHz clock, so
+CLK stays at 100 MHz. Enabled, the inputs load each summing node with about
+0.42 pF, and isolated with 3 fF.

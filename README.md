@@ -75,7 +75,7 @@ The figures below were measured on the first cut, before the changes of this ver
 | high summing node at full scale, mV | | 242 | 236 | 222 | 236 |
 | Vsd - Vdsat of the V-I device at the peak current, V | | 0.12 | -0.01 | -0.02 | 0.27 |
 
-The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to 20 mV, which the end-point nonlinearity (2.4 % at ss_cold) absorbs. The source switch drops 36 mV at the peak current at ss_cold (linearity bench by hand). The comparator's input-referred offset over 40 fixed-seed samples at tt is 1.11 mV sigma and 2.89 mV worst (0.41 LSB at tt), measured by the comparator_offset bench by hand. The nominal weight INL bow at +150 mV is 0.23 LSB at tt (row weight_inl).
+The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to 20 mV, which the end-point nonlinearity (2.4 % at ss_cold) absorbs. The source switch drops 36 mV at the peak current at ss_cold (linearity bench by hand). The comparator (a static PMOS preamplifier ahead of a PMOS-input StrongARM latch) has an input-referred offset of 0.49 mV sigma and 1.27 mV worst over 40 fixed-seed samples at tt at the trim common mode (0.18 LSB), and decides at 0.5 mV overdrive in 1.76 ns at tt and 2.73 ns at ss_hot, measured by the comparator_offset bench by hand (design note 16). The nominal weight INL bow at +150 mV is 0.23 LSB at tt (row weight_inl).
 
 ## Tools
 
