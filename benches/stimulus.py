@@ -1,16 +1,84 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# stimulus.py    types out the PWL schedules of the whole-IP benches
+# stimulus.py    schedules and PWL sources of the whole-IP benches
 # ==============================================================================
-# Writes function_stimulus.spice, trim_stimulus.spice and testmode_stimulus.spice
-# beside itself. Levels are fractions of {vdd}; edges are 50 ps.
+# Running it types out function_stimulus.spice, trim_stimulus.spice and
+# testmode_stimulus.spice beside itself. The measurement imports the same
+# schedules, so a deck and its figures agree on every state. Levels are
+# fractions of {vdd}, and edges are 50 ps.
 
+from collections import namedtuple
 from pathlib import Path
 
-EDGE = 50e-12
-PERIOD = 10e-9
-RELEASE = 10e-9
+EDGE     = 50e-12
+PERIOD   = 10e-9
+RELEASE  = 10e-9
+TRIM_END = 130e-9
 
+# clocked marks a state whose CMP_OUT decisions are judged
+State    = namedtuple("State", "time volts code test_en clocked", defaults=(0, False))
+# clock holds (first rising edge, count) bursts, or None for a free-running clock
+Schedule = namedtuple("Schedule", "title states clock stop")
+
+
+# ------------------------------------------------------------------------------
+# Schedules
+# ------------------------------------------------------------------------------
+
+def function_schedule():
+    hold = 5e-9
+    inputs, codes = (0.3, -0.3, 0.15, -0.15), (31, 21, 10, 1, 0, -5, -16, -31)
+    states = [State(0.0, 0.0, 31)]
+    for volts in inputs:
+        for code in codes:
+            states.append(State(TRIM_END + hold * (len(states) - 1), volts, code))
+    return Schedule("function stimulus: 32 products of 5 ns after the trim",
+                    states, None, TRIM_END + hold * (len(states) - 1))
+
+
+def trim_schedule():
+    # TRIM_DONE rises near 105 ns, so the clock stops after its edge at 115 ns
+    # and the states that follow are held with no clock edge in them.
+    states = [State(0.0, 0.0, 31), State(TRIM_END + 10e-9, 0.0, -31), State(TRIM_END + 20e-9, 0.3, 31)]
+    return Schedule("trim stimulus: start-up trim, then codes +31 and -31 at zero input, then full scale",
+                    states, [(5e-9, int((TRIM_END - 5e-9) / PERIOD))], TRIM_END + 30e-9)
+
+
+# At ss_cold the test pins settle with a time constant of 2.6 ns near zero
+# output and 4.35 ns at full scale, so a 12 ns hold leaves up to 0.08 LSB of
+# a one-code step (testmode bench at ss_cold). Both sweeps reach every
+# output level from the same side, so that lag drops out of the test gain.
+TESTMODE_HOLD   = {0: 3e-9, 1: 12e-9}
+DECISION_INPUTS = (0.02, -0.02, 0.02, -0.02)
+DECISION_CYCLES = 4
+
+
+def testmode_schedule():
+    order = [(0.3, code) for code in range(-31, 32)] + [(-0.3, code) for code in range(31, -32, -1)]
+    states, time = [State(0.0, 0.0, 31)], TRIM_END
+    for test_en in (0, 1):
+        for index, (volts, code) in enumerate(order):
+            states.append(State(time, volts, code, test_en))
+            # full-swing steps at TP and TN take four holds to settle into 10 pF
+            time += TESTMODE_HOLD[test_en] * (4 if index in (0, 63) else 1)
+
+    # The clock restarts 9 ns into the first decision state, so every input
+    # change falls 1 ns after a rising edge and 4 ns before the falling edge
+    # on which the comparator decides.
+    clock = [(5e-9, int((TRIM_END - 5e-9) / PERIOD)), (time + PERIOD - 1e-9, DECISION_CYCLES * len(DECISION_INPUTS))]
+    for volts in DECISION_INPUTS:
+        states.append(State(time, volts, 31, 1, True))
+        time += DECISION_CYCLES * PERIOD
+    return Schedule("testmode stimulus: trim, clock stopped, every code at +-300 mV in normal then test mode, "
+                    "then CMP_OUT decisions at code +31", states, clock, time)
+
+
+SCHEDULES = {"function": function_schedule, "trim": trim_schedule, "testmode": testmode_schedule}
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
 
 def pwl(name, node, steps, scale="vdd"):
     """steps: (time, level) in order; each change gets a 50 ps edge."""
@@ -19,73 +87,43 @@ def pwl(name, node, steps, scale="vdd"):
         if value != level:
             points += [(time, level), (time + EDGE, value)]
             level = value
-    body = " ".join(f"{time * 1e9:.3f}n {{{value}*{scale}}}" if scale else f"{time * 1e9:.3f}n {value}" for time, value in points)
+    body = " ".join(f"{time * 1e9:.3f}n {{{value}*{scale}}}" if scale else f"{time * 1e9:.3f}n {value}"
+                    for time, value in points)
     return f"{name} {node} 0 pwl({body})"
 
 
-def clock(stop=None):
-    """100 MHz, rising edges at 5 ns + k x 10 ns, held low from stop on."""
-    text = f"vclk clks 0 pulse(0 {{vdd}} 5n {EDGE * 1e9:.3f}n {EDGE * 1e9:.3f}n {PERIOD / 2 * 1e9 - EDGE * 1e9:.3f}n {PERIOD * 1e9:.0f}n"
-    return text + (f" {int(stop / PERIOD)})" if stop else ")")
+def clock(bursts):
+    """100 MHz, high for half a period from each rising edge."""
+    pulse = f"vclk clks 0 pulse(0 {{vdd}} 5n {EDGE * 1e9:.3f}n {EDGE * 1e9:.3f}n {(PERIOD / 2 - EDGE) * 1e9:.3f}n {PERIOD * 1e9:.0f}n"
+    if bursts is None:
+        return pulse + ")"
+    if len(bursts) == 1 and bursts[0][0] == 5e-9:
+        return pulse + f" {bursts[0][1]})"
+    steps = [(0.0, 0)]
+    for first, count in bursts:
+        for cycle in range(count):
+            rise = first + cycle * PERIOD
+            steps += [(rise, 1), (rise + PERIOD / 2, 0)]
+    return pwl("vclk", "clks", steps)
 
 
-def weight_sources(schedule):
-    """schedule: (time, code) in order."""
-    lines = []
+def deck_text(schedule):
+    states = schedule.states
+    lines = [pwl("vdiff", "vdiffs", [(state.time, state.volts) for state in states], scale="")]
     for bit in range(5):
-        lines.append(pwl(f"vw{bit}", f"w{bit}s", [(time, abs(code) >> bit & 1) for time, code in schedule]))
-    lines.append(pwl("vw5", "w5s", [(time, int(code < 0)) for time, code in schedule]))
-    return lines
-
-
-def deck_text(title, lines):
-    return "\n".join([f"* {title}", "* generated by stimulus.py, do not edit", *lines]) + "\n"
-
-
-def function():
-    start, hold = 130e-9, 5e-9
-    inputs, codes = (0.3, -0.3, 0.15, -0.15), (31, 21, 10, 1, 0, -5, -16, -31)
-    schedule = [(0.0, 0.0, 31)]
-    for volts in inputs:
-        for code in codes:
-            schedule.append((start + hold * (len(schedule) - 1), volts, code))
-    stop = start + hold * (len(schedule) - 1)
-    lines = [pwl("vdiff", "vdiffs", [(time, volts) for time, volts, _ in schedule], scale="")]
-    lines += weight_sources([(time, code) for time, _, code in schedule])
-    lines += [pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]), clock(), "vtesten testens 0 0", f".param stop_time={stop * 1e9:.3f}n"]
-    return deck_text("function stimulus: 32 products of 5 ns after the trim", lines)
-
-
-def trim():
-    # TRIM_DONE rises near 105 ns, so the clock stops after its edge at 115 ns
-    # and the states that follow are held with no clock edge in them.
-    done = 130e-9
-    schedule = [(0.0, 0.0, 31), (done + 10e-9, 0.0, -31), (done + 20e-9, 0.3, 31)]
-    lines = [pwl("vdiff", "vdiffs", [(time, volts) for time, volts, _ in schedule], scale="")]
-    lines += weight_sources([(time, code) for time, _, code in schedule])
-    lines += [pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]), clock(stop=done - 5e-9), "vtesten testens 0 0",
-              f".param stop_time={done * 1e9 + 30:.3f}n"]
-    return deck_text("trim stimulus: start-up trim, then codes +31 and -31 at zero input, then full scale", lines)
-
-
-def testmode():
-    start, normal_hold, test_hold = 130e-9, 3e-9, 12e-9
-    order = [(0.3, code) for code in range(-31, 32)] + [(-0.3, code) for code in range(31, -32, -1)]
-    schedule, enable, time = [(0.0, 0.0, 31)], [(0.0, 0)], start
-    for hold, level in ((normal_hold, 0), (test_hold, 1)):
-        enable.append((time, level))
-        for index, (volts, code) in enumerate(order):
-            schedule.append((time, volts, code))
-            # full-swing steps at TP and TN take four holds to settle into 10 pF
-            time += hold * (4 if index in (0, 63) else 1)
-    lines = [pwl("vdiff", "vdiffs", [(t, volts) for t, volts, _ in schedule], scale="")]
-    lines += weight_sources([(t, code) for t, _, code in schedule])
-    lines += [pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]), clock(stop=start - 5e-9), pwl("vtesten", "testens", enable),
-              f".param stop_time={time * 1e9:.3f}n"]
-    return deck_text("testmode stimulus: trim, clock stopped, every code at +-300 mV in normal then test mode", lines)
+        lines.append(pwl(f"vw{bit}", f"w{bit}s", [(state.time, abs(state.code) >> bit & 1) for state in states]))
+    lines.append(pwl("vw5", "w5s", [(state.time, int(state.code < 0)) for state in states]))
+    lines.append(pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]))
+    lines.append(clock(schedule.clock))
+    if any(state.test_en for state in states):
+        lines.append(pwl("vtesten", "testens", [(state.time, state.test_en) for state in states]))
+    else:
+        lines.append("vtesten testens 0 0")
+    lines.append(f".param stop_time={schedule.stop * 1e9:.3f}n")
+    return "\n".join([f"* {schedule.title}", "* generated by stimulus.py, do not edit", *lines]) + "\n"
 
 
 if __name__ == "__main__":
     here = Path(__file__).parent
-    for name, make in (("function", function), ("trim", trim), ("testmode", testmode)):
-        (here / f"{name}_stimulus.spice").write_text(make())
+    for name, make in SCHEDULES.items():
+        (here / f"{name}_stimulus.spice").write_text(deck_text(make()))

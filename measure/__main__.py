@@ -10,6 +10,13 @@ from pathlib import Path
 from . import data, figures, transient
 from .figures import MeasureError
 
+# settled level: mean over the last 0.3 ns of a state, two print steps or more
+WINDOW = 0.3e-9
+
+
+def trim_code(columns, index, vdd):
+    return sum(1 << bit for bit in range(5) if columns[f"t{bit}"][index] > vdd / 2)
+
 
 def inl(folder, vdd):
     rows = data.points(folder / "inl_points.txt")
@@ -25,61 +32,95 @@ def linearity(folder, vdd):
 def trimdac(folder, vdd):
     rows = data.points(folder / "trimdac_points.txt")
     lsb = figures.lsb_from_fullscale(data.points(folder / "trimdac_points.txt", "fullscale", 1)[0][0])
-    return {"step_max_lsb": figures.step_max_lsb([row[0] for row in rows], [row[1] for row in rows], lsb)}
+    step, span = figures.trim_steps_lsb([row[0] for row in rows], [row[1] for row in rows], lsb)
+    return {"step_max_lsb": step, "range_lsb": span}
 
 
 def ac(folder, vdd):
-    columns = data.table(folder / "ac_response.txt")
+    columns = data.table(folder / "ac_response.txt", ("frequency", "vout"))
     return {"f3db_ghz": figures.f3db_hz(columns["frequency"], columns["vout"]) / 1e9}
 
 
 def function(folder, vdd):
-    columns = data.table(folder / "function_wave.txt")
+    columns = data.table(folder / "function_wave.txt", ("time", "vout", "vin", *transient.WEIGHT, "trim_done"))
     done = transient.first_rise(columns["time"], columns["trim_done"], vdd)
-    states = transient.settled_states(columns, vdd, done + 1e-9)
-    return {"max_error_lsb": figures.function_error_lsb([state[:3] for state in states]), "products": len(states)}
+    states = transient.held_states(columns, vdd, done, fresh=True)
+    wanted = [(state.volts, state.code) for state in data.schedule("function").states[1:]]
+    transient.match_schedule([(state.volts, state.code) for state in states], wanted, "products after TRIM_DONE")
+    points = [(state.volts, state.code, transient.window_mean(columns, "vout", state, WINDOW)) for state in states]
+    return {"max_error_lsb": figures.function_error_lsb(points), "products": len(points)}
 
 
 def trim(folder, vdd):
-    columns = data.table(folder / "trim_wave.txt")
+    columns = data.table(folder / "trim_wave.txt", ("time", "vout", "vin", *transient.WEIGHT, "trim_done", "rst_n",
+                                                     "t0", "t1", "t2", "t3", "t4"))
     times = columns["time"]
+
+    # first trial of the search
     release = transient.first_rise(times, columns["rst_n"], vdd)
-    code = [sum(1 << bit for bit in range(5) if columns[f"t{bit}"][index] > vdd / 2) for index in range(len(times))]
-    first_trial = next((times[index] for index in range(len(times)) if times[index] > release and code[index] != 16), None)
+    first_trial = None
+    for index, time in enumerate(times):
+        if time > release and trim_code(columns, index, vdd) != 16:
+            first_trial = time
+            break
     if first_trial is None:
         raise MeasureError("the trim code never left 10000")
-    before = [value for time, value in zip(times, columns["vout"]) if first_trial - 2.5e-9 <= time <= first_trial - 0.5e-9]
-    if not before:
-        raise MeasureError("no sample before the first trial")
+    before = transient.span_mean(columns, "vout", first_trial - 2.5e-9, first_trial - 0.5e-9)
+
+    # states after the trim
     done = transient.first_rise(times, columns["trim_done"], vdd)
-    states = {(volts, weight): output for volts, weight, output, _ in transient.settled_states(columns, vdd, done + 1e-9)}
-    for wanted in ((0.0, 31), (0.0, -31), (0.3, 31)):
-        if wanted not in states:
-            raise MeasureError(f"no settled state at {wanted[0] * 1e3:.0f} mV and code {wanted[1]:+d}")
-    lsb = figures.lsb_from_fullscale(states[(0.3, 31)])
-    return {"offset_before_lsb": abs(sum(before) / len(before)) / lsb, "residual_lsb": abs(states[(0.0, 31)]) / lsb,
-            "residual_m31_lsb": abs(states[(0.0, -31)]) / lsb, "trim_code": code[-1]}
+    states = transient.held_states(columns, vdd, done)
+    wanted = [(state.volts, state.code) for state in data.schedule("trim").states]
+    transient.match_schedule([(state.volts, state.code) for state in states], wanted, "states after TRIM_DONE")
+    output = {(state.volts, state.code): transient.window_mean(columns, "vout", state, WINDOW) for state in states}
+
+    lsb = figures.lsb_from_fullscale(output[(0.3, 31)])
+    return {"offset_before_lsb": abs(before) / lsb, "residual_lsb": abs(output[(0.0, 31)]) / lsb,
+            "residual_m31_lsb": abs(output[(0.0, -31)]) / lsb, "trim_code": trim_code(columns, -1, vdd)}
 
 
 def testmode(folder, vdd):
-    columns = data.table(folder / "testmode_wave.txt")
+    columns = data.table(folder / "testmode_wave.txt", ("time", "vout", "vtest", "vin", *transient.WEIGHT, "trim_done",
+                                                         "test_en", "cmpout", "clk"))
+    scheduled = data.schedule("testmode").states[1:]
     done = transient.first_rise(columns["time"], columns["trim_done"], vdd)
-    normal, test = {}, {}
-    for mode, output in ((normal, "vout"), (test, "vtest")):
-        chosen = dict(columns, vout=columns[output])
-        enabled = columns["test_en"]
-        for volts, code, value, end in transient.settled_states(chosen, vdd, done + 1e-9, keys=("test_en",)):
-            index = min(range(len(columns["time"])), key=lambda i: abs(columns["time"][i] - end))
-            if (enabled[index] > vdd / 2) == (mode is test) and abs(volts) == 0.3:
-                mode.setdefault(code, [None, None])[0 if volts > 0 else 1] = value
-    for mode in (normal, test):
-        for code, pair in list(mode.items()):
-            if None in pair:
-                raise MeasureError(f"code {code:+d} lacks a product at one of +-300 mV")
+    states = transient.held_states(columns, vdd, done, keys=("test_en",), fresh=True)
+    transient.match_schedule([(state.volts, state.code, int(state.levels[0])) for state in states],
+                             [(entry.volts, entry.code, entry.test_en) for entry in scheduled],
+                             "testmode states after TRIM_DONE")
+
+    # DC gain in normal and test mode
+    modes = {0: {}, 1: {}}
+    for state, entry in zip(states, scheduled):
+        if not entry.clocked:
+            value = transient.window_mean(columns, ("vout", "vtest")[entry.test_en], state, WINDOW)
+            modes[entry.test_en].setdefault(state.code, {})[state.volts] = value
+    for mode, gains in modes.items():
+        for code, pair in gains.items():
+            if sorted(pair) != [-0.3, 0.3]:
+                raise MeasureError(f"code {code:+d} lacks a product at one of +-300 mV in {('normal', 'test')[mode]} mode")
+    normal = {code: (pair[0.3], pair[-0.3]) for code, pair in modes[0].items()}
+    test = {code: (pair[0.3], pair[-0.3]) for code, pair in modes[1].items()}
     if 31 not in normal:
         raise MeasureError("no normal-mode product at code +31")
     lsb = figures.lsb_from_fullscale(normal[31][0])
-    return {"gain_match_ratio": figures.gain_match_ratio(normal, test, lsb), "codes": len(normal)}
+
+    # CMP_OUT decisions with the clock running
+    checked = 0
+    for state, entry in zip(states, scheduled):
+        if not entry.clocked:
+            continue
+        found = transient.decisions(columns, vdd, state)
+        if not found:
+            raise MeasureError(f"no CMP_OUT decision after the first two clock cycles at {state.volts * 1e3:+.0f} mV")
+        for time, high in found:
+            if high != (state.volts > 0):
+                raise MeasureError(f"CMP_OUT is {'high' if high else 'low'} at {time * 1e9:.4g} ns "
+                                   f"for {state.volts * 1e3:+.0f} mV at code {state.code:+d}")
+        checked += len(found)
+
+    return {"gain_match_ratio": figures.gain_match_ratio(normal, test, lsb), "codes": len(normal),
+            "cmp_decisions": checked}
 
 
 BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function, "trim": trim,

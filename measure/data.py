@@ -2,6 +2,7 @@
 # data.py    readers for bench output files
 # ==============================================================================
 
+import importlib.util
 import math
 from pathlib import Path
 
@@ -30,8 +31,11 @@ def points(path, tag="point", columns=2):
     return rows
 
 
-def table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}."""
+def table(path, wanted=()):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}.
+
+    Every column in wanted must be there, and the first column (the scale) must rise.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -47,4 +51,25 @@ def table(path):
                 columns[name].append(float(word))
         except ValueError:
             raise MeasureError(f"{path}:{number}: a column is not a number") from None
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    if not all(map(math.isfinite, (value for values in columns.values() for value in values))):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    scale = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: {names[0]} does not rise from row to row")
     return columns
+
+
+def schedule(bench):
+    """The schedule that benches/stimulus.py types out for a whole-IP bench."""
+    path = Path(__file__).resolve().parents[1] / "benches" / "stimulus.py"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location("stimulus", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if bench not in module.SCHEDULES:
+        raise MeasureError(f"{path} has no schedule for {bench}")
+    return module.SCHEDULES[bench]()

@@ -53,15 +53,30 @@ def inl_lsb(codes, outputs, lsb):
     return max(abs(value - table[-31] - slope * (code + 31)) for code, value in table.items()) / lsb
 
 
-def step_max_lsb(codes, outputs, lsb):
-    """Largest magnitude of the output step between neighbouring trim codes, in LSB."""
-    table = dict(zip((int(code) for code in codes), _finite(outputs, "outputs")))
-    ordered = sorted(table)
-    if ordered != list(range(ordered[0], ordered[0] + len(ordered))) or len(ordered) < 2:
-        raise MeasureError("trim codes must be consecutive and at least two")
+# The smallest step is 0.21 LSB at ss_cold and 0.17 LSB in the worst of 20
+# mismatch samples there, so a floor of 0.1 LSB fails only a dead, weak or
+# reversed source.
+TRIM_STEP_FLOOR = 0.1
+
+
+def trim_steps_lsb(codes, outputs, lsb, floor=TRIM_STEP_FLOOR):
+    """Largest trim step and the trim range (code 0 minus code 31), both in LSB.
+
+    Every step from one code to the next must lower the output by more than
+    floor LSB, because a kept trial bit must pull SUMP down towards SUMN.
+    """
+    codes = [int(code) for code in codes]
+    table = dict(zip(codes, _finite(outputs, "outputs")))
+    if len(table) != len(codes) or sorted(table) != list(range(32)):
+        raise MeasureError("trim codes must be 0 to 31, each once")
     if not lsb > 0:
         raise MeasureError("LSB must be positive")
-    return max(abs(table[code + 1] - table[code]) for code in ordered[:-1]) / lsb
+    steps = [(table[code + 1] - table[code]) / lsb for code in range(31)]
+    for code, step in enumerate(steps):
+        if not step < -floor:
+            raise MeasureError(f"trim step from code {code} to {code + 1} is {step:+.3f} LSB, "
+                               f"not a fall of more than {floor} LSB")
+    return -min(steps), (table[0] - table[31]) / lsb
 
 
 def f3db_hz(frequencies, magnitudes):

@@ -74,14 +74,62 @@ def test_inl_fails_on_negative_lsb_or_missing_end():
         figures.inl_lsb(codes[1:], outputs[1:], 0.008)
 
 
-def test_step_max_in_both_orders():
+def trim_line(step=-0.0021, bumps=None):
     codes = list(range(32))
-    outputs = [-0.002 * code for code in codes]
-    outputs[20] -= 0.001
-    assert figures.step_max_lsb(codes, outputs, 0.01) == pytest.approx(0.3)
-    assert figures.step_max_lsb(codes[::-1], outputs[::-1], 0.01) == pytest.approx(0.3)
+    outputs = [0.004 + step * code for code in codes]
+    for code, extra in (bumps or {}).items():
+        for later in range(code, 32):
+            outputs[later] += extra
+    return codes, outputs
+
+
+def test_trim_steps_of_a_clean_line():
+    step, span = figures.trim_steps_lsb(*trim_line(), 0.007)
+    assert step == pytest.approx(0.3)
+    assert span == pytest.approx(9.3)
+
+
+def test_trim_step_picks_the_larger_of_two_in_both_orders():
+    # the steps into codes 6 and 20 grow by 0.1 and 0.2 LSB, then the other way round
+    codes, outputs = trim_line(bumps={6: -0.0007, 20: -0.0014})
+    assert figures.trim_steps_lsb(codes, outputs, 0.007)[0] == pytest.approx(0.5)
+    assert figures.trim_steps_lsb(codes[::-1], outputs[::-1], 0.007)[0] == pytest.approx(0.5)
+    codes, outputs = trim_line(bumps={6: -0.0014, 20: -0.0007})
+    assert figures.trim_steps_lsb(codes, outputs, 0.007)[0] == pytest.approx(0.5)
+    assert figures.trim_steps_lsb(codes[::-1], outputs[::-1], 0.007)[0] == pytest.approx(0.5)
+
+
+def test_trim_step_fails_on_a_rising_step():
+    codes, outputs = trim_line(bumps={16: 0.0042})
+    with pytest.raises(MeasureError, match="code 15 to 16"):
+        figures.trim_steps_lsb(codes, outputs, 0.007)
+
+
+def test_trim_step_fails_on_a_dead_source():
+    # bit 2 carries no current, so every step that sets it is flat and the
+    # step that clears it is three units
+    codes = list(range(32))
+    outputs = [0.004 - 0.0021 * (code & ~4) for code in codes]
+    with pytest.raises(MeasureError, match="code 3 to 4"):
+        figures.trim_steps_lsb(codes, outputs, 0.007)
+
+
+def test_trim_step_floor_is_a_tenth_of_an_lsb():
+    codes, outputs = trim_line(step=-0.00077)
+    assert figures.trim_steps_lsb(codes, outputs, 0.007)[0] == pytest.approx(0.11)
+    codes, outputs = trim_line(step=-0.00063)
     with pytest.raises(MeasureError):
-        figures.step_max_lsb([0, 2, 3], [0, 1, 2], 0.01)
+        figures.trim_steps_lsb(codes, outputs, 0.007)
+
+
+def test_trim_step_fails_on_missing_or_repeated_codes():
+    codes, outputs = trim_line()
+    with pytest.raises(MeasureError):
+        figures.trim_steps_lsb(codes[:-1], outputs[:-1], 0.007)
+    with pytest.raises(MeasureError):
+        figures.trim_steps_lsb(codes + [5], outputs + [0.0], 0.007)
+    with pytest.raises(MeasureError):
+        figures.trim_steps_lsb(codes, outputs, -0.007)
 
 
 # ------------------------------------------------------------------------------
@@ -124,6 +172,15 @@ def test_function_error_known_answer():
     assert figures.function_error_lsb(products(error=-0.5 * lsb, code_with_error=-31)) == pytest.approx(0.5)
 
 
+def test_function_error_picks_the_larger_of_two_in_both_orders():
+    lsb = 0.25 / 31
+    for first, second in ((0.3, -0.7), (-0.7, 0.3)):
+        found = [(volts, code, output + (first * lsb if (volts, code) == (0.15, 10) else 0.0)
+                  + (second * lsb if (volts, code) == (-0.3, -31) else 0.0)) for volts, code, output in products()]
+        assert figures.function_error_lsb(found) == pytest.approx(0.7)
+        assert figures.function_error_lsb(found[::-1]) == pytest.approx(0.7)
+
+
 def test_function_error_fails_on_negative_polarity_or_missing_reference():
     with pytest.raises(MeasureError):
         figures.function_error_lsb(products(gain=-1))
@@ -142,6 +199,23 @@ def test_gain_match_ratio_in_both_orders():
         figures.gain_match_ratio(normal, {31: (0.25, -0.25)}, lsb)
 
 
+def test_gain_match_ratio_picks_the_larger_of_two_in_both_orders():
+    lsb = 0.008
+    normal = {31: (0.25, -0.25), 0: (0.0, 0.0), 10: (0.08, -0.08), -20: (-0.16, 0.16)}
+    for low, high in ((1.01, 0.97), (1.03, 0.99)):
+        test = {**normal, 10: (0.08 * low, -0.08 * low), -20: (-0.16 * high, 0.16 * high)}
+        assert figures.gain_match_ratio(normal, test, lsb) == pytest.approx(1.5)
+        reversed_normal = dict(reversed(list(normal.items())))
+        reversed_test = dict(reversed(list(test.items())))
+        assert figures.gain_match_ratio(reversed_normal, reversed_test, lsb) == pytest.approx(1.5)
+
+
+def test_gain_match_ratio_fails_on_negative_lsb():
+    normal = {31: (0.25, -0.25)}
+    with pytest.raises(MeasureError):
+        figures.gain_match_ratio(normal, normal, -0.008)
+
+
 # ------------------------------------------------------------------------------
 # Readers and the command
 # ------------------------------------------------------------------------------
@@ -158,23 +232,62 @@ def test_points_reader_rejects_garbled_rows(tmp_path):
         data.points(tmp_path / "absent.txt")
 
 
-def test_table_reader_rejects_short_rows(tmp_path):
+def test_table_reader_rejects_short_rows_and_missing_columns(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time vout\n 0 1\n 1e-9\n")
     with pytest.raises(MeasureError):
         data.table(path)
+    path.write_text(" time vout\n 0 1\n 1e-9 2\n")
+    assert data.table(path, ("time", "vout"))["vout"] == [1.0, 2.0]
+    with pytest.raises(MeasureError, match="no column trim_done"):
+        data.table(path, ("time", "vout", "trim_done"))
+    path.write_text(" time vout\n 0 1\n 0 2\n")
+    with pytest.raises(MeasureError, match="does not rise"):
+        data.table(path)
+    path.write_text(" time vout\n 0 1\n 1e-9 nan\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        data.table(path)
 
 
-def test_settled_states_sample_each_held_state():
-    times = [step * 1e-10 for step in range(200)]
+def two_states(step=1e-10):
+    times = [index * step for index in range(int(20e-9 / step))]
     high = 1.2
     columns = {"time": times, "vout": [0.01 if t < 10e-9 else 0.02 for t in times],
-               "vin": [0.3] * 200, "w5": [0.0] * 200}
+               "vin": [0.3] * len(times), "w5": [0.0] * len(times)}
     for bit in range(5):
         columns[f"w{bit}"] = [high if (t < 10e-9 or bit == 0) else 0.0 for t in times]
-    states = transient.settled_states(columns, high, 0.0)
-    assert [(volts, code) for volts, code, _, _ in states] == [(0.3, 31), (0.3, 1)]
-    assert [round(value, 6) for _, _, value, _ in states] == [0.01, 0.02]
+    return columns, high
+
+
+def test_held_states_sample_each_state():
+    columns, high = two_states()
+    states = transient.held_states(columns, high, 0.0)
+    assert [(state.volts, state.code) for state in states] == [(0.3, 31), (0.3, 1)]
+    assert [round(transient.window_mean(columns, "vout", state, 1e-9), 6) for state in states] == [0.01, 0.02]
+    assert [(state.volts, state.code) for state in transient.held_states(columns, high, 5e-9, fresh=True)] == [(0.3, 1)]
+
+
+def test_window_mean_weights_by_time():
+    times = [0.0, 0.1e-9, 0.2e-9, 1.0e-9]
+    columns = {"time": times, "vout": [1.0, 1.0, 0.0, 0.0]}
+    assert transient.span_mean(columns, "vout", 0.0, 1.0e-9) == pytest.approx(0.15)
+
+
+def test_window_mean_fails_below_two_samples():
+    columns, high = two_states(step=1.5e-9)
+    state = transient.held_states(columns, high, 0.0)[0]
+    with pytest.raises(MeasureError, match="fewer than two samples"):
+        transient.window_mean(columns, "vout", state, 1e-9)
+
+
+def test_schedule_match_names_missing_and_extra_entries():
+    transient.match_schedule([(0.3, 1), (0.3, 2)], [(0.3, 1), (0.3, 2)], "products")
+    with pytest.raises(MeasureError, match="missing"):
+        transient.match_schedule([(0.3, 1)], [(0.3, 1), (0.3, 2)], "products")
+    with pytest.raises(MeasureError, match="unscheduled"):
+        transient.match_schedule([(0.3, 1), (0.3, 2), (0.3, 3)], [(0.3, 1), (0.3, 2)], "products")
+    with pytest.raises(MeasureError, match="order"):
+        transient.match_schedule([(0.3, 2), (0.3, 1)], [(0.3, 1), (0.3, 2)], "products")
 
 
 def test_command_fails_on_a_missing_folder(tmp_path):
