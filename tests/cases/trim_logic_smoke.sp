@@ -56,9 +56,10 @@ bcore  out 0 v = v(weight) / 31 * ({offset_mv} - {step_mv} * (v(trim) - 15.5)) *
 bcmp   dec 0 v = v(cmp_en) > {vdd/2} ? {vdd/2} * (1 + tanh(v(out) / 100u)) : 0
 
 * ----------------------------------------------------------------------------
-* Run and checks
+* Run
 * ----------------------------------------------------------------------------
-* 7.1 mV is 3.29 steps of 2.16 mV, so the trim must end at code 18.
+* tests/test_trim_logic.py runs this deck for more than one offset and
+* judges the printed values.
 
 .control
 set num_threads=1
@@ -75,13 +76,12 @@ meas tran weight_pins_a find v(weight) at=125n
 meas tran weight_pins_b find v(weight) at=138n
 
 let trim_done_ns = trim_done_s * 1e9
-let pins_ok = abs(weight_reset) lt 0.5 and abs(weight_trim - 31) lt 0.5
-+ and abs(weight_pins_a + 13) lt 0.5 and abs(weight_pins_b - 22) lt 0.5
-let code_ok = abs(trim_code - 18) lt 0.5
 print trim_done_ns
 print trim_code
-print pins_ok
-print code_ok
+print weight_reset
+print weight_trim
+print weight_pins_a
+print weight_pins_b
 .endc
 
 .end
