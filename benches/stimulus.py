@@ -45,9 +45,11 @@ def trim_schedule():
 
 
 # At ss_cold the test pins settle with a time constant of 2.6 ns near zero
-# output and 4.35 ns at full scale, so a 12 ns hold leaves up to 0.08 LSB of
-# a one-code step (testmode bench at ss_cold). Both sweeps reach every
-# output level from the same side, so that lag drops out of the test gain.
+# output and 4.35 ns at full scale, which leaves up to 0.08 LSB of a
+# one-code step at the end of a 12 ns hold (exponential fit by hand to the
+# testmode bench at ss_cold). Both sweeps step the output up by one code at
+# a time, so the lag is nearly equal at both input signs and drops out of
+# the test gain.
 TESTMODE_HOLD   = {0: 3e-9, 1: 12e-9}
 DECISION_INPUTS = (0.02, -0.02, 0.02, -0.02)
 DECISION_CYCLES = 4

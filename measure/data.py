@@ -34,7 +34,7 @@ def points(path, tag="point", columns=2):
 def table(path, wanted=()):
     """A wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}.
 
-    Every column in wanted must be there, and the first column (the scale) must rise.
+    Every column in wanted must be there, and the first column (the scale) must never fall.
     """
     path = Path(path)
     if not path.is_file():
@@ -56,9 +56,11 @@ def table(path, wanted=()):
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
     if not all(map(math.isfinite, (value for values in columns.values() for value in values))):
         raise MeasureError(f"{path} holds a value that is not finite")
+    # Two time points closer than the printed digits come out equal, so only
+    # a falling scale fails.
     scale = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
-        raise MeasureError(f"{path}: {names[0]} does not rise from row to row")
+    if any(later < earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: {names[0]} falls from one row to the next")
     return columns
 
 

@@ -59,7 +59,7 @@ def span_mean(columns, name, begin, end):
     """
     times, values = columns["time"], columns[name]
     low, high = bisect_left(times, begin), bisect_right(times, end) - 1
-    if high - low < 1:
+    if high - low < 1 or not times[high] > times[low]:
         raise MeasureError(f"fewer than two samples of {name} from {begin * 1e9:.4g} to {end * 1e9:.4g} ns")
     area = sum((times[i + 1] - times[i]) * (values[i + 1] + values[i]) / 2 for i in range(low, high))
     return area / (times[high] - times[low])

@@ -241,8 +241,8 @@ def test_table_reader_rejects_short_rows_and_missing_columns(tmp_path):
     assert data.table(path, ("time", "vout"))["vout"] == [1.0, 2.0]
     with pytest.raises(MeasureError, match="no column trim_done"):
         data.table(path, ("time", "vout", "trim_done"))
-    path.write_text(" time vout\n 0 1\n 0 2\n")
-    with pytest.raises(MeasureError, match="does not rise"):
+    path.write_text(" time vout\n 0 1\n 1e-9 2\n 0.5e-9 3\n")
+    with pytest.raises(MeasureError, match="falls"):
         data.table(path)
     path.write_text(" time vout\n 0 1\n 1e-9 nan\n")
     with pytest.raises(MeasureError, match="not finite"):
