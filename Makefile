@@ -9,12 +9,14 @@ CONFIG    := signoff/gustapweight.toml
 BENCH     ?= function
 CORNER    ?= tt
 PYTHON    ?= python3
+CROSSINGS := ff_low_hot,ff_high_cold,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := fullscale linearity ac inl trimdac comparator_offset trim testmode
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench test logic signoff clean
+.PHONY: all netlists symbols layout rtl main bench four_taps crossings test logic signoff clean
 
 all: netlists layout rtl
 
@@ -65,11 +67,15 @@ doc/sum_load_layout.png: build/layout/sum_load.gds layout/plot.py
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/trim_ctrl.vvp
+rtl: build/rtl/trim_ctrl.vvp build/rtl/trim_ctrl4.vvp
 
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_ctrl -o $@ $<
+
+build/rtl/trim_ctrl4.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s trim_ctrl4 -o $@ $^
 
 build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_tb.sv
 	@mkdir -p build/rtl
@@ -87,6 +93,15 @@ main: all
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: four taps on one node, and each block's shortest bench at the
+# crossings of the process, supply and temperature ranges
+four_taps: all
+	signoff sim $(CONFIG) four_tap four_tap_trim --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/four_taps
+
+crossings: all
+	signoff sim signoff/crossings/gustapweight.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/signoff/crossings
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

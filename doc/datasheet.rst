@@ -110,9 +110,36 @@ Taps that share a load must trim one at a time. A tap that has not trimmed
 yet is held in reset, where its weight is 0 and it requests no comparator.
 A tap that has trimmed stays out of reset with W = 0 and TEST_EN low while
 the next one trims, so that its trim code is kept and its array dumps all of
-its current. The sum of abs(w) over taps sharing one load must keep the
-output units saturated at the peak current. The bound is not yet derived
-from the peak current at +-300 mV and is not yet shown by a run.
+its current. Taps 2 and up send CMP_REQ through one OR gate to CMP_REQ_IN
+and read DEC.
+
+The sum of abs(w) over the taps sharing one load must not exceed 54. With
+one tap at code 31 and +300 mV the high summing node sits near 0.24 V, and
+every further 31 of the sum lifts it by about as much again, which the MSB
+output unit at the peak current loses from its Vsd. Its saturation margin
+with one tap at code 31 is 183 mV at ff_hot, the lowest of the corners, so
+the margin falls to zero near a sum of 57. At 54 the margin is 27 mV at
+ff_hot, 84 mV at tt and 154 mV at ss_cold. The table below gives the
+compression of the summed output against the sum of the taps alone, four
+taps of equal polarity at +300 mV (four_tap bench, `make four_taps`).
+
+=================  ==========  =========  =========  =========
+Codes of the taps  Sum abs(w)  tt         ss_cold    ff_hot
+=================  ==========  =========  =========  =========
+31 15 0 0          46          2.2 %      2.5 %      2.1 %
+31 23 0 0          54          2.0 %      2.5 %      1.9 %
+14 14 14 12        54          8.0 %      8.0 %      8.3 %
+31 31 0 0          62          0.9 %      1.9 %      0.6 %
+16 16 16 14        62          9.0 %      8.8 %      9.4 %
+31 31 31 31        124         13.3 %     18.9 %     7.5 %
+=================  ==========  =========  =========  =========
+
+Most of the compression comes from the output resistance of the 0.15 um
+array units, not from saturation. At a code below 31 the source node splits
+its current between output units, whose drains sit at the summing node, and
+dump units at VSS, so a higher node takes a smaller share to the output.
+Taps at mid codes therefore compress by about 8 % at a sum of 54, and sets
+led by a tap at code 31, which dumps nothing, by about 2 %.
 
 3.4 Test mode
 -------------
@@ -178,5 +205,6 @@ Load each test pin with the tester (1 Mohm and 10 pF). Then:
 5. The gain of each code is the difference of the two readings over
    600 mV. It must match the normal-mode gain within 2 % or 0.1 LSB,
    whichever is larger.
-6. For the comparator, apply a small positive and then a small negative
-   input at code +31 with CLK running and read CMP_OUT.
+6. For the comparator, apply +20 mV and then -20 mV at code +31 with CLK
+   running, and read CMP_OUT before each rising edge of CLK from the third
+   cycle on.

@@ -79,9 +79,10 @@ or run that covers it.
      - Four full-weight taps on one load push the summing node to 0.62 V
        and every unit into triode.
      - serious
-     - The sum of abs(w) over taps that share one load is bounded in the
-       datasheet. See case S4 for the bound itself.
-     - Four-tap run outside CI, not built yet (listed as pending).
+     - The sum of abs(w) over taps that share one load is bounded at 54
+       in the datasheet, from the peak current (case S4).
+     - four_tap bench at tt, ss_cold and ff_hot (`make four_taps`),
+       outside CI.
    * - R7
      - With the sign after the array the trim at +31 left other offsets
        uncorrected at -31.
@@ -151,12 +152,14 @@ The cases below were checked by the shortest run that shows each one.
    * - S4
      - The bound of 62 on the sum of abs(w) uses the resting current, not
        the peak current at +300 mV.
-     - holds
-     - The fullscale bench puts the high summing node at 0.22 to 0.24 V
-       for one tap at +31 and +300 mV (clean-clone sign-off run), so two
-       such taps reach about 0.47 V and push the output units toward triode. The bound must come
-       from the peak current, and the four-tap runs at tt, ss_cold and
-       ff_hot are on the pending list.
+     - fixed
+     - With one tap at +31 and +300 mV the high summing node sits at 0.23
+       to 0.24 V, and at a sum of 62 (two taps at +31) the MSB output unit
+       is 36 mV into triode at ff_hot (four_tap bench), so 62 does not
+       hold. The datasheet bound is 54, where that unit keeps 27 mV of
+       saturation margin at ff_hot. The compression of the summed output
+       at 54 is up to 8.3 %, most of it from the output resistance of the
+       array units at mid codes (datasheet, taps sharing a load).
    * - S5
      - Every tap contains its own load, so joined taps divide the load.
      - fixed
@@ -226,9 +229,12 @@ on the schematics with the summing load extracted.
    * - R16
      - A trim DAC with no current passes every row.
      - moderate
-     - Not fixed in this version: the trimdac measurement still takes the
-       largest step without a sign check or floor.
-     - Listed in the open items (trimdac_floor).
+     - The trimdac measurement fails unless every step from one code to
+       the next lowers the output by more than 0.1 LSB (the smallest step
+       is 0.17 LSB in the worst of 20 samples at ss_cold), and prints the
+       trim range in LSB.
+     - Row trim_step, 20 samples at four corners, and the unit tests of
+       the measurement.
    * - R17
      - The residual sat half a step high in every sample.
      - moderate
@@ -247,8 +253,13 @@ on the schematics with the summing load extracted.
      - CMP_OUT is never simulated, and the function measurement accepts a
        run that stopped early.
      - moderate
-     - Not fixed in this version.
-     - Listed in the open items (testmode_cmp_out, function_schedule).
+     - The testmode bench runs CLK at +20 and -20 mV at code +31 in test
+       mode and fails on a wrong CMP_OUT decision. The function, trim and
+       testmode measurements fail on a missing, extra or out-of-order
+       scheduled state, with one schedule shared by the stimulus writer
+       and the measurement.
+     - Rows test_gain and function at every corner, and the unit tests of
+       the drivers on synthetic waveforms.
    * - R20
      - A further tap had no way to request the comparator or read its
        decision.

@@ -56,7 +56,8 @@ from +300 mV to -300 mV at code +31) had not settled on 10 pF, which gave a
 ratio of 0.97 at code +31 (testmode bench by hand at tt, with a resistor in
 place of the comparator). Those two states are now held four times as long.
 The pass gates were also widened from 2 um to 6 um to shorten the time
-constant on the test pins to about 3 ns.
+constant on the test pins to about 3 ns at tt (2.6 to 4.35 ns at ss_cold,
+entry 18).
 
 5. ngspice control-language traps
 =================================
@@ -250,3 +251,39 @@ at each corner, samples through a scratch row that is not committed). The
 ss_hot figure is longer than the 2.5 ns half period of a 200 MHz clock, so
 CLK stays at 100 MHz. Enabled, the inputs load each summing node with about
 0.42 pF, and isolated with 3 fF.
+
+17. Four taps on one load at a sum of abs(w) of 62
+==================================================
+
+The plan bounded the sum of abs(w) over taps on one load at 62. With two
+taps at +31 and +300 mV the high summing node reaches 0.46 V at ff_hot,
+and the MSB output unit of side B is 36 mV into triode. One tap at code
+31 leaves it 183 mV of margin at ff_hot, and each further 31 of the sum
+takes about 219 mV, so the margin is gone near 57. Fix: the datasheet
+bound is 54 (27 mV margin at ff_hot). Separately, sets of taps at mid codes
+compress by 8 to 9 % at 54 and 62, because the units' output resistance
+at 0.15 um lets the dump units at VSS take a larger share as the node
+rises. That is stated in the datasheet and not mended here: a longer unit
+would add capacitance to SA and SB, and the bandwidth at ss_hot (2.72 GHz)
+is already close to its 2.7 GHz target (four_tap bench at tt, ss_cold and ff_hot, `make four_taps`).
+
+18. Test-pin settling at ss_cold
+================================
+
+At ss_cold the test pins settle into 10 pF with a time constant of 2.6 ns
+near zero output and 4.35 ns at full scale, so a 12 ns hold leaves up to
+0.08 LSB of a one-code step at code +31 (exponential fit to the last 6 ns
+of each state of the testmode bench at ss_cold, by a script that is not
+kept). Both sweeps step the output up one code at a time, so the lag is
+nearly equal at +300 mV and -300 mV and drops out of the test gain (0.103
+at ss_cold). The hold stays at 12 ns.
+
+19. The trim logic smoke deck never ran
+=======================================
+
+tests/cases/trim_logic_smoke.sp named the Icarus image through $ROOT,
+which only signoff fills in, and no CI step ran it, so it could not fail.
+Fix: the unit tests run it from a copy with the paths written in, at
++7.1 mV (code 18) and -9.4 mV (code 11), codes worked out in the test. A
+swap of trim bits 0 and 1 at the logic outputs (scratch copy, not kept)
+ends at code 17 at +7.1 mV and fails it.
