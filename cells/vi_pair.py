@@ -53,12 +53,6 @@ def pmos(name, x, y, drain, gate, source, width, length, fingers):
     label(x + 20, y, "VDD", 1)
 
 
-def capacitor(name, x, y, net, value):
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
-    label(x, y - 30, net, 1)
-    label(x, y + 30, "VSS", 1)
-
-
 # ------------------------------------------------------------------------------
 # Title and pins
 # ------------------------------------------------------------------------------
@@ -99,14 +93,5 @@ pmos("MSR", 600, y, "CSR", "VSS", "VDD", SWITCH_WIDTH, 0.13, 4)
 text("row-end dummies", 1000, y - 80)
 for index in range(2):
     pmos(f"MDUM{index + 1}", 1000 + 150 * index, y, "VDD", "VDD", "VDD", UNIT_WIDTH, UNIT_LENGTH, 2)
-
-# ------------------------------------------------------------------------------
-# Wire estimates
-# ------------------------------------------------------------------------------
-
-y += 200
-text("wire estimates until drawn", 200, y - 80)
-for index, (net, value) in enumerate((("SA", "10f"), ("SB", "10f"), ("GA", "5f"), ("GB", "5f"))):
-    capacitor(f"CW{net}", 200 + 120 * index, y, net, value)
 
 Path(__file__).with_name("vi_pair.sch").write_text("\n".join(lines) + "\n")
