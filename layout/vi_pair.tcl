@@ -22,7 +22,7 @@ array set source {MA1 CS1 MB1 CS1 MA2 CS2 MB2 CS2}
 array set gate   {MA1 GA  MB1 GB  MA2 GB  MB2 GA}
 
 # Strap bands across each row, relative to the diffusion centre
-array set band {SA {1.85 2.25} CS1 {0.5 1.3} CS2 {-1.3 -0.5} SB {-2.25 -1.85}}
+array set band {SA {1.95 2.3} CS1 {0.3 0.9} CS2 {-0.9 -0.3} SB {-2.3 -1.95}}
 array set gate_band {GA {2.59 2.87} GB {-2.87 -2.59}}
 
 # Vertical Metal3 joins between the rows, by column and side of the column
