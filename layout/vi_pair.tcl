@@ -21,11 +21,15 @@ array set drain  {MA1 SA  MB1 SB  MA2 SA  MB2 SB}
 array set source {MA1 CS1 MB1 CS1 MA2 CS2 MB2 CS2}
 array set gate   {MA1 GA  MB1 GB  MA2 GB  MB2 GA}
 
-# Strap bands across each row, relative to the diffusion centre
-array set band {SA {1.95 2.3} CS1 {0.3 0.9} CS2 {-0.9 -0.3} SB {-2.3 -1.95}}
+# Strap bands across each row, relative to the diffusion centre. SA and SB
+# run on Metal3 above the Metal2 source straps, which keeps them off the
+# source straps' sides, and each drain reaches them through a Metal2 pad.
+array set band {SA {1.9 2.3} CS1 {0.3 1.3} CS2 {-1.3 -0.3} SB {-2.3 -1.9}}
+array set band_layer {SA metal3 CS1 metal2 CS2 metal2 SB metal3}
+array set pad_band {SA {1.6 2.3} SB {-2.3 -1.6}}
 array set gate_band {GA {2.59 2.87} GB {-2.87 -2.59}}
 
-# Vertical Metal3 joins between the rows, by column and side of the column
+# Vertical Metal4 joins between the rows, by column and side of the column
 array set join {SA {10 0.29} SB {13 -0.29} GA {8 0.29} GB {15 -0.29}}
 set source_joins {{CS1 5 0.29} {CS1 18 -0.29} {CS2 3 0.29} {CS2 20 -0.29}}
 
@@ -91,7 +95,7 @@ for {set row 0} {$row < 2} {incr row} {
 
     foreach net {SA CS1 CS2 SB} {
         lassign $band($net) low high
-        rect metal2 $first_x [expr {$y + $low}] $last_x [expr {$y + $high}]
+        rect $band_layer($net) $first_x [expr {$y + $low}] $last_x [expr {$y + $high}]
     }
     foreach net {GA GB} {
         lassign $gate_band($net) low high
@@ -109,11 +113,23 @@ for {set row 0} {$row < 2} {incr row} {
         }
         incr count($device)
 
-        foreach {dx net} [list -0.58 $source($device) 0 $drain($device) 0.58 $source($device)] {
-            lassign $band($net) low high
+        foreach dx {-0.58 0.58} {
+            lassign $band($source($device)) low high
             rect via1 [expr {$x + $dx - 0.1}] [expr {$y + $low + 0.05}] \
                 [expr {$x + $dx + 0.1}] [expr {$y + $high - 0.05}]
         }
+
+        # drain pad, via1 at its inner end and via2 under the strap
+        set net $drain($device)
+        set sign [expr {$net eq "SA" ? 1 : -1}]
+        lassign $pad_band($net) low high
+        rect metal2 [expr {$x - 0.12}] [expr {$y + $low}] [expr {$x + 0.12}] [expr {$y + $high}]
+        set inner [expr {$y + $sign * 1.65}]
+        rect via1 [expr {$x - 0.1}] [expr {min($inner, $inner + $sign * 0.2)}] \
+            [expr {$x + 0.1}] [expr {max($inner, $inner + $sign * 0.2)}]
+        set outer [expr {$y + $sign * 2.0}]
+        rect via2 [expr {$x - 0.1}] [expr {min($outer, $outer + $sign * 0.2)}] \
+            [expr {$x + 0.1}] [expr {max($outer, $outer + $sign * 0.2)}]
     }
 }
 
@@ -121,42 +137,40 @@ for {set row 0} {$row < 2} {incr row} {
 # Joins between the rows
 # ------------------------------------------------------------------------------
 
-proc vertical {net column side low_band high_band} {
+# Each join steps down from Metal4 to its strap's layer, with the lower vias
+# set off to the left so that none is stacked.
+proc via {layer x y low high} {
+    rect $layer [expr {$x - 0.1}] [expr {$y + $low + 0.04}] [expr {$x + 0.1}] [expr {$y + $high - 0.04}]
+}
+
+proc vertical {column side band layer} {
     global row_y
     set x [expr {[column_x $column] + $side}]
-    lassign $high_band top_low top_high
-    lassign $low_band bottom_low bottom_high
-    set top    [expr {$row_y + $top_low}]
-    set bottom [expr {-$row_y + $bottom_low}]
-    rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$row_y + $top_high}]
+    lassign $band low high
+    rect metal4 [expr {$x - 0.2}] [expr {-$row_y + $low}] [expr {$x + 0.2}] [expr {$row_y + $high}]
     foreach y [list $row_y -$row_y] {
-        set low  [expr {$y == $row_y ? $top_low : $bottom_low}]
-        set high [expr {$y == $row_y ? $top_high : $bottom_high}]
-        rect via2 [expr {$x - 0.1}] [expr {$y + $low + 0.04}] [expr {$x + 0.1}] [expr {$y + $high - 0.04}]
+        via via3 $x $y $low $high
+        if {$layer eq "metal3"} { continue }
+        rect metal3 [expr {$x - 0.6}] [expr {$y + $low}] [expr {$x + 0.2}] [expr {$y + $high}]
+        via via2 [expr {$x - 0.45}] $y $low $high
+        if {$layer eq "metal2"} { continue }
+        rect metal2 [expr {$x - 1.05}] [expr {$y + $low}] [expr {$x - 0.3}] [expr {$y + $high}]
+        via via1 [expr {$x - 0.9}] $y $low $high
     }
     return $x
 }
 
 foreach net {SA SB} {
     lassign $join($net) column side
-    set join_x($net) [vertical $net $column $side $band($net) $band($net)]
+    set join_x($net) [vertical $column $side $band($net) metal3]
 }
 foreach entry $source_joins {
     lassign $entry net column side
-    set join_x($net) [vertical $net $column $side $band($net) $band($net)]
+    set join_x($net) [vertical $column $side $band($net) metal2]
 }
-
-# Gate straps are Metal1, so each join lands on a Metal2 pad with a via on
-# either side of the Metal3 line.
 foreach net {GA GB} {
     lassign $join($net) column side
-    set x [expr {[column_x $column] + $side}]
-    lassign $gate_band($net) low high
-    foreach y [list $row_y -$row_y] {
-        rect metal2 [expr {$x - 0.55}] [expr {$y + $low}] [expr {$x + 0.2}] [expr {$y + $high}]
-        rect via1 [expr {$x - 0.5}] [expr {$y + $low + 0.04}] [expr {$x - 0.3}] [expr {$y + $high - 0.04}]
-    }
-    set join_x($net) [vertical $net $column $side $gate_band($net) $gate_band($net)]
+    set join_x($net) [vertical $column $side $gate_band($net) metal1]
 }
 
 # ------------------------------------------------------------------------------
@@ -292,7 +306,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 foreach net {SA SB GA GB CS1 CS2} {
     set x $join_x($net)
-    pin $net metal3 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] 0.3
+    pin $net metal4 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] 0.3
 }
 pin VCM metal3 [expr {$replica_x - 0.2}] -0.3 [expr {$replica_x + 0.2}] 0.3
 pin VDD metal1 -1.0 $inner_top 1.0 $tie_top
