@@ -5,8 +5,7 @@
 * Replica bias, source switches and held source nodes
 * ----------------------------------------------------------------------------
 * The switches copy the sign switch, so CS1 sits where it does in the core.
-* SA and SB are held near their level in the core, where the weighting
-* array's sources sit.
+* SA and SB are held at 0.65 V, as in the trim DAC block bench.
 
 vsupply  vdd  0    {vdd}
 ibias    vcm  0    140u
@@ -22,8 +21,8 @@ xvi      vcm vcm cs1 cs2 sa sb vcm vdd 0  vi_pair
 .control
 set num_threads=1
 op
-let ia_ua = -1e6 * i(vsa)
-let ib_ua = -1e6 * i(vsb)
+let ia_ua = 1e6 * i(vsa)
+let ib_ua = 1e6 * i(vsb)
 let mismatch_pct = 200 * (ia_ua - ib_ua) / (ia_ua + ib_ua)
 print ia_ua ib_ua mismatch_pct
 .endc
