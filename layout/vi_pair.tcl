@@ -21,12 +21,13 @@ array set drain  {MA1 SA  MB1 SB  MA2 SA  MB2 SB}
 array set source {MA1 CS1 MB1 CS1 MA2 CS2 MB2 CS2}
 array set gate   {MA1 GA  MB1 GB  MA2 GB  MB2 GA}
 
-# Strap bands across each row, relative to the diffusion centre. SA and SB
-# run on Metal3 above the Metal2 source straps, which keeps them off the
-# source straps' sides, and each drain reaches them through a Metal2 pad.
-array set band {SA {1.9 2.3} CS1 {0.3 1.3} CS2 {-1.3 -0.3} SB {-2.3 -1.9}}
+# Strap bands across each row, relative to the diffusion centre. The V-I
+# units take diffusion contacts over half their width, because the contact
+# strips of drain and source face each other along their whole length and
+# were the largest part of the load on SA and SB. SA and SB run on Metal3
+# beyond the strip ends, so that they meet no source metal side on.
+array set band {SA {1.25 1.65} CS1 {0.15 0.7} CS2 {-0.7 -0.15} SB {-1.65 -1.25}}
 array set band_layer {SA metal3 CS1 metal2 CS2 metal2 SB metal3}
-array set pad_band {SA {1.6 2.3} SB {-2.3 -1.6}}
 array set gate_band {GA {2.59 2.87} GB {-2.87 -2.59}}
 
 # Vertical Metal4 joins between the rows, by column and side of the column
@@ -69,8 +70,8 @@ proc unit_cell {name parameters} {
     return $def
 }
 
-set cell_top    [unit_cell top    [concat $unit_parameters topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
-set cell_bottom [unit_cell bottom [concat $unit_parameters topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]]
+set cell_top    [unit_cell top    [concat $unit_parameters topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 diffcov 50]]
+set cell_bottom [unit_cell bottom [concat $unit_parameters topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 diffcov 50]]
 set cell_end    [unit_cell end    [concat $unit_parameters topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
 set cell_switch [unit_cell switch {w 5.45 l 0.13 nf 4 m 1 guard 0 doports 0 topc 0 botc 1 \
                                    viasrc 100 viadrn 100 viagate 0 conn_gates 1}]
@@ -119,17 +120,13 @@ for {set row 0} {$row < 2} {incr row} {
                 [expr {$x + $dx + 0.1}] [expr {$y + $high - 0.05}]
         }
 
-        # drain pad, via1 at its inner end and via2 under the strap
-        set net $drain($device)
-        set sign [expr {$net eq "SA" ? 1 : -1}]
-        lassign $pad_band($net) low high
-        rect metal2 [expr {$x - 0.12}] [expr {$y + $low}] [expr {$x + 0.12}] [expr {$y + $high}]
-        set inner [expr {$y + $sign * 1.65}]
-        rect via1 [expr {$x - 0.1}] [expr {min($inner, $inner + $sign * 0.2)}] \
-            [expr {$x + 0.1}] [expr {max($inner, $inner + $sign * 0.2)}]
-        set outer [expr {$y + $sign * 2.0}]
-        rect via2 [expr {$x - 0.1}] [expr {min($outer, $outer + $sign * 0.2)}] \
-            [expr {$x + 0.1}] [expr {max($outer, $outer + $sign * 0.2)}]
+        # drain pad, via1 on the strip end and via2 under the strap
+        set sign [expr {$drain($device) eq "SA" ? 1 : -1}]
+        foreach {layer inner outer half} {metal2 0.92 1.6 0.15 via1 0.935 1.145 0.1 via2 1.3 1.5 0.1} {
+            set low  [expr {$y + $sign * $inner}]
+            set high [expr {$y + $sign * $outer}]
+            rect $layer [expr {$x - $half}] [expr {min($low, $high)}] [expr {$x + $half}] [expr {max($low, $high)}]
+        }
     }
 }
 
