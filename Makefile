@@ -16,7 +16,7 @@ KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps crossings test logic signoff clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic signoff clean
 
 all: netlists layout rtl
 
@@ -104,7 +104,10 @@ bench: all
 # outside CI: four taps on one node, and each block's shortest bench at the
 # crossings of the process, supply and temperature ranges
 four_taps: all
-	signoff sim $(CONFIG) four_tap four_tap_trim --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/four_taps
+	signoff sim $(CONFIG) four_tap --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/four_taps
+
+four_tap_trim: all
+	signoff sim $(CONFIG) four_tap_trim --corner tt --samples 0 --out build/signoff/four_tap_trim
 
 crossings: all
 	signoff sim signoff/crossings/gustapweight.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \

@@ -2,6 +2,21 @@
 .include core_harness.spice
 .option method=gear reltol=1e-4
 
+* ----------------------------------------------------------------------------
+* Saturation probes
+* ----------------------------------------------------------------------------
+* The extracted V-I pair renumbers its devices, so a probe unit of the same
+* size is held at the terminal voltages of MA1 and MB1 by ideal sources and
+* gives their Vsd and Vdsat. It carries its own current, not theirs.
+
+ema_d  ma_d  0  xdut.sa   0  1
+ema_s  ma_s  0  xdut.cs1  0  1
+emb_d  mb_d  0  xdut.sb   0  1
+xprobe_a ma_d vinp ma_s vdd sg13_lv_pmos w=9.8u l=0.2u ng=2
++        as=3.332p ad=1.862p ps=20.96u pd=10.56u
+xprobe_b mb_d vinn ma_s vdd sg13_lv_pmos w=9.8u l=0.2u ng=2
++        as=3.332p ad=1.862p ps=20.96u pd=10.56u
+
 .control
 set num_threads=1
 dc vdiff -0.3 0.3 0.01
@@ -20,16 +35,16 @@ end
 * expression that holds two of them.
 alter vdiff dc = -0.3
 op
-let ma_vsd = @n.xdut.xvi.xma1_0.nsg13_lv_pmos[vds]
-let ma_vdsat = @n.xdut.xvi.xma1_0.nsg13_lv_pmos[vdss]
+let ma_vsd = @n.xprobe_a.nsg13_lv_pmos[vds]
+let ma_vdsat = @n.xprobe_a.nsg13_lv_pmos[vdss]
 let ma_margin_v = ma_vsd - ma_vdsat
 let sa_v = v(xdut.sa)
 let switch_drop_mv = (v(vdd) - v(xdut.cs1)) * 1000
 print ma_margin_v sa_v switch_drop_mv
 alter vdiff dc = 0.3
 op
-let mb_vsd = @n.xdut.xvi.xmb1_0.nsg13_lv_pmos[vds]
-let mb_vdsat = @n.xdut.xvi.xmb1_0.nsg13_lv_pmos[vdss]
+let mb_vsd = @n.xprobe_b.nsg13_lv_pmos[vds]
+let mb_vdsat = @n.xprobe_b.nsg13_lv_pmos[vdss]
 let mb_margin_v = mb_vsd - mb_vdsat
 let sb_v = v(xdut.sb)
 print mb_margin_v sb_v

@@ -287,3 +287,34 @@ Fix: the unit tests run it from a copy with the paths written in, at
 +7.1 mV (code 18) and -9.4 mV (code 11), codes worked out in the test. A
 swap of trim bits 0 and 1 at the logic outputs (scratch copy, not kept)
 ends at code 17 at +7.1 mV and fails it.
+
+20. Load on SA and SB from the drawn V-I pair
+=============================================
+
+The first drawing of the V-I pair put 43 fF on SA, and the ac bench gave
+2.669 GHz at ss_hot, under the 2.7 GHz target. About 23 fF of it was the
+generator's full-width drain and source contact strips, which face each
+other inside every unit (0.52 fF a side a unit in Magic's extraction), and
+8 fF came from an SA strap on Metal2 beside the source strap. SA and SB
+moved to Metal3 beyond the strip ends, the source straps were spaced away,
+and the units' diffusion contacts were cut to half their width, which
+leaves a few ohms of diffusion in series that the capacitance-only
+extraction does not model. SA now carries 24.7 fF, and the bandwidth is
+2.757 GHz against 2.764 GHz for the schematic without wire estimates (ac
+bench at ss_hot on the extracted pair). The first LVS found GA and GB on
+no device, because the Via2 area on the 0.28 um gate pads was 0.18 um
+tall, under the 0.2 um that Magic needs to place a cut. Margins of
+0.04 um fixed it. The generator also leaves a 0.15 um Metal1 notch between
+the two gate pads of a unit drawn with gate vias (M1.b), which the script
+fills.
+
+21. Device probes on an extracted block
+=======================================
+
+The linearity bench read Vsd and Vdsat of MA1 and MB1 by their schematic
+names, which the extracted netlist does not keep, so the end-point row was
+not measured on the drawn pair. A probe unit of the same size is now held
+at the terminal voltages of MA1 and MB1 by ideal sources and gives the
+same figures: at ss_cold the old and the new deck both give -33.7 mV of
+margin and 2.149 % (linearity bench on the schematic, and on the extracted
+pair).

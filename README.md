@@ -77,6 +77,41 @@ The figures below were measured on the first cut, before the changes of this ver
 
 The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to 20 mV, which the end-point nonlinearity (2.4 % at ss_cold) absorbs. The source switch drops 36 mV at the peak current at ss_cold (linearity bench by hand). The comparator (a static PMOS preamplifier ahead of a PMOS-input StrongARM latch) has an input-referred offset of 0.49 mV sigma and 1.27 mV worst over 40 fixed-seed samples at tt at the trim common mode (0.18 LSB), and decides at 0.5 mV overdrive in 1.76 ns at tt and 2.73 ns at ss_hot, measured by the comparator_offset bench by hand (design note 16). The nominal weight INL bow at +150 mV is 0.23 LSB at tt (row weight_inl).
 
+## Runs outside CI
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, on the schematics with the summing load extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all four. The V-I device at the peak current is 32 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.11 %) absorbs, and the full scale there is the lowest of all runs (183.9 mV against the limit of 180 and the target of 195).
+
+| Figure | ff 1.08 V 85 C bcs | ff 1.32 V -20 C bcs | ss 1.08 V -20 C bcs | ff 1.32 V 85 C wcs |
+|---|---|---|---|---|
+| full scale, mV | 189.8 | 230.1 | 183.9 | 246.7 |
+| weight INL, LSB | 0.16 | 0.18 | 0.14 | 0.21 |
+| end-point nonlinearity, % | 0.73 | 0.45 | 2.11 | 0.31 |
+| Vsd - Vdsat of the V-I device at the peak, mV | 54 | 254 | -32 | 252 |
+| bandwidth with three further taps, GHz | 3.07 | 3.38 | 3.19 | 2.89 |
+| largest trim step, LSB | 0.26 | 0.20 | 0.21 | 0.25 |
+| residual after trim at +31 / -31, LSB | 0.13 / 0.13 | 0.10 / 0.10 | 0.10 / 0.10 | 0.12 / 0.12 |
+| test-mode gain match | 0.070 | 0.040 | 0.067 | 0.063 |
+| comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.71 | 1.34 |
+
+### Four taps on one node
+
+`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench). The compression of the summed output against the sum of the taps alone, and the saturation margin of the MSB output unit at the peak current, are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
+
+| Codes | Sum abs(w) | Compression tt / ss_cold / ff_hot, % | Unit margin tt / ss_cold / ff_hot, mV |
+|---|---|---|---|
+| 31 15 0 0 | 46 | 2.16 / 2.45 / 2.12 | 144 / 213 / 84 |
+| 31 23 0 0 | 54 | 1.98 / 2.48 / 1.88 | 84 / 154 / 27 |
+| 31 27 0 0 | 58 | 1.58 / 2.27 / 1.41 | 53 / 123 / -3 |
+| 31 31 0 0 | 62 | 0.90 / 1.90 / 0.57 | 18 / 90 / -36 |
+| 14 14 14 12 | 54 | 8.04 / 7.96 / 8.27 | 277 / 331 / 224 |
+| 16 16 16 14 | 62 | 9.02 / 8.84 / 9.39 | 57 / 123 / 2 |
+| 31 31 31 0 | 93 | 4.23 / 7.15 / 2.54 | -186 / -104 / -233 |
+| 31 31 31 31 | 124 | 13.29 / 18.90 / 7.54 | -322 / -217 / -390 |
+
+`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench, with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps). It does not finish yet. Its run at tt stopped at signoff's 60-minute limit. Runs of its first 8 ns by hand took about 31 Newton iterations per time point with four taps (13222 for 426 points), against about 4.3 with three taps, and the cause is not found. It stays on the list of open items (four_tap_runs).
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the chip machine, together with ngspice 45 (with d_cosim for Icarus), xschem, Icarus Verilog, Magic, KLayout and the IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items in `signoff/pending`.
@@ -86,6 +121,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | Command | What it does |
 |---|---|
 | `make main` | builds the cell netlists and the trim logic, then runs the function bench (whole IP with the trim logic acting) at the typical corner |
+| `make four_taps`, `make crossings`, `make four_tap_trim` | the runs outside CI below; the first two take a few minutes on 8 cores, the last does not finish yet |
 | `make layout` | draws the summing load in Magic and writes its GDS under `build/layout/` |
 | `make test` | builds everything, runs the unit tests and the trim-logic testbench, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
