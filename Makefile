@@ -51,7 +51,7 @@ symbols: $(CELLS:%=cells/%.sch)
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/layout/sum_load.gds
+layout: build/layout/sum_load.gds build/layout/weight_array.gds
 
 build/layout/sum_load.gds: layout/sum_load.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -59,6 +59,13 @@ build/layout/sum_load.gds: layout/sum_load.tcl layout/extblock.py
 	$(KLAYOUT) -r layout/extblock.py -rd source=build/layout/sum_load_magic.gds -rd target=$@
 
 doc/sum_load_layout.png: build/layout/sum_load.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@
+
+build/layout/weight_array.gds: layout/weight_array.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/weight_array.tcl
+
+doc/weight_array_layout.png: build/layout/weight_array.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,8 @@ UNIT = dict(w="2.6u", l="0.15u", ng=2)
 # outer diffusion 0.884p / 6.56u, shared middle 0.494p / 3.36u
 OUTER = ("0.884p", "6.56u")
 MIDDLE = ("0.494p", "3.36u")
+RING_DUMMIES = 72
+SPARE_DUMMIES = 4
 FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"'
 
 HEADER = """v {xschem version=3.4.8RC file_version=1.3}
@@ -35,12 +37,6 @@ def device(kind, name, x, y, drain, gate, source, bulk, w, l, ng, source_diffusi
 
 def text(x, y, words, size=0.2):
     return [f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}"]
-
-
-def capacitor(name, x, y, net, value):
-    return [f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}",
-            f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l_{name}_top lab={net}}}",
-            f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l_{name}_bottom lab=VSS}}"]
 
 
 def schematic():
@@ -78,17 +74,15 @@ def schematic():
                                 UNIT["w"], UNIT["l"], UNIT["ng"], MIDDLE, OUTER)
             row += 1
 
-    # dummies
+    # dummies: 36 ring cells of two units at VDD, and one spare cell a side at VSS
     y = 300 + 200 * row
-    lines += text(0, y - 50, "ring dummies, off")
-    for index in range(8):
-        lines += device("pmos", f"MDUM{index}", 200 + 150 * index, y, "VDD", "VDD", "VDD", "VDD",
+    lines += text(0, y - 50, "ring dummies, off, and spare cells shorted to VSS")
+    for index in range(RING_DUMMIES + SPARE_DUMMIES):
+        net = "VDD" if index < RING_DUMMIES else "VSS"
+        x, dummy_y = 200 + 150 * (index % 24), y + 100 * (index // 24)
+        lines += device("pmos", f"MDUM{index}", x, dummy_y, net, net, net, "VDD",
                         UNIT["w"], UNIT["l"], UNIT["ng"], OUTER, MIDDLE)
 
-    # wire estimates
-    lines += text(2600, -120, "wire estimates until drawn")
-    for index, (net, value) in enumerate((("SA", "20f"), ("SB", "20f"), ("OA", "10f"), ("OB", "10f"))):
-        lines += capacitor(f"CW{net}", 2600 + 100 * index, -40, net, value)
     return HEADER + "\n".join(lines) + "\n"
 
 
