@@ -74,6 +74,27 @@ lassign [box values] x1 y1 x2 y2
 set pair_half_x [expr {($x2 - $x1) / 2.0}]
 set pair_half_y [expr {($y2 - $y1) / 2.0}]
 delete
+select clear
+
+# Each stripe keeps its contacts only where its via lands, so that the output
+# and source stripes hardly face each other: the output (+0.53) up top, the
+# dump (-0.53) below, the sources in the middle. Turned and mirrored copies
+# serve the other orientations.
+load $pair_def
+proc trim_stripe {x y1 y2} {
+    box [expr {$x - 0.13}]um ${y1}um [expr {$x + 0.13}]um ${y2}um
+    erase pdc
+    erase m1
+    box [expr {$x - 0.08}]um ${y1}um [expr {$x + 0.08}]um ${y2}um
+    paint pdiff
+}
+foreach x {-1.06 0 1.06} {
+    trim_stripe $x 0.2 0.6
+    trim_stripe $x -0.6 -0.2
+}
+trim_stripe 0.53 -0.6 0.22
+trim_stripe -0.53 -0.22 0.6
+load weight_array
 
 box 0 0 0 0
 magic::gencell sg13g2::sg13_lv_pmos driver_p w 2.0 l 0.13 nf 2 m 1 guard 0 \
@@ -96,10 +117,10 @@ set driver_n_half_y [expr {($y2 - $y1) / 2.0}]
 delete
 select clear
 
-proc place {def half_x half_y x y} {
+proc place {def half_x half_y x y {orientation 0}} {
     box [expr {$x - $half_x}]um [expr {$y - $half_y}]um \
         [expr {$x - $half_x}]um [expr {$y - $half_y}]um
-    getcell $def
+    getcell $def $orientation
     select clear
 }
 
@@ -109,7 +130,7 @@ set stripe_half  0.13
 set stripe_top   0.58
 set bar_bottom   0.79
 set bar_top      0.95
-set band         0.41
+set band         0.43
 set pad_half     0.13
 
 # ------------------------------------------------------------------------------
@@ -137,7 +158,11 @@ proc slot_bit {j r} {
 
 for {set r -1} {$r <= 8} {incr r} {
     for {set j -1} {$j <= 8} {incr j} {
-        place $pair_def $pair_half_x $pair_half_y [column_x $j] [row_y $r]
+        set orientation 0
+        if {$r >= 0 && $r <= 7 && $j >= 0 && $j <= 7} {
+            set orientation [lindex {0 h v 180} [expr {($j > 3) + 2 * ([facing $r] < 0)}]]
+        }
+        place $pair_def $pair_half_x $pair_half_y [column_x $j] [row_y $r] $orientation
     }
 }
 
@@ -157,6 +182,8 @@ set tie_left     [expr {$array_left - $tie_gap - $tap_width}]
 set tie_right    [expr {$array_right + $tie_gap + $tap_width}]
 set tie_bottom   [expr {$array_bottom - $tie_gap - $tap_width}]
 set tie_top      [expr {$array_top + $tie_gap + $tap_width}]
+set well_right   [expr {$tie_right + 0.4}]
+set ring_right   [expr {$well_right + 1.0 + $ring_width}]
 
 proc dummy_plate {x y} {
     rect metal1 [expr {$x - 1.19}] [expr {$y - 0.95}] [expr {$x + 1.19}] [expr {$y + 0.95}]
@@ -184,12 +211,13 @@ for {set j 0} {$j <= 7} {incr j} {
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-# Inside a row, Metal2 holds three bands: output pads toward the ON channel,
-# the source strap in the middle and the dump (VSS) strap toward the OFF
-# channel. The output strap is Metal3 over the pads, away from the source and
-# VSS straps, because every fF on OA and OB loads the summing node.
+# A row has three bands: output toward the ON channel, source in the middle
+# and dump toward the OFF channel. Only the source strap is Metal2. The output
+# and VSS straps are Metal3 over small pads, which keeps them off the source
+# strap, because every fF on SA, OA and OB costs bandwidth. The spines stand
+# beyond the ends of the other side's output straps, so OA never crosses OB.
 
-set spine_x [dict create OA -2.2 SA -0.5 SB 0.5 OB 2.2]
+set spine_x [dict create SA -11.2 OA -10.3 OB 10.3 SB 11.2]
 set spine_span [dict create]
 set gate_stubs [list]
 
@@ -209,6 +237,8 @@ for {set r 0} {$r <= 7} {incr r} {
         if {$bit eq "spare"} {
             dummy_plate $x $y
             via via1 $x $dump_y
+            rect metal2 [expr {$x - 0.15}] [expr {$dump_y - 0.1}] [expr {$x + 0.6}] [expr {$dump_y + 0.1}]
+            via via2 [expr {$x + 0.45}] $dump_y
             continue
         }
 
@@ -222,6 +252,11 @@ for {set r 0} {$r <= 7} {incr r} {
         }
         via via1 $dump_x $dump_y
         via via1 $output_x $output_y
+
+        # dump pad, reaching toward the cell edge
+        rect metal2 [expr {$dump_x - $inner * 0.15}] [expr {$dump_y - 0.1}] \
+            [expr {$dump_x + $inner * 0.6}] [expr {$dump_y + 0.1}]
+        via via2 [expr {$dump_x + $inner * 0.45}] $dump_y
 
         # output pad, reaching toward the cell centre
         set pad_end [expr {$output_x - $inner * 0.6}]
@@ -242,14 +277,15 @@ for {set r 0} {$r <= 7} {incr r} {
         lappend gate_stubs [list $r $dump_x [expr {-$f}] "G${bit}OFF"]
     }
 
-    # source strap across the row
-    set first [expr {[column_x 0] - 2 * $finger_pitch - 0.15}]
-    set last  [expr {[column_x 7] + 2 * $finger_pitch + 0.15}]
+    # source strap across the row, out to its spine
+    set spine [dict get $spine_x $source]
+    set first [expr {min([column_x 0] - 2 * $finger_pitch, $spine) - 0.15}]
+    set last  [expr {max([column_x 7] + 2 * $finger_pitch, $spine) + 0.15}]
     rect metal2 $first [expr {$y - 0.1}] $last [expr {$y + 0.1}]
 
     # dump strap out to the substrate ring on the right
-    rect metal2 [expr {[column_x 0] - $finger_pitch - 0.15}] [expr {$dump_y - 0.1}] \
-        [expr {$tie_right + $tie_gap + $ring_width}] [expr {$dump_y + 0.1}]
+    rect metal3 [expr {[column_x 0] - $finger_pitch - 0.6}] [expr {$dump_y - 0.1}] \
+        [expr {$ring_right - 0.85}] [expr {$dump_y + 0.1}]
     lappend vss_ends $dump_y
 
     # output strap on Metal3, through the spine position
@@ -260,13 +296,13 @@ for {set r 0} {$r <= 7} {incr r} {
     via via3 $spine $output_y
     dict lappend spine_span $output $output_y
 
-    # source pad under its spine
+    # source pad under its spine, reaching inward
     set spine [dict get $spine_x $source]
-    set away  [expr {$spine < 0 ? -1 : 1}]
-    rect metal3 [expr {$spine - $away * 0.15}] [expr {$y - 0.1}] \
-        [expr {$spine + $away * 0.6}] [expr {$y + 0.1}]
+    set inward [expr {$spine < 0 ? 1 : -1}]
+    rect metal3 [expr {$spine - $inward * 0.15}] [expr {$y - 0.1}] \
+        [expr {$spine + $inward * 0.6}] [expr {$y + 0.1}]
     via via3 $spine $y
-    via via2 [expr {$spine + $away * 0.45}] $y
+    via via2 [expr {$spine + $inward * 0.45}] $y
     dict lappend spine_span $source $y
 }
 
@@ -418,7 +454,6 @@ dict for {net ys} $bus_span {
 set driver_top    [expr {4.5 * $slice_pitch + $driver_p_half_y}]
 set well_bottom   [expr {min($tie_bottom, -$driver_top) - 0.4}]
 set well_top      [expr {max($tie_top, $driver_top) + 0.4}]
-set well_right    [expr {$tie_right + 0.4}]
 rect nwell $well_left $well_bottom $well_right $well_top
 
 tap_ring nsd nsc $tie_left $tie_bottom $tie_right $tie_top $tap_width
@@ -433,7 +468,6 @@ rect metal1 [expr {$well_tap_x - 0.25}] $well_tap_bottom [expr {$well_tap_x + 0.
 rect metal1 [expr {$well_tap_x - 0.25}] $well_tap_bottom $tie_left [expr {$well_tap_bottom + $tap_width}]
 
 set ring_left   [expr {$driver_n_x - $driver_n_half_x - 1.0 - $ring_width}]
-set ring_right  [expr {$well_right + 1.0 + $ring_width}]
 set ring_bottom [expr {$well_bottom - 1.0 - $ring_width}]
 set ring_top    [expr {$well_top + 1.0 + $ring_width}]
 tap_ring psd psc $ring_left $ring_bottom $ring_right $ring_top $tap_width
@@ -447,8 +481,9 @@ foreach y $driver_vss {
     rect metal1 [expr {$ring_left + $ring_width}] [expr {$y - 0.13}] [expr {$driver_n_x - 0.2}] [expr {$y + 0.13}]
 }
 foreach y $vss_ends {
-    rect metal2 [expr {$tie_right}] [expr {$y - 0.1}] [expr {$ring_right - 0.2}] [expr {$y + 0.1}]
-    via via1 [expr {$ring_right - 0.5}] $y
+    via via2 [expr {$ring_right - 1.0}] $y
+    rect metal2 [expr {$ring_right - 1.15}] [expr {$y - 0.1}] [expr {$ring_right - 0.25}] [expr {$y + 0.1}]
+    via via1 [expr {$ring_right - 0.4}] $y
 }
 
 pin VDD metal1 $tie_left [expr {$tie_top - $tap_width}] [expr {$tie_left + 2.0}] $tie_top
