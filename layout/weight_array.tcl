@@ -218,6 +218,20 @@ for {set j 0} {$j <= 7} {incr j} {
 # beyond the ends of the other side's output straps, so OA never crosses OB.
 
 set spine_x [dict create SA -11.2 OA -10.3 OB 10.3 SB 11.2]
+set strap_rise 0.70
+set vss_ends {}
+
+# Via1 on the stripe at its band, a Metal2 riser to via2 at the row's edge,
+# then Metal3 on to the strap (output) or across the OFF channel (dump).
+proc riser {x y side end_y} {
+    global band strap_rise
+    via via1 $x [expr {$y + $side * $band}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y + $side * ($band - 0.11)}] \
+        [expr {$x + 0.15}] [expr {$y + $side * 0.81}]
+    set via2_y [expr {$y + $side * $strap_rise}]
+    via via2 $x $via2_y
+    rect metal3 [expr {$x - 0.1}] [expr {$via2_y - $side * 0.15}] [expr {$x + 0.1}] $end_y
+}
 set spine_span [dict create]
 set gate_stubs [list]
 
@@ -229,6 +243,8 @@ for {set r 0} {$r <= 7} {incr r} {
     set f      [facing $r]
     set output_y [expr {$y + $f * $band}]
     set dump_y   [expr {$y - $f * $band}]
+    set strap_y  [expr {$y + $f * $strap_rise}]
+    set vss_y    [expr {$y - $f * $row_pitch / 2.0}]
     set output_vias {}
 
     for {set j 0} {$j <= 7} {incr j} {
@@ -236,9 +252,7 @@ for {set r 0} {$r <= 7} {incr r} {
         set bit [slot_bit $j $r]
         if {$bit eq "spare"} {
             dummy_plate $x $y
-            via via1 $x $dump_y
-            rect metal2 [expr {$x - 0.15}] [expr {$dump_y - 0.1}] [expr {$x + 0.6}] [expr {$dump_y + 0.1}]
-            via via2 [expr {$x + 0.45}] $dump_y
+            riser $x $y [expr {-$f}] $vss_y
             continue
         }
 
@@ -250,21 +264,10 @@ for {set r 0} {$r <= 7} {incr r} {
         foreach k {-2 0 2} {
             via via1 [expr {$x + $k * $finger_pitch}] $y
         }
-        via via1 $dump_x $dump_y
-        via via1 $output_x $output_y
 
-        # dump pad, reaching toward the cell edge
-        rect metal2 [expr {$dump_x - $inner * 0.15}] [expr {$dump_y - 0.1}] \
-            [expr {$dump_x + $inner * 0.6}] [expr {$dump_y + 0.1}]
-        via via2 [expr {$dump_x + $inner * 0.45}] $dump_y
-
-        # output pad, reaching toward the cell centre
-        set pad_end [expr {$output_x - $inner * 0.6}]
-        rect metal2 [expr {$output_x + $inner * 0.15}] [expr {$output_y - 0.1}] \
-            $pad_end [expr {$output_y + 0.1}]
-        set via2_x [expr {$output_x - $inner * 0.45}]
-        via via2 $via2_x $output_y
-        lappend output_vias $via2_x
+        riser $dump_x $y [expr {-$f}] $vss_y
+        riser $output_x $y $f $strap_y
+        lappend output_vias $output_x
 
         # gate bars on both sides, joining each unit's two fingers
         foreach unit_x [list $output_x $dump_x] {
@@ -283,18 +286,20 @@ for {set r 0} {$r <= 7} {incr r} {
     set last  [expr {max([column_x 7] + 2 * $finger_pitch, $spine) + 0.15}]
     rect metal2 $first [expr {$y - 0.1}] $last [expr {$y + 0.1}]
 
-    # dump strap out to the substrate ring on the right
-    rect metal3 [expr {[column_x 0] - $finger_pitch - 0.6}] [expr {$dump_y - 0.1}] \
-        [expr {$ring_right - 0.85}] [expr {$dump_y + 0.1}]
-    lappend vss_ends $dump_y
+    # dump strap in the OFF channel, shared with the row across it
+    if {[lsearch $vss_ends $vss_y] < 0} {
+        rect metal3 [expr {[column_x 0] - 2 * $finger_pitch}] [expr {$vss_y - 0.15}] \
+            [expr {$ring_right - 0.85}] [expr {$vss_y + 0.15}]
+        lappend vss_ends $vss_y
+    }
 
     # output strap on Metal3, through the spine position
     set spine [dict get $spine_x $output]
     set left  [expr {min([tcl::mathfunc::min {*}$output_vias], $spine) - 0.15}]
     set right [expr {max([tcl::mathfunc::max {*}$output_vias], $spine) + 0.15}]
-    rect metal3 $left [expr {$output_y - 0.1}] $right [expr {$output_y + 0.1}]
-    via via3 $spine $output_y
-    dict lappend spine_span $output $output_y
+    rect metal3 $left [expr {$strap_y - 0.1}] $right [expr {$strap_y + 0.1}]
+    via via3 $spine $strap_y
+    dict lappend spine_span $output $strap_y
 
     # source pad under its spine, reaching inward
     set spine [dict get $spine_x $source]
