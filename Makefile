@@ -66,7 +66,7 @@ build/layout/weight_array.gds: layout/weight_array.tcl
 	$(MAGIC) layout/weight_array.tcl
 
 doc/weight_array_layout.png: build/layout/weight_array.gds layout/plot.py
-	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@
+	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@ -rd width=640 -rd height=600
 
 # ------------------------------------------------------------------------------
 # Logic

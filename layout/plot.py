@@ -2,14 +2,15 @@
 # plot.py    PNG of a drawn block in the kit's colours
 # ==============================================================================
 # Run as: klayout -zz -r layout/plot.py -rd source=IN.gds -rd target=OUT.png
+#         [-rd width=PIXELS -rd height=PIXELS]
 
 import os
 
 import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH  = 900
-HEIGHT = 300
+WIDTH  = int(globals().get("width", 900))
+HEIGHT = int(globals().get("height", 300))
 
 view = lay.LayoutView()
 view.load_layout(source, True)
