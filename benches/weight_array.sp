@@ -5,9 +5,9 @@
 * ----------------------------------------------------------------------------
 * Array with its sources and its outputs held
 * ----------------------------------------------------------------------------
-* Each side takes the code +31 current of one V-I device. The outputs are held
-* at 40 mV, the middle of the summing node's travel over the codes on one
-* tap's 112 ohm load, so the output and dump units see nearly one Vds.
+* Each side takes the zero-input current of one V-I device. The outputs are
+* held at 40 mV, the middle of the 0 to 78 mV that 700 uA gives on one tap's
+* 112 ohm load, so the output and dump units see nearly one Vds.
 
 xarray  sa sb d0 d1 d2 d3 d4 oa ob vdd 0  weight_array
 vsupply vdd  0    {vdd}

@@ -126,8 +126,6 @@ proc place {def half_x half_y x y {orientation 0}} {
 
 # Pair cell geometry about its centre
 set finger_pitch 0.53
-set stripe_half  0.13
-set stripe_top   0.58
 set bar_bottom   0.79
 set bar_top      0.95
 set band         0.43
@@ -212,10 +210,13 @@ for {set j 0} {$j <= 7} {incr j} {
 # Rows
 # ------------------------------------------------------------------------------
 # A row has three bands: output toward the ON channel, source in the middle
-# and dump toward the OFF channel. Only the source strap is Metal2. The output
-# and VSS straps are Metal3 over small pads, which keeps them off the source
-# strap, because every fF on SA, OA and OB costs bandwidth. The spines stand
-# beyond the ends of the other side's output straps, so OA never crosses OB.
+# and dump toward the OFF channel. Only the source strap runs along the row
+# on Metal2. Output and dump stripes rise on Metal2 to the row's edge, where
+# the output strap runs on Metal3 and the dump risers cross to one VSS strap
+# in the middle of the OFF channel, shared with the row beyond. Every strap
+# thus keeps clear of the source strap, because each fF on SA, OA and OB costs
+# bandwidth. The spines stand beyond the ends of the other side's output
+# straps, so OA never crosses OB.
 
 set spine_x [dict create SA -11.2 OA -10.3 OB 10.3 SB 11.2]
 set strap_rise 0.70
@@ -232,6 +233,7 @@ proc riser {x y side end_y} {
     via via2 $x $via2_y
     rect metal3 [expr {$x - 0.1}] [expr {$via2_y - $side * 0.15}] [expr {$x + 0.1}] $end_y
 }
+
 set spine_span [dict create]
 set gate_stubs [list]
 
@@ -241,8 +243,6 @@ for {set r 0} {$r <= 7} {incr r} {
     set output "O$side"
     set y      [row_y $r]
     set f      [facing $r]
-    set output_y [expr {$y + $f * $band}]
-    set dump_y   [expr {$y - $f * $band}]
     set strap_y  [expr {$y + $f * $strap_rise}]
     set vss_y    [expr {$y - $f * $row_pitch / 2.0}]
     set output_vias {}
