@@ -53,7 +53,7 @@ symbols: $(CELLS:%=cells/%.sch)
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/layout/sum_load.gds build/layout/vi_pair.gds
+layout: build/layout/sum_load.gds build/layout/vi_pair.gds build/layout/weight_array.gds
 
 build/layout/sum_load.gds: layout/sum_load.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -69,6 +69,13 @@ build/layout/vi_pair.gds: layout/vi_pair.tcl
 
 doc/vi_pair_layout.png: build/layout/vi_pair.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@
+
+build/layout/weight_array.gds: layout/weight_array.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/weight_array.tcl
+
+doc/weight_array_layout.png: build/layout/weight_array.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@ -rd width=640 -rd height=600
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -1,7 +1,9 @@
 * inl  output at +150 mV for every code, sign and magnitude
 .include core_harness.spice
 .param vin=0.15
-.option method=gear reltol=1e-4
+* KLU stops this sweep at one mismatch sample of the extracted array
+* (timestep too small at code 4), so the deck keeps Sparse 1.3.
+.option method=gear reltol=1e-4 sparse
 .save v(sump) v(sumn) v(weight)
 
 .control
