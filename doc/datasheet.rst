@@ -15,9 +15,10 @@ trim runs once after reset, and a test mode brings the summing node and the
 comparator decision to tester pins.
 
 Every figure in this document is a simulation in ngspice with the kit's
-models. The summing load is drawn and every figure uses its extracted
-netlist (capacitance only). The other blocks are schematics with estimated
-wire loads. No figure comes from the model.
+models. The summing load, the V-I pairs and the weighting array are drawn
+in Magic, and every figure uses their extracted netlists (capacitance
+only). The sign switch, trim DAC, comparator and test mux are schematics,
+the trim DAC with estimated wire loads. No figure comes from the model.
 
 The IP is built in three SPICE levels. gustapweight_core holds the sign
 switch, the V-I pairs, the weighting array and the trim DAC of one tap.
@@ -156,8 +157,8 @@ The table below gives the worst figure of each characteristic over the
 four corners (tt 1.20 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C,
 ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
 at each corner. Every figure comes from the clean-clone sign-off run of
-this version, with the summing load extracted and the other blocks on
-schematics with estimated wire loads.
+this version, with the summing load, the V-I pairs and the weighting array
+extracted and the other blocks on schematics.
 
 ==========================================  ==========  ==========  ==============
 Characteristic                              Limit       Worst       Where

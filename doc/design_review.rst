@@ -138,9 +138,10 @@ The cases below were checked by the shortest run that shows each one.
        the 80 samples to 0.38 LSB (notes, entry 11).
    * - S2
      - The core rows are held on schematics, not on the extracted core.
-     - holds
-     - The summing load is drawn and every row simulates its extracted
-       netlist. The drawn V-I pair and array are on the pending list.
+     - fixed
+     - The summing load, the V-I pair and the weighting array are drawn in
+       Magic, and every row simulates their extracted netlists. The ac
+       bench's three further tap cores use the same extracted blocks.
    * - S3
      - Holding a trimmed tap in reset while the next one trims erases its
        trim.

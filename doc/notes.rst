@@ -318,3 +318,40 @@ at the terminal voltages of MA1 and MB1 by ideal sources and gives the
 same figures: at ss_cold the old and the new deck both give -33.7 mV of
 margin and 2.149 % (linearity bench on the schematic, and on the extracted
 pair).
+
+22. Array bandwidth fell with the first drawn array
+===================================================
+
+The first drawn weighting array gave 2.48 GHz at ss_hot against 2.71 GHz
+on the schematic. Extraction found 31 fF on OA and 60 fF on SA, because
+the generator's full-height contact stripes put every output stripe beside
+two source stripes, and the VSS and source straps ran side by side on
+Metal2. Each stripe's contacts are now cut back to the band of its own via,
+the output strap is Metal3 at the row edge, VSS is one Metal3 strap in each
+OFF channel and the spines stand apart. OA carries 17.8 fF and SA 22.1 fF,
+and the bandwidth is 2.79 GHz (ac bench at ss_hot on the extracted array).
+
+23. The planted wrong-bit fault lost its effect
+===============================================
+
+The planted fault wired one array unit to the wrong bit in the schematic.
+Once every row simulated the extracted array, the patch still applied but
+no row read the patched schematic, so weight_inl no longer failed. The
+slip is now planted in layout/weight_array.tcl, where the centre slot of
+the top row is drawn on the bit 0 gates, and weight_inl reads 0.918 LSB at
+tt (inl bench on the patched layout).
+
+24. KLU on the extracted blocks
+===============================
+
+With the V-I pair and the array extracted, the testmode runs of the
+clean-clone CI took over 30 minutes each, against about 4 minutes on the
+schematics. The first 150 ns of the tt deck took 13052 Newton iterations
+under KLU and 7031 under Sparse 1.3 for the same 1747 time points (88.6 s
+against 53.8 s), while a trim run at ss_cold still gained from KLU (75 s
+against 108 s, 10474 against 7159 iterations). Runs of the CI's own decks
+by hand, with the solver option changed alone.
+Fix: the testmode deck keeps Sparse 1.3. At tt it then ran in 518 s alone
+with a gain-match ratio of 0.0479, against 0.0484 under KLU in the CI run,
+with the same 8 CMP_OUT decisions (testmode bench by hand). The change
+came after the clean-clone CI run, which still ran testmode under KLU.

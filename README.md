@@ -77,6 +77,18 @@ The figures below were measured on the first cut, before the changes of this ver
 
 The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to 20 mV, which the end-point nonlinearity (2.4 % at ss_cold) absorbs. The source switch drops 36 mV at the peak current at ss_cold (linearity bench by hand). The comparator (a static PMOS preamplifier ahead of a PMOS-input StrongARM latch) has an input-referred offset of 0.49 mV sigma and 1.27 mV worst over 40 fixed-seed samples at tt at the trim common mode (0.18 LSB), and decides at 0.5 mV overdrive in 1.76 ns at tt and 2.73 ns at ss_hot, measured by the comparator_offset bench by hand (design note 16). The nominal weight INL bow at +150 mV is 0.23 LSB at tt (row weight_inl).
 
+## Layout
+
+Three blocks are drawn in Magic, each by one short script in `layout/` (`make layout`), and every row of the IP simulates their extracted netlists (capacitance only) in place of the schematics. Each has a configuration of kind analog of its own that runs drc, lvs, extraction and one row on the block alone. The pictures are in `doc/`.
+
+| Block | Script | Drawing | Row on the block alone |
+|---|---|---|---|
+| summing load | `layout/sum_load.tcl` | two 6 um by 4.9 um rppd segments a side, interleaved D P N N P D between dummies | load_match, resistance mismatch sigma at 0.7 mA, 40 samples at tt, at most 0.35 % |
+| V-I pair | `layout/vi_pair.tcl` | two rows of 24 slots, MA and MB units alternating about the centre, the replica units and dummies at the row ends, SA and SB on Metal3 | pair_match, MA1 against MB1 current mismatch sigma, 40 samples at tt, at most 0.75 % |
+| weighting array | `layout/weight_array.tcl` | an 8 by 8 grid of output-and-dump pair cells, both sides about one centre by point reflection, inside a ring of 36 dummy cells, the ten gate drivers beside it | array_inl, unit-weight INL with ideal source currents, 40 samples at tt, at most 0.5 LSB |
+
+BLOCKFIGURES
+
 ## Runs outside CI
 
 ### Crossings
