@@ -156,26 +156,28 @@ comparator is connected to the summing node in test mode, which adds about
 The table below gives the worst figure of each characteristic over the
 four corners (tt 1.20 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C,
 ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
-at each corner. Every figure comes from the clean-clone sign-off run of
-this version, with the summing load, the V-I pairs and the weighting array
-extracted and the other blocks on schematics.
+at each corner. Every figure comes from the clean-clone run of this
+version named in the README, with the summing load, the V-I pairs and the
+weighting array extracted and the other blocks on schematics. In that run
+the test-mode gain at ff_hot was not measured (time-out under KLU); by hand
+under Sparse 1.3 it is 0.045.
 
 ==========================================  ==========  ==========  ==============
 Characteristic                              Limit       Worst       Where
 ==========================================  ==========  ==========  ==============
 Full scale, +300 mV at code +31             >= 180 mV   198.9 mV    ss_hot
 Weight INL at +150 mV                       <= 0.5 LSB  0.17 LSB    tt
-Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.38 LSB    ff_hot
+Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.35 LSB    ff_hot
 End-point nonlinearity, +-300 mV            <= 6 %      2.15 %      ss_cold
--3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.71 GHz    ss_hot
+-3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.85 GHz    ss_hot
 Product error after trim, whole IP          <= 2 LSB    0.42 LSB    ff_hot
-Residual offset after trim, mismatch        <= 1.5 LSB  0.64 LSB    ff_hot
-Offset before trim, mismatch (printed)      --          0.28 LSB    ss_hot
-Offset at code -31 after trim (printed)     --          0.67 LSB    ff_hot
-Trim step, mismatch                         <= 0.4 LSB  0.29 LSB    ss_hot
-Test-mode gain match (ratio to its bound)   <= 1        0.10        ss_cold
+Residual offset after trim, mismatch        <= 1.5 LSB  0.23 LSB    tt
+Offset before trim, mismatch (printed)      --          0.19 LSB    ff_hot
+Offset at code -31 after trim (printed)     --          0.30 LSB    ff_hot
+Trim step, mismatch                         <= 0.4 LSB  0.30 LSB    ss_hot
+Test-mode gain match (ratio to its bound)   <= 1        0.13        ss_hot
 Power at 1.2 V                              <= 5 mW     2.39 mW     tt
-Output noise, 1 MHz to 10 GHz (estimate)    --          312 uV rms  ss_hot
+Output noise, 1 MHz to 10 GHz (estimate)    --          313 uV rms  ss_hot
 ==========================================  ==========  ==========  ==============
 
 The noise figure is an estimate from .noise of the core at code +31 and
@@ -188,7 +190,7 @@ Quantity         tt     ss_cold  ss_hot  ff_hot
 ===============  =====  =======  ======  ======
 Full scale, mV   219.5  221.8    198.9   204.0
 LSB, mV          7.08   7.15     6.42    6.58
-Bandwidth, GHz   3.03   2.89     2.71    3.18
+Bandwidth, GHz   3.17   3.05     2.85    3.31
 ===============  =====  =======  ======  ======
 
 

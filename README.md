@@ -17,43 +17,34 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. All figures come from one run of `.ci/run` on a clean clone of commit "Trim DAC block bench on the new replica, open items, design notes" (the clean-clone sign-off run). The summing load is drawn and every row simulates its extracted netlist (capacitance only). Every other block is a schematic with estimated wire loads, so the source column says schematic. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Merge the drawn weighting array; plant the wrong-bit fault in its layout script, keep Sparse 1.3 for the inl sweep" (the clean-clone run). That run did not pass: the testmode bench at ff_hot stopped at signoff's 60-minute limit under the KLU solver, so test_gain has no ff_hot figure and the verdict was SIGNOFF ERROR (design note 24). The next commit runs the testmode deck under Sparse 1.3, where it finished in under 10 minutes at tt and ff_hot by hand (gain-match ratio 0.048 and 0.045, 8 CMP_OUT decisions each). No whole clean-clone run was made after that commit. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted. The sign switch, trim DAC, comparator and test mux are schematics. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, product error after trim | at most 2 LSB | 0.38 LSB | tt | 1.62 LSB | schematic, load extracted | met |
-| function, product error after trim | at most 2 LSB | 0.42 LSB | ff_hot | 1.58 LSB | schematic, load extracted | met |
-| full_scale | at least 180 mV | 198.9 mV | ss_hot | 18.9 mV | schematic, load extracted | met |
-| weight_inl | at most 0.5 LSB | 0.17 LSB | tt | 0.33 LSB | schematic, load extracted | met |
-| weight_inl_mismatch | at most 0.5 LSB | 0.38 LSB | ff_hot sample 16 | 0.12 LSB | schematic, load extracted | met |
-| endpoint_nl | at most 6 % | 2.15 % | ss_cold | 3.85 pp | schematic, load extracted | met |
-| bandwidth | at least 2.5 GHz | 2.71 GHz | ss_hot | 0.21 GHz | schematic, load extracted | met |
-| trim_residual | at most 1.5 LSB | 0.64 LSB | ff_hot sample 8 | 0.86 LSB | schematic, load extracted | met |
-| trim_step | at most 0.4 LSB | 0.29 LSB | ss_hot sample 4 | 0.11 LSB | schematic, load extracted | met |
-| offset_before_trim (printed) | 6 LSB | 0.28 LSB | ss_hot sample 19 | | schematic, load extracted | printed |
-| offset_code_m31 (printed) | 1.5 LSB | 0.67 LSB | ff_hot sample 7 | | schematic, load extracted | printed |
-| test_gain | at most 1 | 0.10 | ss_cold | 0.90 | schematic, load extracted | met |
-| power | at most 5 mW | 2.39 mW | tt | 2.61 mW | schematic, load extracted | met |
-| output_noise (printed, estimate from .noise) | 850 uV | 312 uV | ss_hot | | schematic, load extracted | printed |
+| function_tt, product error after trim | at most 2 LSB | 0.38 LSB | tt | 1.62 LSB | extracted core | met |
+| function, product error after trim | at most 2 LSB | 0.42 LSB | ff_hot | 1.58 LSB | extracted core | met |
+| full_scale | at least 180 mV | 198.9 mV | ss_hot | 18.9 mV | extracted core | met |
+| weight_inl | at most 0.5 LSB | 0.17 LSB | tt | 0.33 LSB | extracted core | met |
+| weight_inl_mismatch | at most 0.5 LSB | 0.35 LSB | ff_hot sample 13 | 0.15 LSB | extracted core | met |
+| endpoint_nl | at most 6 % | 2.15 % | ss_cold | 3.85 pp | extracted core | met |
+| bandwidth | at least 2.5 GHz | 2.85 GHz | ss_hot | 0.35 GHz | extracted core, three further extracted tap cores | met |
+| trim_residual | at most 1.5 LSB | 0.23 LSB | tt sample 11 | 1.27 LSB | extracted core | met |
+| trim_step | at most 0.4 LSB | 0.30 LSB | ss_hot sample 19 | 0.10 LSB | extracted core | met |
+| offset_before_trim (printed) | 6 LSB | 0.19 LSB | ff_hot sample 5 | | extracted core | printed |
+| offset_code_m31 (printed) | 1.5 LSB | 0.30 LSB | ff_hot sample 12 | | extracted core | printed |
+| test_gain | at most 1 | 0.13 | ss_hot | 0.87 | extracted core | met at tt, ss_cold and ss_hot; ff_hot timed out in that run (0.045 by hand under Sparse 1.3) |
+| power | at most 5 mW | 2.39 mW | tt | 2.61 mW | extracted core | met |
+| output_noise (printed, estimate from .noise) | 850 uV | 313 uV | ss_hot | | extracted core | printed |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | | RTL | met |
 | model_nl_match | at most 1 pp | none | | | | not built yet (pending) |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0 | none | | | | not built yet (pending) |
 | ffe_eye (printed) | 50 % | none | | | | not built yet |
 
-The verdict of that run is SIGNOFF OPEN for gustapweight, where only the four rows that are not built yet failed, and SIGNOFF PASS for sum_load (drc zero errors, lvs match, pex, and load_match at 0.25 % sigma over 40 samples at tt against its own 0.35 %). A planted fault (a side-A unit of bit 4 wired to the bit 0 gates) is caught by the row weight_inl, and a planted layout fault (a SUMP segment drawn on SUMN) is caught by lvs.
+Because signoff stopped at that error, the run did not reach the configurations of the drawn blocks. Run by hand on the same commit, `signoff run signoff/vi_pair.toml` ends in SIGNOFF OPEN (drc, lvs and pex pass, and pair_match misses at 0.785 % against 0.75 %, listed as open). signoff/weight_array.toml ended in SIGNOFF PASS on its helper branch, with array_inl worst 0.43 LSB of 40 samples against 0.5. sum_load is unchanged since its last SIGNOFF PASS. The planted fault (a side-A unit of the array's bit 1 drawn on the bit 0 gates) moves weight_inl to 0.918 LSB at tt by hand, and a planted layout fault in the load (a SUMP segment drawn on SUMN) is caught by lvs.
 
 ### CI time
 
-The whole `.ci/run` of the clean clone took 249 CPU minutes (14865 s user and 76 s system), above the budget of 200, and 85 minutes of wall time on 8 cores that were shared with other simulations. The split by bench below is an estimate: each bench's summed run time in the run folders, scaled to the measured total, because signoff keeps no CPU time per run. Build, unit tests, the logic testbench, the fault rerun and the sum_load configuration take the remaining few minutes.
-
-| Bench | Runs | Estimated CPU minutes |
-|---|---|---|
-| trim | 80 | 125 |
-| trimdac | 80 | 46 |
-| inl | 84 | 39 |
-| testmode | 4 | 20 |
-| function | 4 | 12 |
-| ac, linearity, power, fullscale, noise | 17 | 5 |
+The clean-clone run above took more than 94 minutes of wall time on 8 cores and used more CPU time than the budget of 200 minutes, so the budget is not met (open item ci_time). With the drawn blocks extracted, every whole-IP run costs about twice what it cost on the schematics (function 293 s, power 230 s at tt), and the four testmode runs under KLU took 41 to over 60 minutes each. Design notes 15 and 24 give the solver figures. The split by bench was not tabulated for this run.
 
 ## Design figures
 
@@ -86,8 +77,6 @@ Three blocks are drawn in Magic, each by one short script in `layout/` (`make la
 | summing load | `layout/sum_load.tcl` | two 6 um by 4.9 um rppd segments a side, interleaved D P N N P D between dummies | load_match, resistance mismatch sigma at 0.7 mA, 40 samples at tt, at most 0.35 % |
 | V-I pair | `layout/vi_pair.tcl` | two rows of 24 slots, MA and MB units alternating about the centre, the replica units and dummies at the row ends, SA and SB on Metal3 | pair_match, MA1 against MB1 current mismatch sigma, 40 samples at tt, at most 0.75 % |
 | weighting array | `layout/weight_array.tcl` | an 8 by 8 grid of output-and-dump pair cells, both sides about one centre by point reflection, inside a ring of 36 dummy cells, the ten gate drivers beside it | array_inl, unit-weight INL with ideal source currents, 40 samples at tt, at most 0.5 LSB |
-
-BLOCKFIGURES
 
 ## Runs outside CI
 
