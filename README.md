@@ -17,7 +17,7 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Merge the drawn weighting array; plant the wrong-bit fault in its layout script, keep Sparse 1.3 for the inl sweep" (the clean-clone run). That run did not pass: the testmode bench at ff_hot stopped at signoff's 60-minute limit under the KLU solver, so test_gain has no ff_hot figure and the verdict was SIGNOFF FAIL (design note 24). The planted fault was caught in that run. The next commit runs the testmode deck under Sparse 1.3, where it finished in under 10 minutes at tt and ff_hot by hand (gain-match ratio 0.048 and 0.045, 8 CMP_OUT decisions each). No whole clean-clone run was made after that commit. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted. The sign switch, trim DAC, comparator and test mux are schematics. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Merge the drawn weighting array; plant the wrong-bit fault in its layout script, keep Sparse 1.3 for the inl sweep" (the clean-clone run). That run did not pass: the testmode bench at ff_hot stopped at signoff's 60-minute limit under the KLU solver, so test_gain has no ff_hot figure and the verdict was SIGNOFF FAIL (design note 24). The planted fault was caught in that run. The next commit runs the testmode deck under Sparse 1.3, where it finished by hand in 9 minutes at tt, under 8 at ff_hot and about 17 at ss_cold (gain-match ratio 0.048, 0.045 and 0.100, 8 CMP_OUT decisions each). No whole clean-clone run was made after that commit. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted. The sign switch, trim DAC, comparator and test mux are schematics. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
