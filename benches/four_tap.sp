@@ -33,6 +33,15 @@ xtap2  vdiff weight2 sump sumn vdd 0 driven_tap
 xtap3  vdiff weight3 sump sumn vdd 0 driven_tap
 xtap4  vdiff weight4 sump sumn vdd 0 driven_tap
 
+* The extracted array renumbers its devices, so a probe unit of the same
+* size is held at the terminals of the MSB output unit of side B (source
+* SB, drain SUMP, gate pulled to VSS by its driver) and gives its Vsd and
+* Vdsat. It carries its own current, not the unit's.
+eunit_s  unit_s  0  xdut.sb  0  1
+eunit_d  unit_d  0  sump     0  1
+xprobe   unit_d 0 unit_s vdd sg13_lv_pmos w=2.6u l=0.15u ng=2
++        as=0.884p ad=0.494p ps=6.56u pd=3.36u
+
 .control
 set num_threads=1
 
@@ -58,8 +67,8 @@ while index lt length(first)
   op
   let output = v(sump) - v(sumn)
   let high_node = v(sump)
-  let unit_vsd = @n.xdut.xarray.xmob4_0.nsg13_lv_pmos[vds]
-  let unit_vdsat = @n.xdut.xarray.xmob4_0.nsg13_lv_pmos[vdss]
+  let unit_vsd = @n.xprobe.nsg13_lv_pmos[vds]
+  let unit_vdsat = @n.xprobe.nsg13_lv_pmos[vdss]
   let code1 = first[index]
   let code2 = second[index]
   let code3 = third[index]

@@ -98,7 +98,7 @@ Three blocks are drawn in Magic, each by one short script in `layout/` (`make la
 
 ### Four taps on one node
 
-`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench). The compression of the summed output against the sum of the taps alone, and the saturation margin of the MSB output unit at the peak current, are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
+`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
 
 | Codes | Sum abs(w) | Compression tt / ss_cold / ff_hot, % | Unit margin tt / ss_cold / ff_hot, mV |
 |---|---|---|---|
@@ -106,7 +106,7 @@ Three blocks are drawn in Magic, each by one short script in `layout/` (`make la
 | 31 23 0 0 | 54 | 1.98 / 2.48 / 1.88 | 84 / 154 / 27 |
 | 31 27 0 0 | 58 | 1.58 / 2.27 / 1.41 | 53 / 123 / -3 |
 | 31 31 0 0 | 62 | 0.90 / 1.90 / 0.57 | 18 / 90 / -36 |
-| 14 14 14 12 | 54 | 8.04 / 7.96 / 8.27 | 277 / 331 / 224 |
+| 14 14 14 12 | 54 | 8.04 / 7.96 / 8.27 | 108 / 175 / 50 |
 | 16 16 16 14 | 62 | 9.02 / 8.84 / 9.39 | 57 / 123 / 2 |
 | 31 31 31 0 | 93 | 4.23 / 7.15 / 2.54 | -186 / -104 / -233 |
 | 31 31 31 31 | 124 | 13.29 / 18.90 / 7.54 | -322 / -217 / -390 |
