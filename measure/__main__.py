@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import data, figures, transient
+from . import data, figures, four_tap, transient
 from .figures import MeasureError
 
 # settled level: mean over the last 0.3 ns of a state, two print steps or more
@@ -124,7 +124,7 @@ def testmode(folder, vdd):
 
 
 BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function, "trim": trim,
-           "testmode": testmode}
+           "testmode": testmode, "four_tap": four_tap.compression, "four_tap_trim": four_tap.trim}
 
 
 def main(argv=None):

@@ -2,8 +2,6 @@
 # four_tap.py    compression of four taps on one summing node
 # ==============================================================================
 
-import os
-import sys
 from pathlib import Path
 
 from . import data
@@ -11,29 +9,28 @@ from .figures import MeasureError
 
 
 def table(folder):
-    rows = data.points(Path(folder) / "four_tap_points.txt", columns=8)
+    rows = [([int(round(code)) for code in row[:4]], row[4:]) for row in
+            data.points(Path(folder) / "four_tap_points.txt", columns=8)]
     alone = {}
-    for row in rows:
-        codes = [int(round(code)) for code in row[:4]]
+    for codes, (output, *_) in rows:
         if codes[1:] == [0, 0, 0]:
-            alone.setdefault(codes[0], row[4])
+            alone.setdefault(codes[0], output)
     if 0 not in alone:
         raise MeasureError("no run with every tap at code 0")
 
     results = []
-    for row in rows:
-        codes = [int(round(code)) for code in row[:4]]
+    for codes, (output, high_node, unit_vsd, unit_vdsat) in rows:
         if sum(1 for code in codes if code) < 2:
             continue
         missing = [code for code in codes if code not in alone]
         if missing:
             raise MeasureError(f"no run of one tap alone at code {missing[0]}")
-        together = row[4] - alone[0]
+        together = output - alone[0]
         separate = sum(alone[code] - alone[0] for code in codes)
         results.append({"codes": codes, "sum_abs_w": sum(abs(code) for code in codes),
                         "output_mv": together * 1e3, "separate_mv": separate * 1e3,
                         "compression_pct": 100 * (1 - together / separate),
-                        "high_node_v": row[5], "unit_margin_mv": (row[6] - row[7]) * 1e3})
+                        "high_node_v": high_node, "unit_margin_mv": (unit_vsd - unit_vdsat) * 1e3})
     if not results:
         raise MeasureError("no run with more than one tap")
     return results
@@ -67,33 +64,15 @@ def trim(folder, vdd):
     return figures
 
 
-def compression(folder):
+def compression(folder, vdd):
     results = table(folder)
     print(f"{'codes':<16}{'sum abs(w)':>11}{'output mV':>11}{'alone mV':>10}{'compr. %':>10}{'SUMP V':>8}{'margin mV':>11}")
+    figures = {}
     for result in results:
         codes = " ".join(f"{code:d}" for code in result["codes"])
         print(f"{codes:<16}{result['sum_abs_w']:>11d}{result['output_mv']:>11.1f}{result['separate_mv']:>10.1f}"
               f"{result['compression_pct']:>10.2f}{result['high_node_v']:>8.3f}{result['unit_margin_mv']:>11.0f}")
-    for result in results:
         name = "_".join(str(code) for code in result["codes"])
-        print(f"compression_pct_{name} = {result['compression_pct']:.4g}")
-        print(f"unit_margin_mv_{name} = {result['unit_margin_mv']:.4g}")
-
-
-def main(kind, folder):
-    if kind == "trim":
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise MeasureError("the supply is unknown: set SIGNOFF_VDD")
-        for name, value in trim(folder, vdd).items():
-            print(f"{name} = {value:.4g}")
-    else:
-        compression(folder)
-
-
-if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except MeasureError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+        figures[f"compression_pct_{name}"] = result["compression_pct"]
+        figures[f"unit_margin_mv_{name}"] = result["unit_margin_mv"]
+    return figures
