@@ -158,9 +158,7 @@ four corners (tt 1.20 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C,
 ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
 at each corner. Every figure comes from the clean-clone run of this
 version named in the README, with the summing load, the V-I pairs and the
-weighting array extracted and the other blocks on schematics. In that run
-the test-mode gain at ff_hot was not measured (time-out under KLU); by hand
-under Sparse 1.3 it is 0.045.
+weighting array extracted and the other blocks on schematics.
 
 ==========================================  ==========  ==========  ==============
 Characteristic                              Limit       Worst       Where
@@ -175,7 +173,7 @@ Residual offset after trim, mismatch        <= 1.5 LSB  0.23 LSB    tt
 Offset before trim, mismatch (printed)      --          0.19 LSB    ff_hot
 Offset at code -31 after trim (printed)     --          0.30 LSB    ff_hot
 Trim step, mismatch                         <= 0.4 LSB  0.30 LSB    ss_hot
-Test-mode gain match (ratio to its bound)   <= 1        0.13        ss_hot
+Test-mode gain match (ratio to its bound)   <= 1        0.12        ss_hot
 Power at 1.2 V                              <= 5 mW     2.39 mW     tt
 Output noise, 1 MHz to 10 GHz (estimate)    --          313 uV rms  ss_hot
 ==========================================  ==========  ==========  ==============

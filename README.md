@@ -17,7 +17,7 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Merge the drawn weighting array; plant the wrong-bit fault in its layout script, keep Sparse 1.3 for the inl sweep" (the clean-clone run). That run did not pass: the testmode bench at ff_hot stopped at signoff's 60-minute limit under the KLU solver, so test_gain has no ff_hot figure and the verdict was SIGNOFF FAIL (design note 24). The planted fault was caught in that run. The next commit runs the testmode deck under Sparse 1.3, where it finished by hand in 9 minutes at tt, under 8 at ff_hot and about 17 at ss_cold (gain-match ratio 0.048, 0.045 and 0.100, 8 CMP_OUT decisions each). No whole clean-clone run was made after that commit. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted. The sign switch, trim DAC, comparator and test mux are schematics. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Measure the four-tap benches through the measure package's own bench table" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted. The sign switch, trim DAC, comparator and test mux are schematics. The model does not exist yet. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The table below holds every row of the specification with the worst figure over 
 | trim_step | at most 0.4 LSB | 0.30 LSB | ss_hot sample 19 | 0.10 LSB | extracted core | met |
 | offset_before_trim (printed) | 6 LSB | 0.19 LSB | ff_hot sample 5 | | extracted core | printed |
 | offset_code_m31 (printed) | 1.5 LSB | 0.30 LSB | ff_hot sample 12 | | extracted core | printed |
-| test_gain | at most 1 | 0.13 | ss_hot | 0.87 | extracted core | met at tt, ss_cold and ss_hot; ff_hot timed out in that run (0.045 by hand under Sparse 1.3) |
+| test_gain | at most 1 | 0.12 | ss_hot | 0.88 | extracted core | met |
 | power | at most 5 mW | 2.39 mW | tt | 2.61 mW | extracted core | met |
 | output_noise (printed, estimate from .noise) | 850 uV | 313 uV | ss_hot | | extracted core | printed |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | | RTL | met |
@@ -40,33 +40,11 @@ The table below holds every row of the specification with the worst figure over 
 | flow_violations, flow_slack_slow, flow_slack_fast | 0 | none | | | | not built yet (pending) |
 | ffe_eye (printed) | 50 % | none | | | | not built yet |
 
-Because signoff stopped at that error, the run did not reach the configurations of the drawn blocks. Run by hand on the same commit, `signoff run signoff/vi_pair.toml` ends in SIGNOFF OPEN (drc, lvs and pex pass, and pair_match misses at 0.785 % against 0.75 %, listed as open). signoff/weight_array.toml ended in SIGNOFF PASS on its helper branch, with array_inl worst 0.43 LSB of 40 samples against 0.5. sum_load is unchanged since its last SIGNOFF PASS. The planted fault (a side-A unit of the array's bit 1 drawn on the bit 0 gates) moves weight_inl to 0.918 LSB at tt by hand, and a planted layout fault in the load (a SUMP segment drawn on SUMN) is caught by lvs.
+The verdict of that run is SIGNOFF OPEN for gustapweight, where only the four rows that are not built yet failed, SIGNOFF OPEN for vi_pair (drc, lvs and pex pass, and pair_match misses at 0.785 % against 0.75 %, listed as open), and SIGNOFF PASS for weight_array (array_inl within 0.5 block LSB over 40 samples) and sum_load. The planted fault (a side-A unit of the array's bit 1 drawn on the bit 0 gates) is caught by weight_inl (0.91 to 0.96 LSB at every corner), and a planted layout fault in the load (a SUMP segment drawn on SUMN) is caught by lvs.
 
 ### CI time
 
-The clean-clone run above took 5726 s of wall time on 8 cores and 435 CPU minutes (26020 s user and 83 s system) against the budget of 200, so the budget is not met (open item ci_time). With the drawn blocks extracted, every whole-IP run costs about twice what it cost on the schematics (function 293 s, power 230 s at tt), and the four testmode runs under KLU took 41 to over 60 minutes each. Design notes 15 and 24 give the solver figures. The split by bench was not tabulated for this run.
-
-## Design figures
-
-The figures below were measured on the first cut, before the changes of this version (unit-instance V-I devices at about 770 uA, balanced trim DAC, larger load), by the devices, budget, fullscale and linearity benches run one at a time by hand (`make bench BENCH=... CORNER=...`), next to the square-law estimates of the plan. The device figures still hold. The budget figures (capacitances, poles, full scale, headroom) were not measured again on this version, whose full scale, bandwidth and headroom at their worst corners are in the results table and in design note 10.
-
-| Quantity | Estimate | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| PMOS lv abs(Vth), V (W/L 10/0.2, source at well) | 0.47 | 0.37 | 0.45 | 0.38 | 0.28 |
-| PMOS lv K', uA/V2 | 150 | 66 | 73 | 54 | 61 |
-| NMOS lv Vth, V | | 0.30 | 0.39 | 0.30 | 0.20 |
-| NMOS lv K', uA/V2 | | 200 | 233 | 157 | 163 |
-| C_S on SA, fF | at most 270 | 228 | 224 | 223 | 215 |
-| conductance at SA, mS | near 9 | 8.1 | 8.1 | 7.2 | 8.1 |
-| source-node pole f_S, GHz | at least 5 | 5.6 | 5.7 | 5.1 | 6.0 |
-| C_sum on SUMP with four taps, fF | at most 200 | 240 | 248 | 250 | 232 |
-| output pole f_out, GHz | at least 5 | 5.0 | 4.4 | 4.4 | 5.6 |
-| full scale at +300 mV, code +31, mV | 250 | 219 | 220 | 197 | 206 |
-| LSB, mV | about 8 | 7.06 | 7.10 | 6.34 | 6.66 |
-| high summing node at full scale, mV | | 242 | 236 | 222 | 236 |
-| Vsd - Vdsat of the V-I device at the peak current, V | | 0.12 | -0.01 | -0.02 | 0.27 |
-
-The V-I device at the peak current touches triode at ss_cold and ss_hot by 10 to 20 mV, which the end-point nonlinearity (2.4 % at ss_cold) absorbs. The source switch drops 36 mV at the peak current at ss_cold (linearity bench by hand). The comparator (a static PMOS preamplifier ahead of a PMOS-input StrongARM latch) has an input-referred offset of 0.49 mV sigma and 1.27 mV worst over 40 fixed-seed samples at tt at the trim common mode (0.18 LSB), and decides at 0.5 mV overdrive in 1.76 ns at tt and 2.73 ns at ss_hot, measured by the comparator_offset bench by hand (design note 16). The nominal weight INL bow at +150 mV is 0.23 LSB at tt (row weight_inl).
+The clean-clone run above took 3163 s of wall time on 8 cores and 304 CPU minutes (18187 s user and 81 s system) against the budget of 200, so the budget is not met (open item ci_time). With the drawn blocks extracted, every whole-IP run costs about twice what it cost on the schematics. The testmode runs took 8 minutes at tt, ss_hot and ff_hot and 18 minutes at ss_cold under Sparse 1.3. An earlier clean-clone run of the same design with testmode under KLU stopped at a 60-minute time-out at ff_hot (design note 24). The split by bench was not tabulated.
 
 ## Layout
 
