@@ -30,15 +30,20 @@ rsourcen  inn   vinn  50
 * vtrim (0 to 31), and the bits follow them as logic levels, so a code sweep
 * is one analysis with one mismatch draw. vtrim also carries a PWL that a
 * deck can replace, because its dc sweep fails to converge at every step.
+* With vgray at 1 the weight magnitude bits are the Gray code of abs(vweight),
+* so a sweep of vweight changes one bit a step and each point starts close
+* to the last; a deck that sets it reads the code back from the bit levels.
 
 vweight  weight  0  {weight}
+vgray    gray    0  0
 vtrim    trim    0  dc {trim} pwl(0 {trim} 1 {trim})
 .func bit(code, k) {floor((abs(code) + 0.5) / 2 ** k) - 2 * floor((abs(code) + 0.5) / 2 ** (k + 1))}
-bw0  w0s  0  v = {vdd} * bit(v(weight), 0)
-bw1  w1s  0  v = {vdd} * bit(v(weight), 1)
-bw2  w2s  0  v = {vdd} * bit(v(weight), 2)
-bw3  w3s  0  v = {vdd} * bit(v(weight), 3)
-bw4  w4s  0  v = {vdd} * bit(v(weight), 4)
+.func wbit(code, k, gray) {gray > 0.5 ? abs(bit(code, k) - bit(code, k + 1)) : bit(code, k)}
+bw0  w0s  0  v = {vdd} * wbit(v(weight), 0, v(gray))
+bw1  w1s  0  v = {vdd} * wbit(v(weight), 1, v(gray))
+bw2  w2s  0  v = {vdd} * wbit(v(weight), 2, v(gray))
+bw3  w3s  0  v = {vdd} * wbit(v(weight), 3, v(gray))
+bw4  w4s  0  v = {vdd} * wbit(v(weight), 4, v(gray))
 bw5  w5s  0  v = {vdd} * (v(weight) < -0.5 ? 1 : 0)
 bt0  t0s  0  v = {vdd} * bit(v(trim), 0)
 bt1  t1s  0  v = {vdd} * bit(v(trim), 1)
