@@ -129,6 +129,7 @@ test: all logic
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config -j $$(nproc) || exit 1; \
+	  $(PYTHON) scripts/run_minutes.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
 clean:

@@ -10,8 +10,7 @@ set num_threads=1
 * Weight sweep in Gray order, each point from the last
 * ----------------------------------------------------------------------------
 * In binary order up to five bits change at a step and Newton fell back to
-* gmin stepping at ten of the 63 points; in Gray order one bit changes, and
-* KLU then finishes the sweep that it once stopped at code 4 (design note 25).
+* gmin stepping at nine of the 63 points; in Gray order one bit changes.
 * The code of each point is read back from the bit levels that were applied.
 alter vgray dc = 1
 dc vweight -31 31 1

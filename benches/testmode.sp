@@ -3,9 +3,7 @@
 .include whole_harness.spice
 * The testmode run is the longest of the whole-IP transients, so it runs at
 * reltol 1e-3 like the trim bench, with a 0.25 ns print step.
-* Under KLU the extracted blocks double the Newton iterations of this deck,
-* so it keeps Sparse 1.3.
-.option method=gear reltol=1e-3 sparse
+.option method=gear reltol=1e-3
 .save v(sump) v(sumn) v(tp) v(tn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done) v(test_en)
 + v(cmpout) v(clk)
 

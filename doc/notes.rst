@@ -355,3 +355,27 @@ Fix: the testmode deck keeps Sparse 1.3. At tt it then ran in 518 s alone
 with a gain-match ratio of 0.0479, against 0.0484 under KLU in the CI run,
 with the same 8 CMP_OUT decisions (testmode bench by hand). The change
 came after the clean-clone CI run, which still ran testmode under KLU.
+
+25. Newton iterations under KLU and the cost of CI
+==================================================
+
+The clean-clone CI of the drawn core took 304 CPU minutes against 200.
+ngspice's resource report of the trim deck at tt gave 13506 Newton
+iterations for 2118 time points under KLU (89 s), against 6977 under
+Sparse 1.3 (46 s), and KLU warned of a singular matrix at the PSP devices'
+internal noise nodes. The same warning stopped the inl sweep of one
+mismatch sample (ff_hot, sample 16) at code 12. A shunt of 1 Tohm on every
+node (rshunt=1e12) gave 6978 iterations in 42 s with the same offsets to
+1e-6 LSB, and the inl sweep of that sample finished with the INL of the
+Sparse run (0.2082 LSB). In binary order the inl sweep changed up to five
+bits a step and fell back to gmin stepping at nine of its 63 points; in
+Gray order, with the code read back from the bit levels, it cost 14 s
+against 73 s at ss_cold (sample 1) with the same INL to 0.0001 LSB. Power fell from 283 s to 104 s (2.3853 mW
+both), and function from 294 s to 163 s, and to 96 s at reltol 1e-3 with
+0.3845 against 0.3834 LSB. The testmode deck under KLU with the shunt took
+404 s at tt (gain-match ratio 0.0479, 8 decisions). The trim code's dc
+sweep still falls back to gmin stepping at 18 of 32 codes in Gray order,
+so trimdac keeps its staircase transient. (Runs of the CI's decks by hand
+at one corner, one option changed at a time.)
+Fix: rshunt=1e12 in the options of every configuration that runs KLU, the
+inl sweep in Gray order, function at reltol 1e-3, and testmode on KLU.
