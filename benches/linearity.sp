@@ -12,10 +12,10 @@
 ema_d  ma_d  0  xdut.sa   0  1
 ema_s  ma_s  0  xdut.cs1  0  1
 emb_d  mb_d  0  xdut.sb   0  1
-xprobe_a ma_d vinp ma_s vdd sg13_lv_pmos w=9.8u l=0.2u ng=2
-+        as=3.332p ad=1.862p ps=20.96u pd=10.56u
-xprobe_b mb_d vinn ma_s vdd sg13_lv_pmos w=9.8u l=0.2u ng=2
-+        as=3.332p ad=1.862p ps=20.96u pd=10.56u
+xprobe_a ma_d vinp ma_s vdd sg13_lv_pmos w=11.76u l=0.24u ng=2
++        as=3.9984p ad=2.2344p ps=24.88u pd=12.52u
+xprobe_b mb_d vinn ma_s vdd sg13_lv_pmos w=11.76u l=0.24u ng=2
++        as=3.9984p ad=2.2344p ps=24.88u pd=12.52u
 
 .control
 set num_threads=1

@@ -8,10 +8,10 @@
 * ------------------------------------------------------------------------------
 vdd     vdd   0   {vdd}
 ibias   vcm   0   140u
-xrep0   vcm   vcm csr vdd sg13_lv_pmos w=9.8u l=0.2u ng=2 m=1
-+       as=3.332p ad=1.862p ps=20.96u pd=10.56u
-xrep1   vcm   vcm csr vdd sg13_lv_pmos w=9.8u l=0.2u ng=2 m=1
-+       as=3.332p ad=1.862p ps=20.96u pd=10.56u
+xrep0   vcm   vcm csr vdd sg13_lv_pmos w=11.76u l=0.24u ng=2 m=1
++       as=3.9984p ad=2.2344p ps=24.88u pd=12.52u
+xrep1   vcm   vcm csr vdd sg13_lv_pmos w=11.76u l=0.24u ng=2 m=1
++       as=3.9984p ad=2.2344p ps=24.88u pd=12.52u
 xsr     csr   0   vdd vdd sg13_lv_pmos w=21.8u l=0.13u ng=4 m=1
 +       as=5.777p ad=4.142p ps=34.82u pd=23.32u
 vsa     sa    0   0.65

@@ -7,9 +7,9 @@
 
 from pathlib import Path
 
-UNIT_WIDTH   = 9.8     # um, two fingers of 4.9 um
-UNIT_LENGTH  = 0.2     # um
-UNITS        = 11      # per V-I device, 107.8 um in all
+UNIT_WIDTH   = 11.76   # um, two fingers of 5.88 um, W/L 49 keeps Vov near 0.2 V
+UNIT_LENGTH  = 0.24    # um, 1.44 times the gate area at 0.2 um against Vth mismatch
+UNITS        = 11      # per V-I device, 129.4 um in all
 REPLICA      = 2       # units in the replica, 1:5.5 for 140 uA against IA
 SWITCH_WIDTH = 21.8    # um, MSR, 1:11 copy of a 240 um source switch
 Z1, Z2       = 0.34, 0.38
@@ -70,7 +70,7 @@ for index, (kind, net) in enumerate((("ipin", "GA"), ("ipin", "GB"), ("iopin", "
 # V-I devices, one row of units each
 # ------------------------------------------------------------------------------
 
-DEVICES = (("MA1", "SA", "GA", "CS1", "770 uA at Vov 0.2 V, L 0.2 um against length mismatch"),
+DEVICES = (("MA1", "SA", "GA", "CS1", "770 uA at Vov 0.2 V, L 0.24 um for gate area against Vth mismatch"),
            ("MB1", "SB", "GB", "CS1", "matched to MA1"),
            ("MA2", "SA", "GB", "CS2", "crossed copy for negative weights"),
            ("MB2", "SB", "GA", "CS2", "crossed copy for negative weights"))

@@ -2,8 +2,8 @@
 # vi_pair.tcl    V-I devices and replica, common-centroid rows
 # ==============================================================================
 
-set pitch        1.7
-set row_y        3.2
+set pitch        1.78
+set row_y        3.69
 set columns      24
 set strap_gap    0.5
 set ring_width   1.0
@@ -26,9 +26,9 @@ array set gate   {MA1 GA  MB1 GB  MA2 GB  MB2 GA}
 # strips of drain and source face each other along their whole length and
 # were the largest part of the load on SA and SB. SA and SB run on Metal3
 # beyond the strip ends, so that they meet no source metal side on.
-array set band {SA {1.25 1.65} CS1 {0.15 0.7} CS2 {-0.7 -0.15} SB {-1.65 -1.25}}
+array set band {SA {1.495 1.895} CS1 {0.15 0.7} CS2 {-0.7 -0.15} SB {-1.895 -1.495}}
 array set band_layer {SA metal3 CS1 metal2 CS2 metal2 SB metal3}
-array set gate_band {GA {2.59 2.87} GB {-2.87 -2.59}}
+array set gate_band {GA {3.08 3.36} GB {-3.36 -3.08}}
 
 # Vertical Metal4 joins between the rows, by column and side of the column
 array set join {SA {10 0.29} SB {13 -0.29} GA {8 0.29} GB {15 -0.29}}
@@ -58,7 +58,7 @@ proc column_x {index} {
 # so one Metal1 strap above the row and one below can each reach their own
 # units. Dummy and replica units keep the generator's vias for local wiring.
 
-set unit_parameters {w 4.9 l 0.2 nf 2 m 1 guard 0 doports 0}
+set unit_parameters {w 5.88 l 0.24 nf 2 m 1 guard 0 doports 0}
 set cell_offset 0.095
 
 proc unit_cell {name parameters} {
@@ -86,8 +86,8 @@ proc place {def name x y offset} {
 # V-I rows
 # ------------------------------------------------------------------------------
 
-set first_x [expr {[column_x 1] - 0.75}]
-set last_x  [expr {[column_x [expr {$columns - 2}]] + 0.75}]
+set first_x [expr {[column_x 1] - 0.79}]
+set last_x  [expr {[column_x [expr {$columns - 2}]] + 0.79}]
 array set count {MA1 0 MB1 0 MA2 0 MB2 0}
 
 for {set row 0} {$row < 2} {incr row} {
@@ -100,8 +100,8 @@ for {set row 0} {$row < 2} {incr row} {
     }
     foreach net {GA GB} {
         lassign $gate_band($net) low high
-        rect metal1 [expr {[column_x 1] - 0.42}] [expr {$y + $low}] \
-            [expr {[column_x [expr {$columns - 2}]] + 0.42}] [expr {$y + $high}]
+        rect metal1 [expr {[column_x 1] - 0.44}] [expr {$y + $low}] \
+            [expr {[column_x [expr {$columns - 2}]] + 0.44}] [expr {$y + $high}]
     }
 
     for {set slot 0} {$slot < [llength $units]} {incr slot} {
@@ -114,7 +114,7 @@ for {set row 0} {$row < 2} {incr row} {
         }
         incr count($device)
 
-        foreach dx {-0.58 0.58} {
+        foreach dx {-0.62 0.62} {
             lassign $band($source($device)) low high
             rect via1 [expr {$x + $dx - 0.1}] [expr {$y + $low + 0.05}] \
                 [expr {$x + $dx + 0.1}] [expr {$y + $high - 0.05}]
@@ -122,7 +122,7 @@ for {set row 0} {$row < 2} {incr row} {
 
         # drain pad, via1 on the strip end and via2 under the strap
         set sign [expr {$drain($device) eq "SA" ? 1 : -1}]
-        foreach {layer inner outer half} {metal2 0.92 1.6 0.15 via1 0.935 1.145 0.1 via2 1.3 1.5 0.1} {
+        foreach {layer inner outer half} {metal2 1.165 1.845 0.15 via1 1.18 1.39 0.1 via2 1.545 1.745 0.1} {
             set low  [expr {$y + $sign * $inner}]
             set high [expr {$y + $sign * $outer}]
             rect $layer [expr {$x - $half}] [expr {min($low, $high)}] [expr {$x + $half}] [expr {max($low, $high)}]
@@ -178,9 +178,9 @@ set dummy_x   [column_x 0]
 set replica_x [column_x [expr {$columns - 1}]]
 set switch_x  [expr {$replica_x + 3.0}]
 
-set inner_left   [expr {$dummy_x - 1.6}]
+set inner_left   [expr {$dummy_x - 1.64}]
 set inner_right  [expr {$switch_x + 2.3}]
-set inner_top    [expr {$row_y + 3.37}]
+set inner_top    [expr {$row_y + 3.86}]
 set inner_bottom [expr {-$inner_top}]
 
 set tie_left   [expr {$inner_left - $ring_width}]
@@ -206,28 +206,28 @@ set dummy 0
 set replica 0
 foreach y [list $row_y -$row_y] {
     place $cell_end MDUM[incr dummy] $dummy_x $y $cell_offset
-    rect metal1 [expr {$dummy_x - 0.505}] [expr {$y + 2.565}] [expr {$dummy_x + 0.505}] [expr {$y + 2.775}]
-    rect metal2 [expr {$dummy_x - 0.68}] [expr {$y + 2.2}] [expr {$dummy_x + 0.68}] [expr {$y + 2.85}]
-    rect metal2 $inner_left [expr {$y + 2.525}] $dummy_x [expr {$y + 2.85}]
-    rect metal1 [expr {$inner_left - 0.1}] [expr {$y + 2.525}] [expr {$inner_left + 0.5}] [expr {$y + 2.85}]
-    rect via1 [expr {$inner_left + 0.05}] [expr {$y + 2.59}] [expr {$inner_left + 0.4}] [expr {$y + 2.79}]
+    rect metal1 [expr {$dummy_x - 0.525}] [expr {$y + 3.055}] [expr {$dummy_x + 0.525}] [expr {$y + 3.265}]
+    rect metal2 [expr {$dummy_x - 0.72}] [expr {$y + 2.69}] [expr {$dummy_x + 0.72}] [expr {$y + 3.34}]
+    rect metal2 $inner_left [expr {$y + 3.015}] $dummy_x [expr {$y + 3.34}]
+    rect metal1 [expr {$inner_left - 0.1}] [expr {$y + 3.015}] [expr {$inner_left + 0.5}] [expr {$y + 3.34}]
+    rect via1 [expr {$inner_left + 0.05}] [expr {$y + 3.08}] [expr {$inner_left + 0.4}] [expr {$y + 3.28}]
 
     place $cell_end MREP_$replica $replica_x $y $cell_offset
-    rect metal1 [expr {$replica_x - 0.505}] [expr {$y + 2.565}] [expr {$replica_x + 0.505}] [expr {$y + 2.775}]
+    rect metal1 [expr {$replica_x - 0.525}] [expr {$y + 3.055}] [expr {$replica_x + 0.525}] [expr {$y + 3.265}]
     incr replica
-    rect metal2 [expr {$replica_x - 0.39}] [expr {$y + 2.525}] [expr {$replica_x + 0.39}] [expr {$y + 2.85}]
-    rect metal2 [expr {$replica_x - 0.1}] [expr {$y + 2.2}] [expr {$replica_x + 0.1}] [expr {$y + 2.6}]
-    rect via2 [expr {$replica_x - 0.1}] [expr {$y + 2.59}] [expr {$replica_x + 0.1}] [expr {$y + 2.79}]
-    foreach dx {-0.58 0.58} {
-        rect metal2 [expr {$replica_x + $dx - 0.1}] [expr {$y - 2.7}] [expr {$replica_x + $dx + 0.1}] [expr {$y - 2.3}]
+    rect metal2 [expr {$replica_x - 0.41}] [expr {$y + 3.015}] [expr {$replica_x + 0.41}] [expr {$y + 3.34}]
+    rect metal2 [expr {$replica_x - 0.1}] [expr {$y + 2.69}] [expr {$replica_x + 0.1}] [expr {$y + 3.09}]
+    rect via2 [expr {$replica_x - 0.1}] [expr {$y + 3.08}] [expr {$replica_x + 0.1}] [expr {$y + 3.28}]
+    foreach dx {-0.62 0.62} {
+        rect metal2 [expr {$replica_x + $dx - 0.1}] [expr {$y - 3.19}] [expr {$replica_x + $dx + 0.1}] [expr {$y - 2.79}]
     }
-    rect metal2 [expr {$replica_x - 0.68}] [expr {$y - 2.9}] [expr {$replica_x + 1.4}] [expr {$y - 2.6}]
+    rect metal2 [expr {$replica_x - 0.72}] [expr {$y - 3.39}] [expr {$replica_x + 1.4}] [expr {$y - 3.09}]
 }
 
-set vcm_bottom [expr {-$row_y + 2.54}]
-set vcm_top    [expr {$row_y + 2.84}]
+set vcm_bottom [expr {-$row_y + 3.03}]
+set vcm_top    [expr {$row_y + 3.33}]
 rect metal3 [expr {$replica_x - 0.2}] $vcm_bottom [expr {$replica_x + 0.2}] $vcm_top
-rect metal2 [expr {$replica_x + 1.1}] [expr {-$row_y - 2.9}] [expr {$replica_x + 1.4}] [expr {$row_y - 2.6}]
+rect metal2 [expr {$replica_x + 1.1}] [expr {-$row_y - 3.39}] [expr {$replica_x + 1.4}] [expr {$row_y - 3.09}]
 
 # ------------------------------------------------------------------------------
 # Switch copy
