@@ -9,8 +9,8 @@ from pathlib import Path
 OUT = Path(__file__).with_name('trim_dac.sch')
 
 NSEG = 6
-WU = 6.8
-LU = 0.2
+WU = 7.5
+LU = 0.24
 W0 = 0.5          # switch width per unit current, um
 LSW = 0.13
 NDUMMY = 2

@@ -379,3 +379,34 @@ so trimdac keeps its staircase transient. (Runs of the CI's decks by hand
 at one corner, one option changed at a time.)
 Fix: rshunt=1e12 in the options of every configuration that runs KLU, the
 inl sweep in Gray order, function at reltol 1e-3, and testmode on KLU.
+
+26. V-I pair match limited by threshold mismatch
+================================================
+
+The drawn V-I pair gave 0.785 % sigma of the MA1 and MB1 current mismatch
+against the 0.75 % of pair_match (40 samples at tt). With one term of the
+kit's mismatch model on at a time, the extracted pair gave 0.60 % from
+threshold, 0.18 % from length, 0.09 % from mobility and 0.02 % from width
+(pair bench, 300 samples each). More unit instances cut only the length
+term, and the extraction already gives every finger its own draw. The units
+were lengthened from 0.2 to 0.24 um at the same W/L (11.76 um in two
+fingers), which keeps IA, Vov and the replica ratio and gives 1.44 times
+the gate area. The expected sigma fell from 0.68 % to 0.58 % (800
+samples), and the row reads 0.706 % on its 40 seeds. The larger gates load
+the 50 ohm source, so the bandwidth at ss_hot fell from 2.85 to 2.65 GHz
+(ac bench on the extracted pair). A 0.26 um unit gave 0.51 % but only
+2.55 GHz, so 0.24 um was kept. This is the second recorded attempt on the
+row; the first is entry 20.
+
+27. Trim DAC segments follow the replica length
+===============================================
+
+The trim DAC's unit stacks are built from segments of the replica's
+channel length, so that they carry its halo threshold (entry 8). With the
+replica at 0.24 um the 0.2 um segments no longer did. Segments of 0.24 um
+at the old width of 6.8 um raised every step by about 9 % (0.249 LSB at tt,
+0.272 at ss_hot, trimdac bench nominal), so the width went to 7.5 um,
+which gives 0.230, 0.208, 0.255 and 0.235 LSB at tt, ss_cold, ss_hot and
+ff_hot against 0.227, 0.200, 0.254 and 0.243 with the 0.2 um segments.
+The trim bench then gave residuals of 0.10 to 0.12 LSB at the four corners
+(trim bench nominal).
