@@ -18,19 +18,19 @@ binp      inp   vcm   v = 0.5 * v(VDIFF) + {offset_lsb * 0.3 / 31 / 2}
 binn      inn   vcm   v = -0.5 * v(VDIFF) - {offset_lsb * 0.3 / 31 / 2}
 rsourcep  inp   vinp  50
 rsourcen  inn   vinn  50
-xbuf_wc0  WC0   wc0   VDD VSS sg13g2_buf_2
-xbuf_wc1  WC1   wc1   VDD VSS sg13g2_buf_2
-xbuf_wc2  WC2   wc2   VDD VSS sg13g2_buf_2
-xbuf_wc3  WC3   wc3   VDD VSS sg13g2_buf_2
-xbuf_wc4  WC4   wc4   VDD VSS sg13g2_buf_2
-xbuf_wc5  WC5   wc5   VDD VSS sg13g2_buf_2
-xbuf_t0   T0    t0    VDD VSS sg13g2_buf_2
-xbuf_t1   T1    t1    VDD VSS sg13g2_buf_2
-xbuf_t2   T2    t2    VDD VSS sg13g2_buf_2
-xbuf_t3   T3    t3    VDD VSS sg13g2_buf_2
-xbuf_t4   T4    t4    VDD VSS sg13g2_buf_2
-xbuf_req  REQ   CMP_REQ   VDD VSS sg13g2_buf_2
-xbuf_done DONE  TRIM_DONE VDD VSS sg13g2_buf_2
+xbuf_wc0  wc0       WC0       VDD VSS sg13g2_buf_2
+xbuf_wc1  wc1       WC1       VDD VSS sg13g2_buf_2
+xbuf_wc2  wc2       WC2       VDD VSS sg13g2_buf_2
+xbuf_wc3  wc3       WC3       VDD VSS sg13g2_buf_2
+xbuf_wc4  wc4       WC4       VDD VSS sg13g2_buf_2
+xbuf_wc5  wc5       WC5       VDD VSS sg13g2_buf_2
+xbuf_t0   t0        T0        VDD VSS sg13g2_buf_2
+xbuf_t1   t1        T1        VDD VSS sg13g2_buf_2
+xbuf_t2   t2        T2        VDD VSS sg13g2_buf_2
+xbuf_t3   t3        T3        VDD VSS sg13g2_buf_2
+xbuf_t4   t4        T4        VDD VSS sg13g2_buf_2
+xbuf_req  CMP_REQ   REQ       VDD VSS sg13g2_buf_2
+xbuf_done TRIM_DONE DONE      VDD VSS sg13g2_buf_2
 xcore     vinp vinn vcm wc0 wc1 wc2 wc3 wc4 wc5 t0 t1 t2 t3 t4 TRIM_DONE
 +         SUMP SUMN VDD VSS gustapweight_core
 .ends buffered_tap

@@ -396,7 +396,7 @@ samples), and the row reads 0.706 % on its 40 seeds. The larger gates load
 the 50 ohm source, so the bandwidth at ss_hot fell from 2.85 to 2.65 GHz
 (ac bench on the extracted pair). A 0.26 um unit gave 0.51 % but only
 2.55 GHz, so 0.24 um was kept. This is the second recorded attempt on the
-row; the first is entry 20.
+row; the first was the pair drawn in entry 20, at 0.785 %.
 
 27. Trim DAC segments follow the replica length
 ===============================================
