@@ -410,3 +410,19 @@ which gives 0.230, 0.208, 0.255 and 0.235 LSB at tt, ss_cold, ss_hot and
 ff_hot against 0.227, 0.200, 0.254 and 0.243 with the 0.2 um segments.
 The trim bench then gave residuals of 0.10 to 0.12 LSB at the four corners
 (trim bench nominal).
+
+28. Four-tap trim bench drove its buffers backwards
+===================================================
+
+The four-tap trim bench took about 31 Newton iterations per time point and
+did not finish within 60 minutes at tt. Each tap's kit buffers had their
+output on the controller's bridged net and their input on the core's code
+pin, because sg13g2_buf_2 takes its output first, so every weight and trim
+pin of the four cores floated and TRIM_DONE never rose. With the shunt of
+entry 25 the run finished in 782 s and showed it (TRIM_DONE at 0.53 V).
+Fix: the buffers take their pins in the cell's order. The bench then ran in
+701 s, and every tap trimmed within 0.12 LSB at code +31 (four_tap_trim
+bench at tt). The taps carry their offsets at the V-I input, ahead of the
+sign switch, so at code -31 each returns doubled against the trim (3.05 LSB
+for the tap given +1.4 LSB); like the one-tap offset at code -31 it is
+printed, not held to the residual limit.

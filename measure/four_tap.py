@@ -59,8 +59,10 @@ def trim(folder, vdd):
         minus_end = (605 + 15 * (tap - 1)) * 1e-9
         figures[f"residual_lsb_{tap}"] = average(plus_end - 3e-9, plus_end) / lsb
         figures[f"residual_m31_lsb_{tap}"] = average(minus_end - 3e-9, minus_end) / lsb
-    worst = max(abs(value) for name, value in figures.items() if name.startswith("residual"))
-    figures["residual_worst_lsb"] = worst
+    # The trim acts after the sign switch, so an offset at the V-I input
+    # returns doubled at code -31; that offset is printed, as for one tap.
+    figures["residual_worst_lsb"] = max(abs(figures[f"residual_lsb_{tap}"]) for tap in range(1, 5))
+    figures["residual_m31_worst_lsb"] = max(abs(figures[f"residual_m31_lsb_{tap}"]) for tap in range(1, 5))
     return figures
 
 
