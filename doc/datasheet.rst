@@ -114,25 +114,29 @@ the next one trims, so that its trim code is kept and its array dumps all of
 its current. Taps 2 and up send CMP_REQ through one OR gate to CMP_REQ_IN
 and read DEC.
 
+Four taps trimmed in turn on one node at tt with input offsets of +1.4,
+-0.8, 0 and +0.6 LSB ended with trim codes 22, 12, 16 and 18 and offsets
+at code +31 within 0.12 LSB (four_tap_trim bench, `make four_tap_trim`).
+
 The sum of abs(w) over the taps sharing one load must not exceed 54. With
-one tap at code 31 and +300 mV the high summing node sits near 0.24 V, and
+one tap at code 31 and +300 mV the high summing node sits near 0.22 V, and
 every further 31 of the sum lifts it by about as much again, which the MSB
 output unit at the peak current loses from its Vsd. Its saturation margin
-with one tap at code 31 is 183 mV at ff_hot, the lowest of the corners, so
-the margin falls to zero near a sum of 57. At 54 the margin is 27 mV at
-ff_hot, 84 mV at tt and 154 mV at ss_cold. The table below gives the
+with one tap at code 31 is 184 mV at ff_hot, the lowest of the corners, so
+the margin falls to zero near a sum of 58. At 54 the margin is 30 mV at
+ff_hot, 82 mV at tt and 146 mV at ss_cold. The table below gives the
 compression of the summed output against the sum of the taps alone, four
 taps of equal polarity at +300 mV (four_tap bench, `make four_taps`).
 
 =================  ==========  =========  =========  =========
 Codes of the taps  Sum abs(w)  tt         ss_cold    ff_hot
 =================  ==========  =========  =========  =========
-31 15 0 0          46          2.2 %      2.5 %      2.1 %
-31 23 0 0          54          2.0 %      2.5 %      1.9 %
-14 14 14 12        54          8.0 %      8.0 %      8.3 %
-31 31 0 0          62          0.9 %      1.9 %      0.6 %
-16 16 16 14        62          9.0 %      8.8 %      9.4 %
-31 31 31 31        124         13.3 %     18.9 %     7.5 %
+31 15 0 0          46          2.1 %      2.5 %      2.1 %
+31 23 0 0          54          1.9 %      2.5 %      1.8 %
+14 14 14 12        54          8.0 %      8.1 %      8.1 %
+31 31 0 0          62          0.8 %      2.0 %      0.5 %
+16 16 16 14        62          9.0 %      9.0 %      9.2 %
+31 31 31 31        124         13.1 %     19.9 %     6.5 %
 =================  ==========  =========  =========  =========
 
 Most of the compression comes from the output resistance of the 0.15 um

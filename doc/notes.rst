@@ -421,8 +421,8 @@ pin, because sg13g2_buf_2 takes its output first, so every weight and trim
 pin of the four cores floated and TRIM_DONE never rose. With the shunt of
 entry 25 the run finished in 782 s and showed it (TRIM_DONE at 0.53 V).
 Fix: the buffers take their pins in the cell's order. The bench then ran in
-701 s, and every tap trimmed within 0.12 LSB at code +31 (four_tap_trim
+763 s, and every tap trimmed within 0.12 LSB at code +31 (four_tap_trim
 bench at tt). The taps carry their offsets at the V-I input, ahead of the
-sign switch, so at code -31 each returns doubled against the trim (3.05 LSB
+sign switch, so at code -31 each returns doubled against the trim (2.96 LSB
 for the tap given +1.4 LSB); like the one-tap offset at code -31 it is
 printed, not held to the residual limit.

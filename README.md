@@ -2,7 +2,7 @@
 
 gustapweight is a 5-bit-plus-sign tap-weight multiplier for the linear feed-forward equalizer of a chip-to-chip link receiver, on IHP SG13G2 with sg13_lv devices. It multiplies a differential input sample by a sign-magnitude weight from -31 to +31 and delivers the product as a differential current into an rppd summing load that further taps share. An offset trim runs at start-up and a test mode serves production testers. Supply is 1.08 to 1.32 V and temperature -20 to 85 C.
 
-The core uses code-select binary weighting. A pseudo-differential pair of short-channel PMOS devices converts the input to two currents, each of which enters a source node (SA, SB) and is split by five binary-weighted groups of PMOS units (1 to 16 units a side) between the summing node and a dump at VSS. Every unit conducts at every code, so the source-node time constant does not depend on the weight. The sign selects one of two V-I pairs, one with straight and one with crossed inputs, through PMOS source switches, which keeps every switch out of the signal path. A replica diode at VCM carries the bench bias current and gives the input common mode to the preceding stage. Each V-I device is 11 unit instances and the replica 2, so the kit's per-instance length error averages out.
+The core uses code-select binary weighting. A pseudo-differential pair of short-channel PMOS devices converts the input to two currents, each of which enters a source node (SA, SB) and is split by five binary-weighted groups of PMOS units (1 to 16 units a side) between the summing node and a dump at VSS. Every unit conducts at every code, so the source-node time constant does not depend on the weight. The sign selects one of two V-I pairs, one with straight and one with crossed inputs, through PMOS source switches, which keeps every switch out of the signal path. A replica diode at VCM carries the bench bias current and gives the input common mode to the preceding stage. Each V-I device is 11 unit instances of 11.76 um by 0.24 um and the replica 2, so the kit's per-instance length error averages out, and the 0.24 um length sets the threshold mismatch that the pair's match needs.
 
 The IP has three SPICE levels. gustapweight_core is the analog part of one tap and puts only array drains on SUMP and SUMN. gustapweight_tap adds the trim logic. gustapweight_node holds what the taps on one node share: the summing load, the comparator, the test mux and the OR of the comparator requests. gustapweight is one tap on one node, and further taps join it as gustapweight_tap through SUMP, SUMN, DEC and CMP_REQ_IN.
 
@@ -80,16 +80,23 @@ Three blocks are drawn in Magic, each by one short script in `layout/` (`make la
 
 | Codes | Sum abs(w) | Compression tt / ss_cold / ff_hot, % | Unit margin tt / ss_cold / ff_hot, mV |
 |---|---|---|---|
-| 31 15 0 0 | 46 | 2.16 / 2.45 / 2.12 | 144 / 213 / 84 |
-| 31 23 0 0 | 54 | 1.98 / 2.48 / 1.88 | 84 / 154 / 27 |
-| 31 27 0 0 | 58 | 1.58 / 2.27 / 1.41 | 53 / 123 / -3 |
-| 31 31 0 0 | 62 | 0.90 / 1.90 / 0.57 | 18 / 90 / -36 |
-| 14 14 14 12 | 54 | 8.04 / 7.96 / 8.27 | 108 / 175 / 50 |
-| 16 16 16 14 | 62 | 9.02 / 8.84 / 9.39 | 57 / 123 / 2 |
-| 31 31 31 0 | 93 | 4.23 / 7.15 / 2.54 | -186 / -104 / -233 |
-| 31 31 31 31 | 124 | 13.29 / 18.90 / 7.54 | -322 / -217 / -390 |
+| 31 15 0 0 | 46 | 2.14 / 2.48 / 2.06 | 142 / 206 / 86 |
+| 31 23 0 0 | 54 | 1.93 / 2.52 / 1.80 | 82 / 146 / 30 |
+| 31 27 0 0 | 58 | 1.51 / 2.32 / 1.31 | 50 / 115 / 0 |
+| 31 31 0 0 | 62 | 0.81 / 1.95 / 0.47 | 15 / 82 / -32 |
+| 14 14 14 12 | 54 | 8.03 / 8.08 / 8.13 | 106 / 168 / 52 |
+| 16 16 16 14 | 62 | 9.01 / 9.00 / 9.21 | 55 / 116 / 5 |
+| 31 31 31 0 | 93 | 3.94 / 7.63 / 2.10 | -191 / -113 / -230 |
+| 31 31 31 31 | 124 | 13.05 / 19.91 / 6.53 | -328 / -223 / -390 |
 
-`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench, with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps). It does not finish yet. Its run at tt stopped at signoff's 60-minute limit. Runs of its first 8 ns by hand took about 31 Newton iterations per time point with four taps (13222 for 426 points), against about 4.3 with three taps, and the cause is not found. It stays on the list of open items (four_tap_runs).
+`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, 763 s on one core), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap.
+
+| Tap | Input offset, LSB | Trim code | Offset at +31, LSB | Offset at -31, LSB |
+|---|---|---|---|---|
+| 1 | +1.4 | 22 | -0.02 | -2.96 |
+| 2 | -0.8 | 12 | -0.03 | +1.64 |
+| 3 | 0 | 16 | -0.11 | -0.11 |
+| 4 | +0.6 | 18 | +0.06 | -1.20 |
 
 ## Tools
 
@@ -100,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | Command | What it does |
 |---|---|
 | `make main` | builds the cell netlists and the trim logic, then runs the function bench (whole IP with the trim logic acting) at the typical corner |
-| `make four_taps`, `make crossings`, `make four_tap_trim` | the runs outside CI below; the first two take a few minutes on 8 cores, the last does not finish yet |
+| `make four_taps`, `make crossings`, `make four_tap_trim` | the runs outside CI above; the first two take a few minutes on 8 cores, the last about 13 minutes on one |
 | `make layout` | draws the summing load in Magic and writes its GDS under `build/layout/` |
 | `make test` | builds everything, runs the unit tests and the trim-logic testbench, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
