@@ -16,7 +16,7 @@ KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic signoff clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic flow signoff clean
 
 all: netlists layout rtl
 
@@ -97,6 +97,9 @@ build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_tb.sv
 
 logic: build/rtl/trim_ctrl_tb.vvp
 	vvp -n $<
+
+flow:
+	$(PYTHON) flow/run.py
 
 # ------------------------------------------------------------------------------
 # Benches
