@@ -91,7 +91,7 @@ build/rtl/trim_ctrl4.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_ctrl4 -o $@ $^
 
-build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_tb.sv
+build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv rtl/trim_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

@@ -38,8 +38,30 @@ module trim_ctrl_tb;
         .w_pin     (w_pin),
         .w_core    (w_core),
         .trim      (trim),
-        .cmp_req    (cmp_req),
+        .cmp_req   (cmp_req),
         .trim_done (trim_done)
+    );
+
+    // Four taps on one node, sharing DEC
+    logic [3:0]  node_rst_n   = 4'b1111;
+    logic        node_dec;
+    logic        node_test_en = 1'b0;
+    logic [23:0] node_w_pin   = '0;
+    logic [23:0] node_w_core;
+    logic [19:0] node_trim;
+    logic [3:0]  node_cmp_req;
+    logic [3:0]  node_trim_done;
+
+    trim_ctrl4 node (
+        .clk       (clk),
+        .rst_n     (node_rst_n),
+        .dec       (node_dec),
+        .test_en   (node_test_en),
+        .w_pin     (node_w_pin),
+        .w_core    (node_w_core),
+        .trim      (node_trim),
+        .cmp_req   (node_cmp_req),
+        .trim_done (node_trim_done)
     );
 
     // ------------------------------------------------------------------------
@@ -62,8 +84,10 @@ module trim_ctrl_tb;
     // the falling edge and its latch holds the decision while it is isolated.
     // It reads x when the core has seen +31 for less than the settle time.
 
-    int      offset_q     = 0;
-    realtime weight_since = 0.0;
+    int         offset_q     = 0;
+    realtime    weight_since = 0.0;
+    bit         scripted     = 1'b0;
+    logic [4:0] script       = 5'b00000;
 
     always @(w_core)
         if (w_core === WEIGHT_TRIM) weight_since = $realtime;
@@ -72,16 +96,69 @@ module trim_ctrl_tb;
         return offset + HALF_RANGE - STEP * int'(code);
     endfunction
 
+    // A scripted comparator ignores the offset and answers the script's bit
+    // at the trial position, which is the lowest set bit of the code.
+    function automatic bit answer(int offset, logic [4:0] code);
+        if (scripted) begin
+            for (int b = 0; b < 5; b++)
+                if (code[b]) return script[b];
+            return 1'b0;
+        end
+        return difference(offset, code) > 0;
+    endfunction
+
     always @(negedge clk)
         if (cmp_req === 1'b1) begin
             if (w_core === WEIGHT_TRIM && !$isunknown(trim)
                     && $realtime - weight_since >= SETTLE_PERIODS * period)
-                dec <= difference(offset_q, trim) > 0;
+                dec <= answer(offset_q, trim);
             else
                 dec <= 1'bx;
         end else if (cmp_req !== 1'b0) begin
             dec <= 1'bx;
         end
+
+    // ------------------------------------------------------------------------
+    // Node model
+    // ------------------------------------------------------------------------
+    // The node adds the taps. A tap at weight 0 dumps all of its current, trim
+    // current included, so it adds nothing. Any weight other than 0 or +31
+    // is not modelled and gives an unknown decision. The comparator runs
+    // while the OR of the requests is high.
+
+    int      tap_offset_q[4];
+    realtime tap_weight_since[4];
+
+    for (genvar tap = 0; tap < 4; tap++) begin : node_taps
+        always @(node_w_core[6 * tap +: 6])
+            if (node_w_core[6 * tap +: 6] === WEIGHT_TRIM) tap_weight_since[tap] = $realtime;
+    end
+
+    function automatic logic node_answer();
+        int         sum;
+        bit         known;
+        logic [5:0] weight;
+        logic [4:0] code;
+
+        sum   = 0;
+        known = 1'b1;
+        for (int tap = 0; tap < 4; tap++) begin
+            weight = node_w_core[6 * tap +: 6];
+            code   = node_trim[5 * tap +: 5];
+            if (weight === WEIGHT_TRIM && !$isunknown(code)
+                    && $realtime - tap_weight_since[tap] >= SETTLE_PERIODS * period)
+                sum += difference(tap_offset_q[tap], code);
+            else if (weight !== 6'b000000)
+                known = 1'b0;
+        end
+        return known ? logic'(sum > 0) : 1'bx;
+    endfunction
+
+    always @(negedge clk)
+        if ((|node_cmp_req) === 1'b1)
+            node_dec <= node_answer();
+        else if ((|node_cmp_req) !== 1'b0)
+            node_dec <= 1'bx;
 
     // ------------------------------------------------------------------------
     // Reference
@@ -99,7 +176,7 @@ module trim_ctrl_tb;
     function automatic logic [4:0] expected_trim(int offset, int edge_count);
         logic [4:0] code = TRIM_MID;
         for (int step = 0; step < 5 && FIRST_DECISION + step <= edge_count; step++) begin
-            if (difference(offset, code) <= 0) code[4 - step] = 1'b0;
+            if (!answer(offset, code)) code[4 - step] = 1'b0;
             if (step < 4) code[3 - step] = 1'b1;
         end
         return code;
@@ -112,6 +189,8 @@ module trim_ctrl_tb;
     int failures       = 0;
     int reset_unknowns = 0;
     int done_edges[$];
+    bit reached[32];
+    int final_codes    = 0;
 
     task automatic check(input bit ok, input string what);
         if (!ok) begin
@@ -121,7 +200,8 @@ module trim_ctrl_tb;
     endtask
 
     task automatic count_unknowns(input string when);
-        logic [12:0] outputs = {w_core, trim, cmp_req, trim_done};
+        logic [64:0] outputs = {w_core, trim, cmp_req, trim_done,
+                                node_w_core, node_trim, node_cmp_req, node_trim_done};
         int          unknown = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
@@ -154,6 +234,12 @@ module trim_ctrl_tb;
     task automatic check_result(input int offset, input string label);
         int code     = expected_code(offset);
         int residual = difference(offset, trim);
+        if (scripted) begin
+            check(trim === script,
+                  $sformatf("%s: code %b after the answers %b", label, trim, script));
+            return;
+        end
+        if (!$isunknown(trim)) reached[trim] = 1'b1;
         check(trim === 5'(code),
               $sformatf("%s, offset %0d/4: code %0d, expected %0d", label, offset, trim, code));
         if (offset >= -HALF_RANGE && offset <= HALF_RANGE)
@@ -248,6 +334,74 @@ module trim_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Taps trimming in turn on one node
+    // ------------------------------------------------------------------------
+    // Every tap starts in reset and is released when the one before it is
+    // done. A tap already trimmed keeps W = 0 and TEST_EN low.
+
+    int         tap_order[4];
+    int         turn_of[4];
+    logic [4:0] final_code[4];
+    int         node_trims = 0;
+
+    task automatic trim_in_turn(input string label);
+        int         tap;
+        bit         done;
+        logic [5:0] weight;
+        logic [4:0] code;
+        logic       request;
+        logic       ready;
+        string      where;
+
+        node_rst_n   = 4'b0000;
+        node_w_pin   = '0;
+        node_test_en = 1'b0;
+        repeat (2) @(posedge clk);
+        for (int turn = 0; turn < 4; turn++) turn_of[tap_order[turn]] = turn;
+
+        for (int turn = 0; turn < 4; turn++) begin
+            tap = tap_order[turn];
+            @(posedge clk);
+            #(2.0) node_rst_n[tap] = 1'b1;
+
+            for (int edge_count = 1; edge_count <= DONE_EDGE + 2; edge_count++) begin
+                @(posedge clk);
+                #(period / 10.0);
+                done = edge_count >= DONE_EDGE;
+
+                for (int other = 0; other < 4; other++) begin
+                    weight  = node_w_core[6 * other +: 6];
+                    code    = node_trim[5 * other +: 5];
+                    request = node_cmp_req[other];
+                    ready   = node_trim_done[other];
+                    where   = $sformatf("%s, tap %0d at edge %0d of tap %0d", label, other, edge_count, tap);
+                    if (other == tap) begin
+                        check(code === expected_trim(tap_offset_q[tap], edge_count) && ready === done,
+                              $sformatf("%s: trim %b trim_done %b", where, code, ready));
+                        check(weight === (done ? 6'b000000 : WEIGHT_TRIM) && request === !done,
+                              $sformatf("%s: w_core %b cmp_req %b", where, weight, request));
+                    end else if (turn_of[other] < turn) begin
+                        check(code === final_code[other] && ready === 1'b1,
+                              $sformatf("%s, trimmed: trim %b trim_done %b", where, code, ready));
+                        check(weight === 6'b000000 && request === 1'b0,
+                              $sformatf("%s, trimmed: w_core %b cmp_req %b", where, weight, request));
+                    end else begin
+                        check(code === TRIM_MID && ready === 1'b0 && weight === 6'b000000 && request === 1'b0,
+                              $sformatf("%s, in reset: trim %b trim_done %b w_core %b cmp_req %b",
+                                        where, code, ready, weight, request));
+                    end
+                end
+            end
+
+            final_code[tap] = node_trim[5 * tap +: 5];
+            check(final_code[tap] === 5'(expected_code(tap_offset_q[tap])),
+                  $sformatf("%s, tap %0d at offset %0d/4: code %0d, expected %0d", label, tap,
+                            tap_offset_q[tap], final_code[tap], expected_code(tap_offset_q[tap])));
+            node_trims++;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
@@ -259,6 +413,7 @@ module trim_ctrl_tb;
         // Reset test
         w_pin = 6'b101010;
         #1 rst_n = 1'b0;
+        node_rst_n = 4'b0000;
         #1 count_unknowns("after rst_n asserted, before any clock edge");
         check_reset("before any clock edge");
         clock_on = 1'b1;
@@ -301,6 +456,33 @@ module trim_ctrl_tb;
               "released with the clock stopped: weight not held at +31");
         clock_on = 1'b1;
 
+        // Both decision polarities, each answer pattern and its opposite
+        scripted = 1'b1;
+        for (int pattern = 0; pattern < 32; pattern++) begin
+            logic [4:0] code;
+            script = 5'(pattern);
+            run_trim(0, 2.5, 12, 0, -1, 0, 1'b0, 1'b0, "scripted answers");
+            code = trim;
+            script = ~5'(pattern);
+            run_trim(0, 2.5, 12, 0, -1, 0, 1'b0, 1'b0, "opposite answers");
+            check(trim === ~code, $sformatf("opposite answers to %b: code %b after %b", script, trim, code));
+        end
+        scripted = 1'b0;
+
+        // Every code reached as a final code
+        foreach (reached[code]) begin
+            check(reached[code], $sformatf("code %0d never reached as a final code", code));
+            final_codes += reached[code];
+        end
+
+        // Four taps on one node
+        tap_offset_q = '{21, -37, 0, 58};
+        tap_order    = '{0, 1, 2, 3};
+        trim_in_turn("node, taps in order");
+        tap_offset_q = '{-5, 44, 13, -60};
+        tap_order    = '{3, 1, 0, 2};
+        trim_in_turn("node, taps out of order");
+
         // Maximum clock rate
         period = 5.0;
         for (int offset = -66; offset <= 66; offset += 11)
@@ -310,6 +492,8 @@ module trim_ctrl_tb;
         foreach (done_edges[i])
             if (done_edges[i] != DONE_EDGE) $display("trim %0d finished on edge %0d", i, done_edges[i]);
         $display("trims = %0d", done_edges.size());
+        $display("node_trims = %0d", node_trims);
+        $display("final_codes = %0d", final_codes);
         $display("trim_done_edge = %0d", done_edges[0]);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures);
