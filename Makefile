@@ -16,7 +16,7 @@ KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic signoff clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic flow signoff clean
 
 all: netlists layout rtl
 
@@ -91,12 +91,15 @@ build/rtl/trim_ctrl4.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_ctrl4 -o $@ $^
 
-build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_tb.sv
+build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv rtl/trim_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
 logic: build/rtl/trim_ctrl_tb.vvp
 	vvp -n $<
+
+flow:
+	$(PYTHON) flow/run.py
 
 # ------------------------------------------------------------------------------
 # Benches
