@@ -426,3 +426,34 @@ bench at tt). The taps carry their offsets at the V-I input, ahead of the
 sign switch, so at code -31 each returns doubled against the trim (2.96 LSB
 for the tap given +1.4 LSB); like the one-tap offset at code -31 it is
 printed, not held to the residual limit.
+
+29. Icarus stopped on the node model of the logic testbench
+===========================================================
+
+Once the four-tap node model was added to the trim-logic testbench, vvp
+stopped with a segmentation fault before printing anything (make logic).
+Removing parts one at a time traced it to the automatic function that
+answers for the node, whose locals were initialised from module signals
+and which returned from inside a loop. The function now declares its
+locals without initialisers and returns once at its end, and the testbench
+runs to its end with no failure.
+
+30. Node outputs unknown after reset in the logic testbench
+===========================================================
+
+The first run with the node counted 24 unknown output bits before the first
+clock edge (make logic). The node's reset lines started low at their
+declaration, so Icarus saw no falling edge and the asynchronous clears of
+trim and trim_done did not act until a clock edge. The lines now start high
+and fall at 1 ns together with RST_N, as the one-tap reset test already
+did. reset_unknowns is 0 again, and the RTL is unchanged.
+
+31. The faulted logic testbench read as an error
+================================================
+
+The first run of the planted logic fault (decision sense inverted) gave no
+figure, because the testbench stopped on $fatal with exit code 2 after its
+failed checks, and signoff reads no figure from a command that fails. The
+testbench now prints its figures and finishes normally, and only its
+watchdog stops with $fatal. The faulted copy then failed logic_bench with
+2572 failures (signoff sim of the logic bench on the patched copy).
