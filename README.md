@@ -60,19 +60,19 @@ Three blocks are drawn in Magic, each by one short script in `layout/` (`make la
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the ranges, on the schematics with the summing load extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all four. The V-I device at the peak current is 32 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.11 %) absorbs, and the full scale there is the lowest of all runs (183.9 mV against the limit of 180 and the target of 195).
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, with the three drawn blocks extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all four (run of this version, 2814 CPU seconds). The V-I device at the peak current is 35 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.12 %) absorbs, and the full scale there is the lowest of all runs (188.5 mV against the limit of 180).
 
 | Figure | ff 1.08 V 85 C bcs | ff 1.32 V -20 C bcs | ss 1.08 V -20 C bcs | ff 1.32 V 85 C wcs |
 |---|---|---|---|---|
-| full scale, mV | 189.8 | 230.1 | 183.9 | 246.7 |
+| full scale, mV | 190.5 | 231.2 | 188.5 | 245.6 |
 | weight INL, LSB | 0.16 | 0.18 | 0.14 | 0.21 |
-| end-point nonlinearity, % | 0.73 | 0.45 | 2.11 | 0.31 |
-| Vsd - Vdsat of the V-I device at the peak, mV | 54 | 254 | -32 | 252 |
-| bandwidth with three further taps, GHz | 3.07 | 3.38 | 3.19 | 2.89 |
-| largest trim step, LSB | 0.26 | 0.20 | 0.21 | 0.25 |
-| residual after trim at +31 / -31, LSB | 0.13 / 0.13 | 0.10 / 0.10 | 0.10 / 0.10 | 0.12 / 0.12 |
-| test-mode gain match | 0.070 | 0.040 | 0.067 | 0.063 |
-| comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.71 | 1.34 |
+| end-point nonlinearity, % | 0.72 | 0.47 | 2.12 | 0.32 |
+| Vsd - Vdsat of the V-I device at the peak, mV | 55 | 256 | -35 | 255 |
+| bandwidth with three further taps, GHz | 2.93 | 3.21 | 3.04 | 2.81 |
+| largest trim step, LSB | 0.25 | 0.19 | 0.20 | 0.24 |
+| residual after trim at +31 / -31, LSB | 0.12 / 0.12 | 0.10 / 0.10 | 0.10 / 0.10 | 0.12 / 0.12 |
+| test-mode gain match | 0.071 | 0.038 | 0.078 | 0.064 |
+| comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.66 | 1.33 |
 
 ### Four taps on one node
 
