@@ -135,5 +135,8 @@ test: all logic
 	  $(PYTHON) scripts/run_minutes.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
+curves:
+	$(PYTHON) doc/curves.py build/signoff/gustapweight/spec
+
 clean:
 	rm -rf build

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# curves.py    datasheet curves from a sign-off run folder
+# ==============================================================================
+# Usage: python3 doc/curves.py build/signoff/gustapweight/spec
+# Writes doc/transfer.png, doc/inl.png, doc/response.png and doc/trim.png.
+
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import data, figures
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+DOC     = Path(__file__).resolve().parent
+SIZE    = (6.0, 3.6)
+DPI     = 80
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=DPI)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Transfer at code +31
+# ------------------------------------------------------------------------------
+
+def transfer(spec):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        rows = data.points(spec / "linearity" / corner / "linearity_points.txt")
+        axes.plot([1e3 * row[0] for row in rows], [1e3 * row[1] for row in rows], label=corner)
+    axes.set_xlabel("differential input, mV")
+    axes.set_ylabel("differential output, mV")
+    axes.set_title("Transfer at code +31 (linearity bench)")
+    axes.grid(True)
+    axes.legend()
+    save(figure, "transfer.png")
+
+
+# ------------------------------------------------------------------------------
+# INL against code
+# ------------------------------------------------------------------------------
+
+def inl(spec):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = spec / "inl" / corner / "inl_points.txt"
+        table = dict((int(code), value) for code, value in data.points(path))
+        lsb = figures.lsb_from_fullscale(data.points(path, "fullscale", 1)[0][0])
+        slope = (table[31] - table[-31]) / 62
+        codes = sorted(table)
+        axes.plot(codes, [(table[code] - table[-31] - slope * (code + 31)) / lsb for code in codes],
+                  marker=".", label=corner)
+    axes.set_xlabel("weight code")
+    axes.set_ylabel("INL, LSB")
+    axes.set_title("End-point INL at +150 mV (inl bench)")
+    axes.grid(True)
+    axes.legend()
+    save(figure, "inl.png")
+
+
+# ------------------------------------------------------------------------------
+# Frequency response with the further taps
+# ------------------------------------------------------------------------------
+
+def response(spec):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        columns = data.table(spec / "ac" / corner / "ac_response.txt", ("frequency", "vout"))
+        low = columns["vout"][0]
+        axes.semilogx([frequency / 1e9 for frequency in columns["frequency"]],
+                      [20 * math.log10(value / low) for value in columns["vout"]], label=corner)
+    axes.axhline(-3, color="grey", linestyle=":")
+    axes.set_xlabel("frequency, GHz")
+    axes.set_ylabel("gain re low frequency, dB")
+    axes.set_title("Code +31, three further tap cores on the node (ac bench)")
+    axes.set_ylim(-12, 2)
+    axes.grid(True, which="both")
+    axes.legend()
+    save(figure, "response.png")
+
+
+# ------------------------------------------------------------------------------
+# Start-up trim
+# ------------------------------------------------------------------------------
+
+def trim(spec, corner="tt"):
+    columns = data.table(spec / "trim" / corner / "trim_wave.txt", ("time", "vout", "t0", "t1", "t2", "t3", "t4"))
+    vdd = max(columns["t4"] + columns["t3"] + columns["t2"] + columns["t1"] + columns["t0"])
+    times = [1e9 * time for time in columns["time"]]
+    codes = [sum((columns[f"t{bit}"][index] > vdd / 2) << bit for bit in range(5)) for index in range(len(times))]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.3))
+    top.plot(times, [1e3 * value for value in columns["vout"]])
+    top.set_ylabel("SUMP - SUMN, mV")
+    top.set_ylim(-40, 40)
+    top.set_title(f"Start-up trim at {corner}, zero input (trim bench)")
+    top.grid(True)
+    bottom.step(times, codes, where="post")
+    bottom.set_ylabel("trim code")
+    bottom.set_xlabel("time, ns")
+    bottom.set_xlim(0, 150)
+    bottom.grid(True)
+    save(figure, "trim.png")
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: curves.py SPEC_FOLDER")
+    spec = Path(sys.argv[1])
+    transfer(spec)
+    inl(spec)
+    response(spec)
+    trim(spec)
+
+
+if __name__ == "__main__":
+    main()
