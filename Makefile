@@ -16,7 +16,7 @@ KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic flow signoff clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic flow signoff curves clean
 
 all: netlists layout rtl
 
