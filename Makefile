@@ -11,12 +11,14 @@ CORNER    ?= tt
 PYTHON    ?= python3
 CROSSINGS := ff_low_hot,ff_high_cold,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := fullscale linearity ac inl trimdac comparator_offset trim testmode
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+JOBS      ?= $(shell nproc)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings test logic signoff clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl test logic signoff clean
 
 all: netlists layout rtl
 
@@ -119,6 +121,17 @@ four_tap_trim: all
 crossings: all
 	signoff sim signoff/crossings/gustapweight.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/signoff/crossings
+
+# outside CI: weight INL at every input level and both signs, from the model
+# built at each corner
+model_inl: all
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_inl
+	@mkdir -p build/model
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  $(PYTHON) -m model inl build/signoff/model_inl/spec/model/$$corner/model_parameters.json \
+	    > build/model/inl_$$corner.txt || exit 1; \
+	  tail -n 1 build/model/inl_$$corner.txt; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,6 @@
+# ==============================================================================
+# model    behavioural model of the gustapweight tap
+# ==============================================================================
+
+from .parameters import ParameterError
+from .tap import ModelError, Tap

@@ -1,0 +1,13 @@
+# ==============================================================================
+# __main__.py    model bench and model records
+# ==============================================================================
+
+import sys
+
+from . import bench, record
+
+COMMANDS = {"bench": bench.main, "inl": record.main}
+
+if len(sys.argv) < 2 or sys.argv[1] not in COMMANDS:
+    sys.exit(f"usage: python3 -m model {{{','.join(COMMANDS)}}} ...")
+sys.exit(COMMANDS[sys.argv[1]](sys.argv[2:]))

@@ -1,0 +1,50 @@
+# ==============================================================================
+# record.py    weight INL at every input level, from the model
+# ==============================================================================
+
+import sys
+
+from measure.figures import MeasureError
+
+from . import ParameterError
+from .tap import INPUTS, ModelError, Tap
+
+
+def inl_table(tap, inputs=INPUTS):
+    """Rows of (input, output at +31, worst INL, its code, INL at code 0), INL in LSB of the full-scale product.
+
+    Zero input gives no end-point line, so it is left out.
+    """
+    lsb = tap.lsb()
+    rows = []
+    for volts in inputs:
+        if abs(volts) < 1e-9:
+            continue
+        codes, outputs, worst = tap.inl(volts)
+        slope = (outputs[-1] - outputs[0]) / 62
+        errors = [(output - outputs[0] - slope * (code + 31)) / lsb for code, output in zip(codes, outputs)]
+        worst_code = codes[max(range(len(codes)), key=lambda index: abs(errors[index]))]
+        rows.append((volts, tap.output(volts, 31), worst, worst_code, errors[codes.index(0)]))
+    return rows
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 -m model inl PARAMETER_FILE", file=sys.stderr)
+        return 2
+    try:
+        tap = Tap.from_file(arguments[0])
+        lsb = tap.lsb()
+        rows = inl_table(tap)
+    except (ParameterError, ModelError, MeasureError) as error:
+        print(f"model inl: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# weight INL from the model, parameters {arguments[0]}")
+    print(f"# LSB {lsb * 1e3:.4f} mV, INL in LSB against the line through codes -31 and +31")
+    print(f"{'input_mv':>9} {'out31_mv':>9} {'inl_lsb':>8} {'at_code':>8} {'inl0_lsb':>9}")
+    for volts, output, worst, code, middle in rows:
+        print(f"{volts * 1e3:9.0f} {output * 1e3:9.3f} {worst:8.4f} {code:8d} {middle:9.4f}")
+    volts, _, worst, code, _ = max(rows, key=lambda row: row[2])
+    print(f"# worst {worst:.4f} LSB at {volts * 1e3:+.0f} mV, code {code:+d}")
+    return 0

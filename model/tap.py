@@ -1,0 +1,251 @@
+# ==============================================================================
+# tap.py    behavioural model of one tap on its summing load
+# ==============================================================================
+
+import math
+from bisect import bisect_right
+from collections import namedtuple
+
+from measure import figures
+
+from . import parameters
+
+INPUTS = [step / 100 - 0.3 for step in range(61)]
+BAND   = (1e6, 10e9)
+
+Point = namedtuple("Point", "side_a side_b level_a level_b sumn sump")
+
+
+class ModelError(Exception):
+    """The model was asked for a point outside its tables."""
+
+
+# ------------------------------------------------------------------------------
+# Table look-up
+# ------------------------------------------------------------------------------
+
+def _interval(points, value, what):
+    if not points[0] - 1e-12 <= value <= points[-1] + 1e-12:
+        raise ModelError(f"{what} {value:.6g} lies outside the table ({points[0]:.6g} to {points[-1]:.6g})")
+    index = min(max(bisect_right(points, value) - 1, 0), len(points) - 2)
+    share = (value - points[index]) / (points[index + 1] - points[index])
+    return index, share
+
+
+def interpolate(points, values, value, what="value"):
+    index, share = _interval(points, value, what)
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def interpolate2(rows, columns, grid, row, column, what="value"):
+    """grid[r][c] taken at (row, column), linear in both."""
+    index, share = _interval(rows, row, what)
+    lower = interpolate(columns, grid[index], column, what)
+    upper = interpolate(columns, grid[index + 1], column, what)
+    return lower + share * (upper - lower)
+
+
+def _settle(step, start, what, tolerance=1e-12, limit=100):
+    """Repeats x = step(x) until it stops moving."""
+    value = start
+    for _ in range(limit):
+        following = step(value)
+        if all(abs(new - old) <= tolerance for new, old in zip(following, value)):
+            return following
+        value = following
+    raise ModelError(f"{what} did not settle in {limit} steps")
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+class Tap:
+    """One tap: V-I pairs, trim DAC, weighting array and summing load, with its two poles."""
+
+    def __init__(self, data):
+        data = parameters.check(data)
+        vi = data["vi"]
+        self.inputs = vi["inputs_v"]
+        self.levels = vi["levels_v"]
+        self.pairs = {False: vi["straight"], True: vi["crossed"]}
+
+        source = data["source_node"]
+        self.source_currents = source["currents_a"]
+        self.source_nodes = source["nodes_v"]
+        self.source_levels = {"a": source["level_a_v"], "b": source["level_b_v"]}
+
+        trim = dict(zip((int(code) for code in data["trim"]["codes"]),
+                        zip(data["trim"]["into_sa_a"], data["trim"]["into_sb_a"])))
+        self.trim_mid = trim[16]
+        self.trim_unit = ((trim[17][0] - trim[16][0] + trim[16][0] - trim[15][0]) / 2,
+                          (trim[16][1] - trim[17][1] + trim[15][1] - trim[16][1]) / 2)
+        self.trim_table = trim
+
+        array = data["array"]
+        self.array_currents = array["currents_a"]
+        self.node_levels = array["levels_v"]
+        self.shares = {"a": array["share_a"], "b": array["share_b"]}
+
+        self.r_sump = data["load"]["r_sump_ohm"]
+        self.r_sumn = data["load"]["r_sumn_ohm"]
+        self.r_load = (self.r_sump + self.r_sumn) / 2
+
+        self.c_source = data["poles"]["c_source_f"]
+        self.c_sum = data["poles"]["c_sum_f"]
+        self.noise = data["noise"]
+
+    @classmethod
+    def from_file(cls, path):
+        return cls(parameters.load(path))
+
+    # --------------------------------------------------------------------------
+    # Source nodes
+    # --------------------------------------------------------------------------
+
+    def source_level(self, side, current, node):
+        """Level of SA or SB for a side current, with the side's output units at node."""
+        return interpolate2(self.source_nodes, self.source_currents, self.source_levels[side], node, current,
+                            f"side {side} current or node level")
+
+    def trim_currents(self, code):
+        """Currents into SA and SB. Each code step moves one unit from SB to SA."""
+        if not 0 <= code <= 31:
+            raise ModelError(f"trim code {code} is not 0 to 31")
+        if code in self.trim_table:
+            return self.trim_table[code]
+        return (self.trim_mid[0] + (code - 16) * self.trim_unit[0],
+                self.trim_mid[1] - (code - 16) * self.trim_unit[1])
+
+    def vi_currents(self, volts, negative, level_a, level_b):
+        """IA and IB of the pair that the sign selects, with SA and SB at the given levels."""
+        pair = self.pairs[negative]
+        return (interpolate2(self.levels, self.inputs, pair["ia_a"], level_a, volts, "SA level or input"),
+                interpolate2(self.levels, self.inputs, pair["ib_a"], level_b, volts, "SB level or input"))
+
+    def operating_point(self, volts, code, trim=16):
+        """Side currents, source levels and summing nodes at one input and weight code.
+
+        Each V-I device runs at the source level that its array side gives it,
+        and the array side at the summing-node level that the load gives it.
+        The output units sit at the node and the dump units at VSS, so the
+        source level is taken at the share-weighted node level, which is exact
+        at codes 0 and 31.
+        """
+        if not -31 <= code <= 31 or code != int(code):
+            raise ModelError(f"weight code {code} is not an integer from -31 to +31")
+        magnitude = abs(int(code))
+        trim_a, trim_b = self.trim_currents(trim)
+
+        def sides(levels):
+            ia, ib = self.vi_currents(volts, code < 0, *levels)
+            return ia + trim_a, ib + trim_b
+
+        def step(state):
+            side_a, side_b = sides(state[:2])
+            share_a = self.share("a", magnitude, state[2], side_a)
+            share_b = self.share("b", magnitude, state[3], side_b)
+            # OA drives SUMN and OB drives SUMP
+            return (self.source_level("a", side_a, share_a * state[2]),
+                    self.source_level("b", side_b, share_b * state[3]),
+                    self.r_sumn * side_a * share_a, self.r_sump * side_b * share_b)
+
+        middle = self.levels[len(self.levels) // 2]
+        level_a, level_b, sumn, sump = _settle(step, (middle, middle, 0.0, 0.0),
+                                               f"the operating point at {volts * 1e3:+.0f} mV, code {code:+d}")
+        return Point(*sides((level_a, level_b)), level_a, level_b, sumn, sump)
+
+    # --------------------------------------------------------------------------
+    # Array and load
+    # --------------------------------------------------------------------------
+
+    def share(self, side, magnitude, node, current):
+        """Share of a side's current that code magnitude sends to its summing node."""
+        grid = [[row[magnitude] for row in grid] for grid in self.shares[side]]
+        return interpolate2(self.array_currents, self.node_levels, grid, current, node,
+                            f"side {side} current or summing node level")
+
+    def unit_weights(self, side, current, node=0.0):
+        """Units of each bit on one side from the single-bit codes, where full scale is 31 units."""
+        idle, full = self.share(side, 0, node, current), self.share(side, 31, node, current)
+        return [(self.share(side, 1 << bit, node, current) - idle) / (full - idle) * 31 for bit in range(5)]
+
+    def output(self, volts, code, trim=16):
+        """SUMP - SUMN in volts for input volts and weight code (-31 to +31)."""
+        point = self.operating_point(volts, code, trim)
+        return point.sump - point.sumn
+
+    # --------------------------------------------------------------------------
+    # Static figures
+    # --------------------------------------------------------------------------
+
+    def lsb(self):
+        return figures.lsb_from_fullscale(self.output(0.3, 31))
+
+    def transfer(self, code=31, inputs=INPUTS):
+        return [self.output(volts, code) for volts in inputs]
+
+    def endpoint_nl_pct(self, code=31, inputs=INPUTS):
+        return figures.endpoint_nl_pct(inputs, self.transfer(code, inputs))
+
+    def inl(self, volts):
+        """Output for every code at one input, and its end-point INL in LSB of the full-scale product."""
+        codes = list(range(-31, 32))
+        outputs = [self.output(volts, code) for code in codes]
+        if volts < 0:
+            outputs = [-value for value in outputs]
+        return codes, outputs, figures.inl_lsb(codes, outputs, self.lsb())
+
+    def offset_lsb(self, code=31, trim=16):
+        return self.output(0.0, code, trim) / self.lsb()
+
+    def trim_steps_lsb(self):
+        """Output steps at code +31 from trim code 15 to 16 and 16 to 17, the measured codes."""
+        lsb = self.lsb()
+        return [(self.output(0.0, 31, code + 1) - self.output(0.0, 31, code)) / lsb for code in (15, 16)]
+
+    # --------------------------------------------------------------------------
+    # Poles and noise
+    # --------------------------------------------------------------------------
+
+    def gm_w(self):
+        """Small-signal conductance into array side A at zero input and code +31."""
+        point = self.operating_point(0.0, 31)
+        span = 0.02 * point.side_a
+        rise = (self.source_level("a", point.side_a + span, point.sumn)
+                - self.source_level("a", point.side_a - span, point.sumn))
+        return 2 * span / rise
+
+    def poles_hz(self):
+        return self.gm_w() / (2 * math.pi * self.c_source), 1 / (2 * math.pi * self.r_load * self.c_sum)
+
+    def response(self, frequency):
+        """Magnitude of the source-node and output poles together, 1 at DC."""
+        source, output = self.poles_hz()
+        return 1 / math.sqrt((1 + (frequency / source) ** 2) * (1 + (frequency / output) ** 2))
+
+    def f3db_hz(self):
+        frequencies = [10 ** (6 + step / 400) for step in range(1801)]
+        return figures.f3db_hz(frequencies, [self.response(frequency) for frequency in frequencies])
+
+    def output_noise_rms(self, band=BAND):
+        """Output noise at code +31 from the current noise into SA and SB and the load's own noise.
+
+        The V-I and trim current noise reaches the node through the share at
+        code +31 and both poles, the load noise through the output pole only.
+        """
+        source, output = self.poles_hz()
+        point = self.operating_point(0.0, 31)
+        gain = (self.r_sumn * self.share("a", 31, point.sumn, point.side_a)
+                + self.r_sump * self.share("b", 31, point.sump, point.side_b)) / 2
+        frequencies = self.noise["frequencies_hz"]
+        density = []
+        for frequency, current, load in zip(frequencies, self.noise["sources_a_rthz"], self.noise["load_v_rthz"]):
+            source_pole = 1 / (1 + (frequency / source) ** 2)
+            output_pole = 1 / (1 + (frequency / output) ** 2)
+            density.append(((gain * current) ** 2 * source_pole + load ** 2) * output_pole)
+        total = 0.0
+        for (f0, d0), (f1, d1) in zip(zip(frequencies, density), zip(frequencies[1:], density[1:])):
+            if f0 >= band[0] and f1 <= band[1]:
+                total += (d0 + d1) / 2 * (f1 - f0)
+        return math.sqrt(total)

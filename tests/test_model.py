@@ -1,0 +1,245 @@
+# ==============================================================================
+# test_model.py    known answers for the tap model
+# ==============================================================================
+
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure.figures import MeasureError
+from model import ModelError, ParameterError, Tap, parameters, simulate
+from model.record import inl_table
+
+ROOT   = Path(__file__).resolve().parents[1]
+INPUTS = [step / 100 - 0.3 for step in range(61)]
+LOAD   = 100.0
+
+
+# ------------------------------------------------------------------------------
+# Parameter sets
+# ------------------------------------------------------------------------------
+
+def square_law_pair(k=4e-3, overdrive=0.5):
+    """IA and IB of a source-coupled square-law pair with tail k * overdrive^2."""
+    tail = k * overdrive ** 2
+    difference = [k * overdrive * v * math.sqrt(1 - (v / (2 * overdrive)) ** 2) for v in INPUTS]
+    return [tail / 2 - d / 2 for d in difference], [tail / 2 + d / 2 for d in difference]
+
+
+def parameter_set(ia=None, ib=None, share=lambda code: code / 31, trim=(10e-6, 10e-6, 1e-6), c_source=1e-18,
+                  c_sum=1e-12, noise=(0.0, 0.0)):
+    """A tap with flat source levels, ideal units, equal loads and the given V-I table."""
+    if ia is None:
+        ia, ib = square_law_pair()
+    levels = [0.5, 0.9]
+    currents = [1e-6, 5e-3]
+    mid_a, mid_b, unit = trim
+    frequencies = [10 ** (6 + step / 200) for step in range(801)]
+    grid = [[share(code) for code in range(32)]] * 2
+    return {
+        "vi": {"inputs_v": list(INPUTS), "levels_v": levels,
+               "straight": {"ia_a": [ia, ia], "ib_a": [ib, ib]},
+               "crossed": {"ia_a": [ib, ib], "ib_a": [ia, ia]}},
+        "source_node": {"currents_a": currents, "nodes_v": [0.0, 0.5],
+                        "level_a_v": [[0.6, 0.8]] * 2, "level_b_v": [[0.6, 0.8]] * 2},
+        "trim": {"codes": [15, 16, 17], "into_sa_a": [mid_a - unit, mid_a, mid_a + unit],
+                 "into_sb_a": [mid_b + unit, mid_b, mid_b - unit]},
+        "array": {"currents_a": currents, "levels_v": [0.0, 0.5], "share_a": [grid, grid], "share_b": [grid, grid]},
+        "load": {"r_sump_ohm": LOAD, "r_sumn_ohm": LOAD},
+        "poles": {"c_source_f": c_source, "c_sum_f": c_sum},
+        "noise": {"frequencies_hz": frequencies, "sources_a_rthz": [noise[0]] * len(frequencies),
+                  "load_v_rthz": [noise[1]] * len(frequencies)},
+    }
+
+
+def written(tmp_path, data, name="parameters.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Transfer
+# ------------------------------------------------------------------------------
+
+def textbook_nl_pct(overdrive, span=0.3):
+    """Exact end-point nonlinearity of a source-coupled square-law pair over +-span."""
+    reach = 2 * overdrive
+    slope = math.sqrt(1 - (span / reach) ** 2)
+    b = 4 - slope ** 2
+    u = (b - math.sqrt(b ** 2 - 16 * (1 - slope ** 2))) / 8
+    worst = reach * math.sqrt(u)
+    return 100 * (worst * math.sqrt(1 - u) - slope * worst) / (2 * span * slope)
+
+
+@pytest.mark.parametrize("overdrive", [0.4, 0.5])
+def test_square_law_pair_gives_its_textbook_nonlinearity(overdrive):
+    tap = Tap(parameter_set(*square_law_pair(overdrive=overdrive)))
+    expected = textbook_nl_pct(overdrive)
+    assert 0.9 < expected < 1.6
+    assert tap.endpoint_nl_pct() == pytest.approx(expected, rel=0.01)
+
+
+def test_pseudo_differential_square_law_pair_is_linear():
+    ia = [2e-3 * (0.3 - v / 2) ** 2 for v in INPUTS]
+    ib = [2e-3 * (0.3 + v / 2) ** 2 for v in INPUTS]
+    assert Tap(parameter_set(ia, ib)).endpoint_nl_pct() == pytest.approx(0, abs=1e-9)
+
+
+def test_output_is_load_times_current_difference_with_the_sign_of_the_weight():
+    ia, ib = square_law_pair()
+    tap = Tap(parameter_set(ia, ib))
+    expected = LOAD * (ib[-1] - ia[-1])
+    assert expected > 0.05
+    assert tap.output(0.3, 31) == pytest.approx(expected, rel=1e-9)
+    assert tap.output(0.3, -31) == pytest.approx(-expected, rel=1e-9)
+    assert tap.output(0.3, 10) == pytest.approx(expected * 10 / 31, rel=1e-9)
+    assert tap.output(-0.3, 10) == pytest.approx(-expected * 10 / 31, rel=1e-9)
+
+
+def test_swapped_table_fails_on_a_negative_lsb():
+    ia, ib = square_law_pair()
+    with pytest.raises(MeasureError):
+        Tap(parameter_set(ib, ia)).lsb()
+
+
+def test_input_outside_the_table_fails():
+    with pytest.raises(ModelError):
+        Tap(parameter_set()).output(0.35, 31)
+
+
+# ------------------------------------------------------------------------------
+# Weights, offset and trim
+# ------------------------------------------------------------------------------
+
+def test_ideal_equal_units_give_zero_inl():
+    tap = Tap(parameter_set())
+    for volts in (0.15, -0.15, 0.3):
+        assert tap.inl(volts)[2] == pytest.approx(0, abs=1e-9)
+    assert tap.unit_weights("a", 1e-3) == pytest.approx([1, 2, 4, 8, 16])
+    assert max(row[2] for row in inl_table(tap)) == pytest.approx(0, abs=1e-9)
+
+
+def bumped(bumps):
+    return lambda code: (code + bumps.get(code, 0.0)) / 31
+
+
+@pytest.mark.parametrize("bumps, worst", [({5: 0.3, 12: -0.1}, 5), ({5: 0.1, 12: -0.3}, 12)])
+def test_inl_record_picks_the_larger_bump_in_both_orders(bumps, worst):
+    tap = Tap(parameter_set(share=bumped(bumps)))
+    row = [row for row in inl_table(tap) if abs(row[0] - 0.3) < 1e-9][0]
+    assert abs(row[3]) == worst
+    assert row[2] == pytest.approx(0.3, rel=0.01)
+
+
+def test_trim_imbalance_is_the_offset_and_a_trim_step_lowers_the_output():
+    unit = 2e-6
+    tap = Tap(parameter_set(trim=(50e-6, 51e-6, unit)))
+    lsb = tap.lsb()
+    assert tap.offset_lsb() * lsb == pytest.approx(LOAD * 1e-6, rel=1e-6)
+    assert tap.trim_steps_lsb() == pytest.approx([-2 * unit * LOAD / lsb] * 2, rel=1e-6)
+    assert tap.output(0.0, 31, 20) == pytest.approx(LOAD * (1e-6 - 8 * unit), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Poles and noise
+# ------------------------------------------------------------------------------
+
+def test_single_output_pole_gives_its_own_3db_point():
+    c_sum = 1 / (2 * math.pi * LOAD * 2e9)
+    tap = Tap(parameter_set(c_sum=c_sum))
+    assert tap.poles_hz()[1] == pytest.approx(2e9)
+    assert tap.f3db_hz() == pytest.approx(2e9, rel=0.002)
+
+
+def test_two_equal_poles_give_the_textbook_3db_point():
+    c_sum = 1 / (2 * math.pi * LOAD * 3e9)
+    probe = Tap(parameter_set(c_sum=c_sum))
+    c_source = probe.gm_w() / (2 * math.pi * 3e9)
+    tap = Tap(parameter_set(c_sum=c_sum, c_source=c_source))
+    assert tap.f3db_hz() == pytest.approx(3e9 * math.sqrt(math.sqrt(2) - 1), rel=0.002)
+
+
+def test_flat_current_noise_through_one_pole():
+    pole, current = 1e9, 10e-12
+    tap = Tap(parameter_set(c_sum=1 / (2 * math.pi * LOAD * pole), noise=(current, 0.0)))
+    expected = LOAD * current * math.sqrt(pole * (math.atan(10e9 / pole) - math.atan(1e6 / pole)))
+    assert tap.output_noise_rms() == pytest.approx(expected, rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters.save(path, parameter_set())
+    assert Tap.from_file(path).output(0.3, 31) == pytest.approx(Tap(parameter_set()).output(0.3, 31))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        Tap.from_file(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"vi": {"inputs_v": [0.1, 0.2,')
+    with pytest.raises(ParameterError):
+        Tap.from_file(path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data.pop("load"),
+    lambda data: data["vi"]["straight"]["ia_a"][0].pop(),
+    lambda data: data["vi"]["inputs_v"].reverse(),
+    lambda data: data["array"]["share_b"][1][0].__setitem__(3, float("nan")),
+    lambda data: data["trim"].__setitem__("codes", [14, 15, 16]),
+    lambda data: data["load"].__setitem__("r_sump_ohm", -100.0),
+    lambda data: data["noise"].__setitem__("load_v_rthz", "none"),
+])
+def test_incomplete_parameter_file_fails(tmp_path, damage):
+    data = copy.deepcopy(parameter_set())
+    damage(data)
+    with pytest.raises(ParameterError):
+        Tap.from_file(written(tmp_path, data))
+
+
+def test_record_command_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text("not a parameter file\n")
+    done = subprocess.run([sys.executable, "-m", "model", "inl", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "not readable JSON" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Bench plumbing
+# ------------------------------------------------------------------------------
+
+def test_bench_fails_outside_signoff():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "model", "bench"], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 1
+    assert " = " not in done.stdout
+
+
+def test_ngspice_table_with_a_broken_row_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" v-sweep ia\n 0.1 1e-3\n 0.2\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.columns(path)
+
+
+def test_deck_includes_are_read_in_with_the_root_filled():
+    text = simulate.compose(ROOT / "benches" / "linearity.sp", "/tmp/header.spice", "/tmp/cells.spice")
+    assert text.splitlines()[0].startswith("* linearity")
+    assert "$ROOT" not in text and ".subckt gustapweight_core" in text
+    assert text.index('.include "/tmp/header.spice"') < text.index("vsupply")
