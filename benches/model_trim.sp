@@ -31,6 +31,8 @@ xtrim     t0 t1 t2 t3 t4 th vcm sa sb vdd 0        trim_dac
 vhold     hold   0      {vsource}
 vsa       sa     hold   0
 vsb       sb     hold   0
+
+* IA and IB copied onto nodes at 1 V per A, for .noise
 hia       nia    0      vsa 1
 hib       nib    0      vsb 1
 

@@ -41,14 +41,14 @@ def _sweep(table, count, inner, outer, values):
 
 
 def _zero_input_level(vi, source, resistance):
-    """Level of SA at zero input, where the V-I current alone meets the array and the load."""
+    """Levels of SA and SUMN at zero input, where the V-I current alone meets the array and the load."""
     level = vi["levels_v"][len(vi["levels_v"]) // 2]
     for _ in range(100):
         current = interpolate2(vi["levels_v"], vi["inputs_v"], vi["straight"]["ia_a"], level, 0.0)
         following = interpolate2(source["nodes_v"], source["currents_a"], source["level_a_v"], resistance * current,
                                  current)
         if abs(following - level) < 1e-9:
-            return following
+            return following, resistance * current
         level = following
     raise ModelError("the zero-input source level did not settle")
 
@@ -87,14 +87,18 @@ def block_parameters(folder, header, netlist):
     load_noise = simulate.columns(folder / "model_noise_load.txt")
 
     # trim currents and current noise, SA and SB held at the zero-input level
-    level = _zero_input_level(vi, source, load["r_sumn_ohm"])
+    level, node = _zero_input_level(vi, source, load["r_sumn_ohm"])
     run("model_trim", ["model_trim.txt", "model_noise_sources.txt"], {"vsource": level})
     rows = [line.split() for line in (folder / "model_trim.txt").read_text().splitlines() if line.startswith("trim")]
     trim = {"codes": [float(row[1]) for row in rows], "into_sa_a": [float(row[2]) for row in rows],
             "into_sb_a": [float(row[3]) for row in rows]}
     sources_noise = simulate.columns(folder / "model_noise_sources.txt")
-    if load_noise["frequency"] != sources_noise["frequency"]:
-        raise simulate.SimulationError("the two noise runs have different frequencies")
+
+    # noise of the conducting array units at the zero-input levels
+    run("model_array_noise", ["model_noise_array.txt"], {"vsource": level, "vnode": node})
+    array_noise = simulate.columns(folder / "model_noise_array.txt")
+    if not load_noise["frequency"] == sources_noise["frequency"] == array_noise["frequency"]:
+        raise simulate.SimulationError("the noise runs have different frequencies")
 
     # output shares of both array sides
     run("model_array", ["model_array.txt"])
@@ -113,12 +117,14 @@ def block_parameters(folder, header, netlist):
         array["share_a"].append([[value / current for value in row] for row in output_a])
         array["share_b"].append([[value / current for value in row] for row in output_b])
 
-    # source-node and summing-node capacitance with three further taps
+    # source-node and summing-node capacitance, with three further taps and alone
     text = run("budget", [])
     poles = {"c_source_f": simulate.printed(text, "cs_ff") * 1e-15, "c_sum_f": simulate.printed(text, "csum_ff") * 1e-15}
+    text = run("model_node", [])
+    poles["c_sum_alone_f"] = simulate.printed(text, "csum_ff") * 1e-15
 
     noise = {"frequencies_hz": sources_noise["frequency"], "sources_a_rthz": sources_noise["density"],
-             "load_v_rthz": load_noise["density"]}
+             "array_a_rthz": array_noise["density"], "load_v_rthz": load_noise["density"]}
     return {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vi": vi, "source_node": source, "trim": trim,
             "array": array, "load": load, "poles": poles, "noise": noise}
 
@@ -171,6 +177,7 @@ def main(arguments=()):
             "f_source_ghz":            source_pole / 1e9,
             "r_load_ohm":              tap.r_load,
             "c_sum_ff":                tap.c_sum * 1e15,
+            "c_sum_alone_ff":          tap.c_sum_alone * 1e15,
             "f_output_ghz":            output_pole / 1e9,
             "f3db_ghz":                tap.f3db_hz() / 1e9,
             "vout_noise_uv":           tap.output_noise_rms() * 1e6,

@@ -114,13 +114,13 @@ def check(data):
         _number(_key(load, side, "load"), f"load.{side}", positive=True)
 
     poles = _section(data, "poles")
-    for name in ("c_source_f", "c_sum_f"):
+    for name in ("c_source_f", "c_sum_f", "c_sum_alone_f"):
         _number(_key(poles, name, "poles"), f"poles.{name}", positive=True)
 
     noise = _section(data, "noise")
     frequencies = _rising(_row(_key(noise, "frequencies_hz", "noise"), "noise.frequencies_hz", positive=True),
                           "noise.frequencies_hz")
-    for name in ("sources_a_rthz", "load_v_rthz"):
+    for name in ("sources_a_rthz", "array_a_rthz", "load_v_rthz"):
         _row(_key(noise, name, "noise"), f"noise.{name}", len(frequencies))
     return data
 

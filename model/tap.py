@@ -93,6 +93,7 @@ class Tap:
 
         self.c_source = data["poles"]["c_source_f"]
         self.c_sum = data["poles"]["c_sum_f"]
+        self.c_sum_alone = data["poles"]["c_sum_alone_f"]
         self.noise = data["noise"]
 
     @classmethod
@@ -216,36 +217,43 @@ class Tap:
                 - self.source_level("a", point.side_a - span, point.sumn))
         return 2 * span / rise
 
-    def poles_hz(self):
-        return self.gm_w() / (2 * math.pi * self.c_source), 1 / (2 * math.pi * self.r_load * self.c_sum)
+    def poles_hz(self, further_taps=True):
+        """Source-node and output poles, the latter with three further taps on the node or with this tap alone."""
+        c_sum = self.c_sum if further_taps else self.c_sum_alone
+        return self.gm_w() / (2 * math.pi * self.c_source), 1 / (2 * math.pi * self.r_load * c_sum)
 
-    def response(self, frequency):
+    def response(self, frequency, further_taps=True):
         """Magnitude of the source-node and output poles together, 1 at DC."""
-        source, output = self.poles_hz()
+        source, output = self.poles_hz(further_taps)
         return 1 / math.sqrt((1 + (frequency / source) ** 2) * (1 + (frequency / output) ** 2))
 
-    def f3db_hz(self):
+    def f3db_hz(self, further_taps=True):
         frequencies = [10 ** (6 + step / 400) for step in range(1801)]
-        return figures.f3db_hz(frequencies, [self.response(frequency) for frequency in frequencies])
+        return figures.f3db_hz(frequencies, [self.response(frequency, further_taps) for frequency in frequencies])
 
-    def output_noise_rms(self, band=BAND):
-        """Output noise at code +31 from the current noise into SA and SB and the load's own noise.
+    def output_noise_rms(self, band=BAND, further_taps=False):
+        """Output noise at code +31 from the current noise into SA and SB, the array units and the load.
 
-        The V-I and trim current noise reaches the node through the share at
-        code +31 and both poles, the load noise through the output pole only.
+        The V-I and trim current noise passes the source-node pole, while the
+        array units' own noise reaches the node only above it, because below it
+        the source node follows and cancels it. All of it then passes the
+        output pole, and the load noise that pole alone. The node carries this
+        tap alone unless further_taps is set.
         """
-        source, output = self.poles_hz()
+        source, output = self.poles_hz(further_taps)
         point = self.operating_point(0.0, 31)
         gain = (self.r_sumn * self.share("a", 31, point.sumn, point.side_a)
                 + self.r_sump * self.share("b", 31, point.sump, point.side_b)) / 2
-        frequencies = self.noise["frequencies_hz"]
+        noise = self.noise
         density = []
-        for frequency, current, load in zip(frequencies, self.noise["sources_a_rthz"], self.noise["load_v_rthz"]):
-            source_pole = 1 / (1 + (frequency / source) ** 2)
-            output_pole = 1 / (1 + (frequency / output) ** 2)
-            density.append(((gain * current) ** 2 * source_pole + load ** 2) * output_pole)
+        for frequency, sources, array, load in zip(noise["frequencies_hz"], noise["sources_a_rthz"],
+                                                   noise["array_a_rthz"], noise["load_v_rthz"]):
+            ratio = (frequency / source) ** 2
+            currents = (sources ** 2 + array ** 2 * ratio) / (1 + ratio)
+            density.append((gain ** 2 * currents + load ** 2) / (1 + (frequency / output) ** 2))
         total = 0.0
-        for (f0, d0), (f1, d1) in zip(zip(frequencies, density), zip(frequencies[1:], density[1:])):
+        points = list(zip(noise["frequencies_hz"], density))
+        for (f0, d0), (f1, d1) in zip(points, points[1:]):
             if f0 >= band[0] and f1 <= band[1]:
                 total += (d0 + d1) / 2 * (f1 - f0)
         return math.sqrt(total)

@@ -33,7 +33,7 @@ def square_law_pair(k=4e-3, overdrive=0.5):
 
 
 def parameter_set(ia=None, ib=None, share=lambda code: code / 31, trim=(10e-6, 10e-6, 1e-6), c_source=1e-18,
-                  c_sum=1e-12, noise=(0.0, 0.0)):
+                  c_sum=1e-12, noise=(0.0, 0.0, 0.0)):
     """A tap with flat source levels, ideal units, equal loads and the given V-I table."""
     if ia is None:
         ia, ib = square_law_pair()
@@ -52,9 +52,9 @@ def parameter_set(ia=None, ib=None, share=lambda code: code / 31, trim=(10e-6, 1
                  "into_sb_a": [mid_b + unit, mid_b, mid_b - unit]},
         "array": {"currents_a": currents, "levels_v": [0.0, 0.5], "share_a": [grid, grid], "share_b": [grid, grid]},
         "load": {"r_sump_ohm": LOAD, "r_sumn_ohm": LOAD},
-        "poles": {"c_source_f": c_source, "c_sum_f": c_sum},
+        "poles": {"c_source_f": c_source, "c_sum_f": c_sum, "c_sum_alone_f": c_sum},
         "noise": {"frequencies_hz": frequencies, "sources_a_rthz": [noise[0]] * len(frequencies),
-                  "load_v_rthz": [noise[1]] * len(frequencies)},
+                  "array_a_rthz": [noise[1]] * len(frequencies), "load_v_rthz": [noise[2]] * len(frequencies)},
     }
 
 
@@ -158,6 +158,14 @@ def test_single_output_pole_gives_its_own_3db_point():
     assert tap.f3db_hz() == pytest.approx(2e9, rel=0.002)
 
 
+def test_further_taps_set_the_bandwidth_and_the_lone_tap_the_noise():
+    data = parameter_set(c_sum=1 / (2 * math.pi * LOAD * 2e9), noise=(0.0, 0.0, 2e-9))
+    data["poles"]["c_sum_alone_f"] = data["poles"]["c_sum_f"] / 2
+    tap = Tap(data)
+    assert tap.f3db_hz() == pytest.approx(2e9, rel=0.002)
+    assert tap.output_noise_rms() == pytest.approx(2e-9 * math.sqrt(band_integral(4e9)), rel=0.005)
+
+
 def test_two_equal_poles_give_the_textbook_3db_point():
     c_sum = 1 / (2 * math.pi * LOAD * 3e9)
     probe = Tap(parameter_set(c_sum=c_sum))
@@ -166,11 +174,33 @@ def test_two_equal_poles_give_the_textbook_3db_point():
     assert tap.f3db_hz() == pytest.approx(3e9 * math.sqrt(math.sqrt(2) - 1), rel=0.002)
 
 
+def band_integral(pole, band=(1e6, 10e9)):
+    """Integral of 1 / (1 + (f / pole)^2) over the band."""
+    return pole * (math.atan(band[1] / pole) - math.atan(band[0] / pole))
+
+
 def test_flat_current_noise_through_one_pole():
     pole, current = 1e9, 10e-12
-    tap = Tap(parameter_set(c_sum=1 / (2 * math.pi * LOAD * pole), noise=(current, 0.0)))
-    expected = LOAD * current * math.sqrt(pole * (math.atan(10e9 / pole) - math.atan(1e6 / pole)))
+    tap = Tap(parameter_set(c_sum=1 / (2 * math.pi * LOAD * pole), noise=(current, 0.0, 0.0)))
+    expected = LOAD * current * math.sqrt(band_integral(pole))
     assert tap.output_noise_rms() == pytest.approx(expected, rel=0.005)
+
+
+def test_array_noise_appears_above_the_source_pole_and_sources_below_it():
+    pole, current = 1e9, 10e-12
+    probe = Tap(parameter_set())
+    c_source = probe.gm_w() / (2 * math.pi * pole)
+    below = Tap(parameter_set(c_source=c_source, c_sum=1e-18, noise=(current, 0.0, 0.0)))
+    above = Tap(parameter_set(c_source=c_source, c_sum=1e-18, noise=(0.0, current, 0.0)))
+    band = 10e9 - 1e6
+    assert below.output_noise_rms() == pytest.approx(LOAD * current * math.sqrt(band_integral(pole)), rel=0.005)
+    assert above.output_noise_rms() == pytest.approx(LOAD * current * math.sqrt(band - band_integral(pole)), rel=0.005)
+
+
+def test_load_noise_passes_the_output_pole_alone():
+    pole, load = 2e9, 2e-9
+    tap = Tap(parameter_set(c_sum=1 / (2 * math.pi * LOAD * pole), c_source=1e-12, noise=(0.0, 0.0, load)))
+    assert tap.output_noise_rms() == pytest.approx(load * math.sqrt(band_integral(pole)), rel=0.005)
 
 
 # ------------------------------------------------------------------------------
