@@ -2,9 +2,11 @@
 # ==============================================================================
 # run_minutes.py    minutes of every bench in a sign-off run folder
 # ==============================================================================
-# Each run folder holds run.log.cmd, written as ngspice starts, and run.log,
-# written until it ends. Every run is one ngspice thread that waits on
-# nothing, so the span between the two files stands for its CPU time.
+# Each run folder holds run.log.cmd (command.log.cmd for a command bench),
+# written as the run starts, and run.log (command.log), written until it
+# ends. Every ngspice run is one thread that waits on nothing, so the span
+# between the two files stands for its CPU time. The flow bench runs on
+# four threads, so its span is less than its CPU time.
 
 import sys
 from collections import defaultdict
@@ -13,8 +15,9 @@ from pathlib import Path
 
 def bench_minutes(root):
     minutes, runs = defaultdict(float), defaultdict(int)
-    for command in sorted(Path(root).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    starts = sorted(Path(root).rglob("run.log.cmd")) + sorted(Path(root).rglob("command.log.cmd"))
+    for command in starts:
+        log = command.with_name(command.name[:-len(".cmd")])
         if not log.is_file():
             raise SystemExit(f"{log} is missing")
         folder = command.parent.relative_to(root)
