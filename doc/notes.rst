@@ -457,3 +457,47 @@ failed checks, and signoff reads no figure from a command that fails. The
 testbench now prints its figures and finishes normally, and only its
 watchdog stops with $fatal. The faulted copy then failed logic_bench with
 2572 failures (signoff sim of the logic bench on the patched copy).
+
+32. Model gain error from a fixed array operating point
+=======================================================
+
+The first model took the array's output shares and the SA and SB level at
+one side current, with the outputs held at 0.1 V. Its full scale came out
+0.4 % high at every input (222.79 against 221.89 mV), and its INL at
++150 mV was 0.242 against 0.174 LSB (model bench and inl bench at tt). A
+higher summing node lifts SA and SB and takes drain voltage from the V-I
+devices, and the unit shares move with the side current. Fix: the array
+decks sweep the side current and the node level, and the model solves the
+source levels and the summing nodes together, which gives 222.19 mV,
+0.177 LSB and an end-point nonlinearity 0.032 pp from the transistors'
+(model bench at tt).
+
+33. Core sweep without its probes fell back to transient op
+===========================================================
+
+A copy of the linearity sweep without its saturation probes failed both
+dynamic and true gmin stepping under KLU and fell back to a transient
+operating point, which took 21 s against 7.5 s with the probes (runs of the
+linearity deck by hand at tt). Under Sparse 1.3 the same deck converged by
+dynamic gmin stepping. The cause is not found. Fix: the model bench runs
+the linearity deck itself, probes included.
+
+34. Model noise estimate low by a fifth
+=======================================
+
+The first noise estimate of the model was 217 uV against 279.6 uV from the
+noise bench at tt. The array units' own noise reaches the node above the
+source-node pole and was left out, and C_sum was taken with three further
+taps while the noise bench has one tap alone (91 against 250 fF). Fix: two
+decks for the array noise and the node capacitance of one tap, which give
+282.2 uV (model bench at tt). After earlier analyses the noise spectrum is
+not the plot noise1, so those decks select it with setplot previous.
+
+35. The model's bandwidth is high
+=================================
+
+The model's two poles, gm_w / C_S and 1 / (R_L C_sum), give 3.60 GHz at tt
+against 2.92 GHz from the ac bench. The V-I gates behind the 50 ohm source
+form a pole near 8.1 GHz (V-I block by hand), which the model leaves out,
+and that accounts for only part of the gap. The rest is not found, so the
+model's bandwidth is not used for any figure of the datasheet.
