@@ -22,6 +22,14 @@ SIZE    = (6.0, 3.6)
 DPI     = 80
 
 
+def label(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both")
+    axes.legend()
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(DOC / name, dpi=DPI)
@@ -37,11 +45,7 @@ def transfer(spec):
     for corner in CORNERS:
         rows = data.points(spec / "linearity" / corner / "linearity_points.txt")
         axes.plot([1e3 * row[0] for row in rows], [1e3 * row[1] for row in rows], label=corner)
-    axes.set_xlabel("differential input, mV")
-    axes.set_ylabel("differential output, mV")
-    axes.set_title("Transfer at code +31 (linearity bench)")
-    axes.grid(True)
-    axes.legend()
+    label(axes, "differential input, mV", "differential output, mV", "Transfer at code +31 (linearity bench)")
     save(figure, "transfer.png")
 
 
@@ -59,11 +63,7 @@ def inl(spec):
         codes = sorted(table)
         axes.plot(codes, [(table[code] - table[-31] - slope * (code + 31)) / lsb for code in codes],
                   marker=".", label=corner)
-    axes.set_xlabel("weight code")
-    axes.set_ylabel("INL, LSB")
-    axes.set_title("End-point INL at +150 mV (inl bench)")
-    axes.grid(True)
-    axes.legend()
+    label(axes, "weight code", "INL, LSB", "End-point INL at +150 mV (inl bench)")
     save(figure, "inl.png")
 
 
@@ -79,12 +79,8 @@ def response(spec):
         axes.semilogx([frequency / 1e9 for frequency in columns["frequency"]],
                       [20 * math.log10(value / low) for value in columns["vout"]], label=corner)
     axes.axhline(-3, color="grey", linestyle=":")
-    axes.set_xlabel("frequency, GHz")
-    axes.set_ylabel("gain re low frequency, dB")
-    axes.set_title("Code +31, three further tap cores on the node (ac bench)")
     axes.set_ylim(-12, 2)
-    axes.grid(True, which="both")
-    axes.legend()
+    label(axes, "frequency, GHz", "gain re low frequency, dB", "Code +31, three further tap cores on the node (ac bench)")
     save(figure, "response.png")
 
 
