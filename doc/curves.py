@@ -88,8 +88,9 @@ def response(spec):
 # Start-up trim
 # ------------------------------------------------------------------------------
 
-def trim(spec, corner="tt"):
-    columns = data.table(spec / "trim" / corner / "trim_wave.txt", ("time", "vout", "t0", "t1", "t2", "t3", "t4"))
+def trim(spec, run="tt_sample_1"):
+    # trim runs only with mismatch, so the curve shows one sample
+    columns = data.table(spec / "trim" / run / "trim_wave.txt", ("time", "vout", "t0", "t1", "t2", "t3", "t4"))
     vdd = max(columns["t4"] + columns["t3"] + columns["t2"] + columns["t1"] + columns["t0"])
     times = [1e9 * time for time in columns["time"]]
     codes = [sum((columns[f"t{bit}"][index] > vdd / 2) << bit for bit in range(5)) for index in range(len(times))]
@@ -97,7 +98,7 @@ def trim(spec, corner="tt"):
     top.plot(times, [1e3 * value for value in columns["vout"]])
     top.set_ylabel("SUMP - SUMN, mV")
     top.set_ylim(-40, 40)
-    top.set_title(f"Start-up trim at {corner}, zero input (trim bench)")
+    top.set_title(f"Start-up trim, {run.replace('_', ' ')}, zero input (trim bench)")
     top.grid(True)
     bottom.step(times, codes, where="post")
     bottom.set_ylabel("trim code")

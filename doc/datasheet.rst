@@ -18,7 +18,9 @@ Every figure in this document is a simulation in ngspice with the kit's
 models. The summing load, the V-I pairs and the weighting array are drawn
 in Magic, and every figure uses their extracted netlists (capacitance
 only). The sign switch, trim DAC, comparator and test mux are schematics,
-the trim DAC with estimated wire loads. No figure comes from the model.
+the trim DAC with estimated wire loads. The Python model is held to the
+transistors by its end-point nonlinearity, and no characteristic of
+section 4 comes from it.
 
 The IP is built in three SPICE levels. gustapweight_core holds the sign
 switch, the V-I pairs, the weighting array and the trim DAC of one tap.
@@ -162,25 +164,29 @@ four corners (tt 1.20 V 27 C, ss_cold 1.08 V -20 C, ss_hot 1.08 V 85 C,
 ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
 at each corner. Every figure comes from the clean-clone run of this
 version named in the README, with the summing load, the V-I pairs and the
-weighting array extracted and the other blocks on schematics.
+weighting array extracted and the other blocks on schematics. RTL in the
+source column means that the trim logic acts through Icarus in the run.
 
-==========================================  ==========  ==========  ==============
-Characteristic                              Limit       Worst       Where
-==========================================  ==========  ==========  ==============
-Full scale, +300 mV at code +31             >= 180 mV   198.9 mV    ss_hot
-Weight INL at +150 mV                       <= 0.5 LSB  0.17 LSB    tt
-Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.35 LSB    ff_hot
-End-point nonlinearity, +-300 mV            <= 6 %      2.15 %      ss_cold
--3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.85 GHz    ss_hot
-Product error after trim, whole IP          <= 2 LSB    0.42 LSB    ff_hot
-Residual offset after trim, mismatch        <= 1.5 LSB  0.23 LSB    tt
-Offset before trim, mismatch (printed)      --          0.19 LSB    ff_hot
-Offset at code -31 after trim (printed)     --          0.30 LSB    ff_hot
-Trim step, mismatch                         <= 0.4 LSB  0.30 LSB    ss_hot
-Test-mode gain match (ratio to its bound)   <= 1        0.12        ss_hot
-Power at 1.2 V                              <= 5 mW     2.39 mW     tt
-Output noise, 1 MHz to 10 GHz (estimate)    --          313 uV rms  ss_hot
-==========================================  ==========  ==========  ==============
+==========================================  ==========  ==========  ================  =====================
+Characteristic                              Limit       Worst       Where             Source
+==========================================  ==========  ==========  ================  =====================
+Full scale, +300 mV at code +31             >= 180 mV   201.8 mV    ss_hot            extracted core
+Weight INL at +150 mV                       <= 0.5 LSB  0.17 LSB    ss_cold           extracted core
+Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.37 LSB    ff_hot sample 11  extracted core
+End-point nonlinearity, +-300 mV            <= 6 %      2.16 %      ss_cold           extracted core
+-3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.65 GHz    ss_hot            extracted cores
+Product error after trim, whole IP          <= 2 LSB    0.41 LSB    ff_hot            extracted core, RTL
+Residual offset after trim, mismatch        <= 1.5 LSB  0.33 LSB    ff_hot sample 15  extracted core, RTL
+Offset before trim, mismatch (printed)      --          0.16 LSB    ss_hot sample 17  extracted core, RTL
+Offset at code -31 after trim (printed)     --          0.28 LSB    tt sample 16      extracted core, RTL
+Trim step, mismatch                         <= 0.4 LSB  0.28 LSB    ss_hot sample 19  extracted core
+Test-mode gain match (ratio to its bound)   <= 1        0.12        ss_hot            extracted core, RTL
+Power at 1.2 V                              <= 5 mW     2.38 mW     tt                extracted core, RTL
+Output noise, 1 MHz to 10 GHz (estimate)    --          313 uV rms  ss_hot            extracted core
+Model against transistors, end-point NL     <= 1 pp     0.032 pp    tt                model, extracted core
+Trim logic, routed violations               0           0           --                OpenROAD flow
+Trim logic, worst slack, 5 % derate         >= 0 ns     0.087 ns    fast Liberty      OpenROAD flow
+==========================================  ==========  ==========  ================  =====================
 
 The noise figure is an estimate from .noise of the core at code +31 and
 zero input. ngspice has no periodic noise analysis, so the noise of the
@@ -190,9 +196,9 @@ each corner are listed below.
 ===============  =====  =======  ======  ======
 Quantity         tt     ss_cold  ss_hot  ff_hot
 ===============  =====  =======  ======  ======
-Full scale, mV   219.5  221.8    198.9   204.0
-LSB, mV          7.08   7.15     6.42    6.58
-Bandwidth, GHz   3.17   3.05     2.85    3.31
+Full scale, mV   221.9  227.3    201.8   203.0
+LSB, mV          7.16   7.33     6.51    6.55
+Bandwidth, GHz   2.92   2.83     2.65    3.03
 ===============  =====  =======  ======  ======
 
 
@@ -213,3 +219,38 @@ Load each test pin with the tester (1 Mohm and 10 pF). Then:
 6. For the comparator, apply +20 mV and then -20 mV at code +31 with CLK
    running, and read CMP_OUT before each rising edge of CLK from the third
    cycle on.
+
+
+6. Curves
+=========
+
+The curves below are drawn by doc/curves.py from the run folders of the
+clean-clone run named in the README (`make curves`). The transfer at code
++31 shows the output against the differential input at the four corners.
+
+.. image:: transfer.png
+
+The end-point INL at +150 mV follows the bow of the output units' channel
+length modulation, with its extremes near codes -21 and +21.
+
+.. image:: inl.png
+
+The frequency response at code +31 carries three further tap cores on the
+summing node.
+
+.. image:: response.png
+
+The start-up trim below is one mismatch sample at tt. The weight is forced
+to +31 from the release of RST_N at 10 ns, four cycles settle the core, and
+five decisions follow, one every 10 ns from 65 ns.
+
+.. image:: trim.png
+
+The three drawn blocks are the summing load, the V-I pair and the weighting
+array.
+
+.. image:: sum_load_layout.png
+
+.. image:: vi_pair_layout.png
+
+.. image:: weight_array_layout.png
