@@ -57,12 +57,11 @@ def inl(spec):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         path = spec / "inl" / corner / "inl_points.txt"
-        table = dict((int(code), value) for code, value in data.points(path))
+        rows = data.points(path)
         lsb = figures.lsb_from_fullscale(data.points(path, "fullscale", 1)[0][0])
-        slope = (table[31] - table[-31]) / 62
-        codes = sorted(table)
-        axes.plot(codes, [(table[code] - table[-31] - slope * (code + 31)) / lsb for code in codes],
-                  marker=".", label=corner)
+        errors = figures.inl_errors_lsb([row[0] for row in rows], [row[1] for row in rows], lsb)
+        codes = sorted(errors)
+        axes.plot(codes, [errors[code] for code in codes], marker=".", label=corner)
     label(axes, "weight code", "INL, LSB", "End-point INL at +150 mV (inl bench)")
     save(figure, "inl.png")
 

@@ -42,15 +42,20 @@ def endpoint_nl_pct(inputs, outputs):
     return 100 * worst / span
 
 
-def inl_lsb(codes, outputs, lsb):
-    """Worst deviation from the line through codes -31 and +31, in LSB of the full-scale product."""
+def inl_errors_lsb(codes, outputs, lsb):
+    """Deviation of every code from the line through codes -31 and +31, in LSB of the full-scale product."""
     table = dict(zip((int(code) for code in codes), _finite(outputs, "outputs")))
     if len(table) != len(list(codes)) or -31 not in table or 31 not in table:
         raise MeasureError("INL needs codes -31 and +31, each once")
     if not lsb > 0 or not table[31] > table[-31]:
         raise MeasureError("the LSB and the end-point slope must be positive")
     slope = (table[31] - table[-31]) / 62
-    return max(abs(value - table[-31] - slope * (code + 31)) for code, value in table.items()) / lsb
+    return {code: (value - table[-31] - slope * (code + 31)) / lsb for code, value in table.items()}
+
+
+def inl_lsb(codes, outputs, lsb):
+    """Worst deviation from the line through codes -31 and +31, in LSB of the full-scale product."""
+    return max(abs(error) for error in inl_errors_lsb(codes, outputs, lsb).values())
 
 
 # The smallest step is 0.21 LSB at ss_cold and 0.17 LSB in the worst of 20

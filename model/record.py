@@ -4,6 +4,7 @@
 
 import sys
 
+from measure import figures
 from measure.figures import MeasureError
 
 from . import ParameterError
@@ -21,10 +22,9 @@ def inl_table(tap, inputs=INPUTS):
         if abs(volts) < 1e-9:
             continue
         codes, outputs, worst = tap.inl(volts)
-        slope = (outputs[-1] - outputs[0]) / 62
-        errors = [(output - outputs[0] - slope * (code + 31)) / lsb for code, output in zip(codes, outputs)]
-        worst_code = codes[max(range(len(codes)), key=lambda index: abs(errors[index]))]
-        rows.append((volts, tap.output(volts, 31), worst, worst_code, errors[codes.index(0)]))
+        errors = figures.inl_errors_lsb(codes, outputs, lsb)
+        worst_code = max(codes, key=lambda code: abs(errors[code]))
+        rows.append((volts, tap.output(volts, 31), worst, worst_code, errors[0]))
     return rows
 
 

@@ -222,14 +222,19 @@ class Tap:
         c_sum = self.c_sum if further_taps else self.c_sum_alone
         return self.gm_w() / (2 * math.pi * self.c_source), 1 / (2 * math.pi * self.r_load * c_sum)
 
-    def response(self, frequency, further_taps=True):
-        """Magnitude of the source-node and output poles together, 1 at DC."""
-        source, output = self.poles_hz(further_taps)
+    @staticmethod
+    def _magnitude(frequency, source, output):
         return 1 / math.sqrt((1 + (frequency / source) ** 2) * (1 + (frequency / output) ** 2))
 
+    def response(self, frequency, further_taps=True):
+        """Magnitude of the source-node and output poles together, 1 at DC."""
+        return self._magnitude(frequency, *self.poles_hz(further_taps))
+
     def f3db_hz(self, further_taps=True):
+        # the poles need an operating point, so they are found once for the sweep
+        source, output = self.poles_hz(further_taps)
         frequencies = [10 ** (6 + step / 400) for step in range(1801)]
-        return figures.f3db_hz(frequencies, [self.response(frequency, further_taps) for frequency in frequencies])
+        return figures.f3db_hz(frequencies, [self._magnitude(frequency, source, output) for frequency in frequencies])
 
     def output_noise_rms(self, band=BAND, further_taps=False):
         """Output noise at code +31 from the current noise into SA and SB, the array units and the load.
