@@ -45,7 +45,7 @@ The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match wi
 
 ### CI time
 
-The clean-clone run took 1974 s of wall time on 8 cores and 197.7 CPU minutes (11789 s user and 74 s system) against the budget of 200, so the budget is met with 2.3 minutes to spare. The table below gives the minutes of each bench in that run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads and its span is 1.4 minutes. Eight runs shared the eight cores, and a trim run took about 48 s there against 29 s on an idle machine. drc, lvs and extraction of the three drawn blocks took under a minute of wall time in all (signoff's report).
+The clean-clone run took 1974 s of wall time on 8 cores and 197.7 CPU minutes (11789 s user and 74 s system) against the budget of 200. A second clean-clone run, of commit "Share the per-code end-point INL between the figure, the model record and the curves; find the model's poles once per bandwidth sweep", gave every figure of the first to the last digit but took 2011 s and 202.7 CPU minutes (12087 s user and 74 s system), the 80 trim runs alone 71.9 minutes against 63.5. The cost therefore sits on the budget, and which side of it a run lands on depends on how the eight parallel runs share the machine, so the budget is not met with any margin (open item ci_time). The table below gives the minutes of each bench in that run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads and its span is 1.4 minutes. Eight runs shared the eight cores, and a trim run took about 48 s there against 29 s on an idle machine. drc, lvs and extraction of the three drawn blocks took under a minute of wall time in all (signoff's report).
 
 | Bench | Runs | Minutes |
 |---|---|---|
