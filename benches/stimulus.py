@@ -44,25 +44,15 @@ def trim_schedule():
                     states, [(5e-9, int((TRIM_END - 5e-9) / PERIOD))], TRIM_END + 30e-9)
 
 
-# At ss_cold the test pins settle with a time constant of 2.6 ns near zero
-# output and 4.35 ns at full scale, which leaves up to 0.08 LSB of a
-# one-code step at the end of a 12 ns hold (exponential fit by hand to the
-# testmode bench at ss_cold). Both sweeps step the output up by one code at
-# a time, so the lag is nearly equal at both input signs and drops out of
-# the test gain.
-TESTMODE_HOLD   = {0: 3e-9, 1: 12e-9}
+# The DC gains of the tester procedure are read as operating points after
+# this transient (testmode_dc.sp at the trim code that it ends on), so the
+# transient only trims and then checks CMP_OUT with the clock running.
 DECISION_INPUTS = (0.02, -0.02, 0.02, -0.02)
 DECISION_CYCLES = 4
 
 
 def testmode_schedule():
-    order = [(0.3, code) for code in range(-31, 32)] + [(-0.3, code) for code in range(31, -32, -1)]
     states, time = [State(0.0, 0.0, 31)], TRIM_END
-    for test_en in (0, 1):
-        for index, (volts, code) in enumerate(order):
-            states.append(State(time, volts, code, test_en))
-            # full-swing steps at TP and TN take four holds to settle into 10 pF
-            time += TESTMODE_HOLD[test_en] * (4 if index in (0, 63) else 1)
 
     # The clock restarts 9 ns into the first decision state, so every input
     # change falls 1 ns after a rising edge and 4 ns before the falling edge
@@ -71,8 +61,8 @@ def testmode_schedule():
     for volts in DECISION_INPUTS:
         states.append(State(time, volts, 31, 1, True))
         time += DECISION_CYCLES * PERIOD
-    return Schedule("testmode stimulus: trim, clock stopped, every code at +-300 mV in normal then test mode, "
-                    "then CMP_OUT decisions at code +31", states, clock, time)
+    return Schedule("testmode stimulus: trim, then CMP_OUT decisions at code +31 in test mode with the clock running",
+                    states, clock, time)
 
 
 SCHEDULES = {"function": function_schedule, "trim": trim_schedule, "testmode": testmode_schedule}

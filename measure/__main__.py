@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+from model import simulate
+
 from . import data, figures, four_tap, transient
 from .figures import MeasureError
 
@@ -14,8 +16,11 @@ from .figures import MeasureError
 WINDOW = 0.3e-9
 
 
+TRIM_BITS = ("t0", "t1", "t2", "t3", "t4")
+
+
 def trim_code(columns, index, vdd):
-    return sum(1 << bit for bit in range(5) if columns[f"t{bit}"][index] > vdd / 2)
+    return sum(1 << bit for bit, name in enumerate(TRIM_BITS) if columns[name][index] > vdd / 2)
 
 
 def inl(folder, vdd):
@@ -53,7 +58,7 @@ def function(folder, vdd):
 
 def trim(folder, vdd):
     columns = data.table(folder / "trim_wave.txt", ("time", "vout", "vin", *transient.WEIGHT, "trim_done", "rst_n",
-                                                     "t0", "t1", "t2", "t3", "t4"))
+                                                     *TRIM_BITS))
     times = columns["time"]
 
     # first trial of the search
@@ -80,8 +85,8 @@ def trim(folder, vdd):
 
 
 def testmode(folder, vdd):
-    columns = data.table(folder / "testmode_wave.txt", ("time", "vout", "vtest", "vin", *transient.WEIGHT, "trim_done",
-                                                         "test_en", "cmpout", "clk"))
+    columns = data.table(folder / "testmode_wave.txt", ("time", "vout", "vin", *transient.WEIGHT, "trim_done",
+                                                         "test_en", "cmpout", "clk", *TRIM_BITS))
     scheduled = data.schedule("testmode").states[1:]
     done = transient.first_rise(columns["time"], columns["trim_done"], vdd)
     states = transient.held_states(columns, vdd, done, keys=("test_en",), fresh=True)
@@ -89,27 +94,9 @@ def testmode(folder, vdd):
                              [(entry.volts, entry.code, entry.test_en) for entry in scheduled],
                              "testmode states after TRIM_DONE")
 
-    # DC gain in normal and test mode
-    modes = {0: {}, 1: {}}
-    for state, entry in zip(states, scheduled):
-        if not entry.clocked:
-            value = transient.window_mean(columns, ("vout", "vtest")[entry.test_en], state, WINDOW)
-            modes[entry.test_en].setdefault(state.code, {})[state.volts] = value
-    for mode, gains in modes.items():
-        for code, pair in gains.items():
-            if sorted(pair) != [-0.3, 0.3]:
-                raise MeasureError(f"code {code:+d} lacks a product at one of +-300 mV in {('normal', 'test')[mode]} mode")
-    normal = {code: (pair[0.3], pair[-0.3]) for code, pair in modes[0].items()}
-    test = {code: (pair[0.3], pair[-0.3]) for code, pair in modes[1].items()}
-    if 31 not in normal:
-        raise MeasureError("no normal-mode product at code +31")
-    lsb = figures.lsb_from_fullscale(normal[31][0])
-
     # CMP_OUT decisions with the clock running
     checked = 0
-    for state, entry in zip(states, scheduled):
-        if not entry.clocked:
-            continue
+    for state in states:
         found = transient.decisions(columns, vdd, state)
         if not found:
             raise MeasureError(f"no CMP_OUT decision after the first two clock cycles at {state.volts * 1e3:+.0f} mV")
@@ -119,12 +106,47 @@ def testmode(folder, vdd):
                                    f"for {state.volts * 1e3:+.0f} mV at code {state.code:+d}")
         checked += len(found)
 
+    # DC gain in normal and test mode, from the operating points at the trim code
+    modes = {0: {}, 1: {}}
+    for mode, volts, code, output, pins in data.points(folder / "testmode_points.txt", columns=5):
+        if mode not in modes or volts not in (0.3, -0.3) or code != int(code):
+            raise MeasureError(f"testmode point ({mode:g}, {volts:g}, {code:g}) is not in the sweep")
+        pair = modes[int(mode)].setdefault(int(code), {})
+        if volts in pair:
+            raise MeasureError(f"code {int(code):+d} at {volts * 1e3:+.0f} mV is measured twice")
+        pair[volts] = pins if mode else output
+    for mode, gains in modes.items():
+        if sorted(gains) != list(range(-31, 32)):
+            raise MeasureError(f"{('normal', 'test')[mode]} mode lacks some of codes -31 to +31")
+        for code, pair in gains.items():
+            if sorted(pair) != [-0.3, 0.3]:
+                raise MeasureError(f"code {code:+d} lacks a product at one of +-300 mV in {('normal', 'test')[mode]} mode")
+    normal = {code: (pair[0.3], pair[-0.3]) for code, pair in modes[0].items()}
+    test = {code: (pair[0.3], pair[-0.3]) for code, pair in modes[1].items()}
+    lsb = figures.lsb_from_fullscale(normal[31][0])
+
     return {"gain_match_ratio": figures.gain_match_ratio(normal, test, lsb), "codes": len(normal),
-            "cmp_decisions": checked}
+            "cmp_decisions": checked, "trim_code": trim_code(columns, -1, vdd)}
+
+
+def run_testmode(folder, vdd):
+    """The testmode transient, then its DC readings at the trim code that the transient ended on."""
+    header, netlist = (os.environ.get(name, "") for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    try:
+        simulate.run("testmode", folder, header, netlist, None, ["testmode_wave.txt"])
+        columns = data.table(folder / "testmode_wave.txt", ("time", *TRIM_BITS))
+        found = {"found_trim": trim_code(columns, -1, vdd)}
+        simulate.run("testmode_dc", folder, header, netlist, found, ["testmode_points.txt"])
+    except simulate.SimulationError as error:
+        raise MeasureError(str(error)) from None
 
 
 BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function, "trim": trim,
            "testmode": testmode, "four_tap": four_tap.compression, "four_tap_trim": four_tap.trim}
+# command benches, whose decks run before their figures are read
+RUNS = {"testmode": run_testmode}
 
 
 def main(argv=None):
@@ -132,11 +154,16 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--run", action="store_true", help="run the bench's decks in the folder first")
     args = parser.parse_args(argv)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    if args.run and args.bench not in RUNS:
+        parser.error(f"{args.bench} is a deck bench, which signoff runs itself")
     try:
+        if args.run:
+            RUNS[args.bench](args.folder, vdd)
         results = BENCHES[args.bench](args.folder, vdd)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)

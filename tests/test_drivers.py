@@ -222,25 +222,23 @@ def test_trim_fails_on_a_missing_or_garbled_file(tmp_path):
 # ------------------------------------------------------------------------------
 # Test mode
 # ------------------------------------------------------------------------------
-# The test pins carry the normal output scaled by gains[code] in test mode
-# and sit at 0 V in normal mode. SUMP - SUMN is the same in both modes.
-# CMP_OUT holds the previous decision until the first falling edge of a
-# state, as the latch does.
+# The transient trims and then checks CMP_OUT, which holds the previous
+# decision until the first falling edge of a state, as the latch does. The
+# DC readings carry the normal output scaled by gains[code] at the test pins
+# in test mode, and the pins sit at idle in normal mode.
 
-def wave_of_testmode(folder, gains=None, wrong=(), stop=None, drop=(), step=0.25e-9, loaded=1.0, idle=0.0, bursts=None):
+def wave_of_testmode(folder, wrong=(), stop=None, drop=(), step=0.25e-9, bursts=None, code=19):
     schedule = data.schedule("testmode")
     rises = [first + cycle * 10e-9 for first, count in (bursts or schedule.clock) for cycle in range(count)]
     # wrong holds falling-edge times whose decision is inverted
     times = grid(stop or schedule.stop, step)
     columns = base_columns(schedule.states, times)
-    for name in ("vout", "vtest", "test_en", "clk", "cmpout"):
+    for name in ("vout", "test_en", "clk", "cmpout", "t0", "t1", "t2", "t3", "t4"):
         columns[name] = []
     decision, edge = False, 0
     for time in times:
         state = state_at(schedule.states, time)
-        normal = GAIN * state.volts * state.code / 31
-        columns["vout"].append(normal * (loaded if state.test_en else 1.0) + ringing(time, state))
-        columns["vtest"].append(normal * (gains or {}).get(state.code, 1.0) if state.test_en else idle)
+        columns["vout"].append(GAIN * state.volts * state.code / 31 + ringing(time, state))
         columns["test_en"].append(VDD * state.test_en)
         while edge < len(rises) and rises[edge] + 5e-9 <= time:
             if state.test_en:
@@ -251,10 +249,31 @@ def wave_of_testmode(folder, gains=None, wrong=(), stop=None, drop=(), step=0.25
         high = edge < len(rises) and rises[edge] <= time
         columns["clk"].append(VDD * high)
         columns["cmpout"].append(VDD * (decision and state.test_en))
+        for bit in range(5):
+            columns[f"t{bit}"].append(VDD * ((code if time >= DONE else 16) >> bit & 1))
     for name in drop:
         del columns[name]
     write_wave(folder / "testmode_wave.txt", columns)
     return folder
+
+
+def points_of_testmode(folder, gains=None, loaded=1.0, idle=0.0, skip=()):
+    rows = []
+    for mode in (0, 1):
+        for volts in (0.3, -0.3):
+            for code in range(-31, 32):
+                if (mode, volts, code) in skip:
+                    continue
+                normal = GAIN * volts * code / 31
+                output = normal * (loaded if mode else 1.0)
+                pins = normal * (gains or {}).get(code, 1.0) if mode else idle
+                rows.append(f"point {mode} {volts} {code} {output:.10e} {pins:.10e}")
+    (folder / "testmode_points.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def run_of_testmode(folder, gains=None, **wave):
+    return points_of_testmode(wave_of_testmode(folder, **wave), gains)
 
 
 def rise(state, edge):
@@ -266,9 +285,10 @@ def rise(state, edge):
 
 
 def test_testmode_known_answer(tmp_path):
-    results = benches.testmode(wave_of_testmode(tmp_path, gains={10: 1.01}), VDD)
+    results = benches.testmode(run_of_testmode(tmp_path, gains={10: 1.01}), VDD)
     assert results["gain_match_ratio"] == pytest.approx(0.5, rel=1e-4)
     assert results["codes"] == 63
+    assert results["trim_code"] == 19
     # two decisions are left out in each of the four states
     assert results["cmp_decisions"] == data.schedule("testmode").clock[-1][1] - 4 * 2
 
@@ -276,59 +296,89 @@ def test_testmode_known_answer(tmp_path):
 def test_testmode_pairs_each_code_with_its_own_mode(tmp_path):
     # a test gain 3 % low at -20 and 1 % high at +10, then the other way round
     for gains in ({10: 1.01, -20: 0.97}, {10: 1.03, -20: 0.99}):
-        assert benches.testmode(wave_of_testmode(tmp_path, gains=gains), VDD)["gain_match_ratio"] == pytest.approx(1.5, rel=1e-4)
+        assert benches.testmode(run_of_testmode(tmp_path, gains=gains), VDD)["gain_match_ratio"] == pytest.approx(1.5, rel=1e-4)
 
 
 def test_testmode_reads_each_mode_from_its_own_pins(tmp_path):
     # SUMP - SUMN sags by 10 % under the test pins and the pins idle at 50 mV
     # in normal mode, which neither gain may see
-    wave = wave_of_testmode(tmp_path, gains={10: 1.01}, loaded=0.9, idle=0.05)
-    assert benches.testmode(wave, VDD)["gain_match_ratio"] == pytest.approx(0.5, rel=1e-4)
+    folder = points_of_testmode(wave_of_testmode(tmp_path), gains={10: 1.01}, loaded=0.9, idle=0.05)
+    assert benches.testmode(folder, VDD)["gain_match_ratio"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_testmode_fails_on_a_missing_code_or_sign(tmp_path):
+    for skip in ({(1, 0.3, 7)}, {(0, -0.3, -31)}):
+        folder = wave_of_testmode(tmp_path)
+        points_of_testmode(folder, skip=skip)
+        with pytest.raises(MeasureError, match="lacks"):
+            benches.testmode(folder, VDD)
+
+
+def test_testmode_fails_on_a_repeated_or_foreign_point(tmp_path):
+    folder = run_of_testmode(tmp_path)
+    path = folder / "testmode_points.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines + [lines[5]]) + "\n")
+    with pytest.raises(MeasureError, match="twice"):
+        benches.testmode(folder, VDD)
+    path.write_text("\n".join(lines + ["point 0 0.15 3 0.01 0"]) + "\n")
+    with pytest.raises(MeasureError, match="not in the sweep"):
+        benches.testmode(folder, VDD)
 
 
 def test_testmode_fails_without_a_clock_in_the_decision_states(tmp_path):
-    wave = wave_of_testmode(tmp_path, bursts=data.schedule("testmode").clock[:1])
+    folder = run_of_testmode(tmp_path, bursts=data.schedule("testmode").clock[:1])
     with pytest.raises(MeasureError, match="no CMP_OUT decision"):
-        benches.testmode(wave, VDD)
+        benches.testmode(folder, VDD)
 
 
 def test_testmode_skips_the_first_two_cycles_of_each_state(tmp_path):
     # wrong decisions taken on the falling edges before the first two rising
     # edges of the second state are not judged
     wrong = [rise(1, 0) - 5e-9, rise(1, 1) - 5e-9]
-    assert benches.testmode(wave_of_testmode(tmp_path, wrong=wrong), VDD)["cmp_decisions"] == \
-        benches.testmode(wave_of_testmode(tmp_path), VDD)["cmp_decisions"]
+    assert benches.testmode(run_of_testmode(tmp_path, wrong=wrong), VDD)["cmp_decisions"] == \
+        benches.testmode(run_of_testmode(tmp_path), VDD)["cmp_decisions"]
 
 
 def test_testmode_fails_on_one_wrong_decision(tmp_path):
     # the falling edge after the third rising edge of the third state (+20 mV)
     # decides wrong, which is read before the fourth rising edge
     with pytest.raises(MeasureError, match="CMP_OUT is low"):
-        benches.testmode(wave_of_testmode(tmp_path, wrong=[rise(2, 2) + 5e-9]), VDD)
+        benches.testmode(run_of_testmode(tmp_path, wrong=[rise(2, 2) + 5e-9]), VDD)
 
 
 def test_testmode_fails_on_a_wrong_decision_at_the_first_judged_edge(tmp_path):
     # read before the third rising edge of the second state (-20 mV)
     with pytest.raises(MeasureError, match="CMP_OUT is high"):
-        benches.testmode(wave_of_testmode(tmp_path, wrong=[rise(1, 1) + 5e-9]), VDD)
+        benches.testmode(run_of_testmode(tmp_path, wrong=[rise(1, 1) + 5e-9]), VDD)
 
 
 def test_testmode_fails_on_a_run_that_stopped_early(tmp_path):
     stop = rise(3, 0) - 12e-9
     with pytest.raises(MeasureError, match="missing"):
-        benches.testmode(wave_of_testmode(tmp_path, stop=stop), VDD)
+        benches.testmode(run_of_testmode(tmp_path, stop=stop), VDD)
 
 
 def test_testmode_fails_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         benches.testmode(tmp_path, VDD)
     with pytest.raises(MeasureError, match="no column cmpout"):
-        benches.testmode(wave_of_testmode(tmp_path, drop=("cmpout",)), VDD)
-    path = wave_of_testmode(tmp_path) / "testmode_wave.txt"
+        benches.testmode(run_of_testmode(tmp_path, drop=("cmpout",)), VDD)
+    folder = run_of_testmode(tmp_path)
+    (folder / "testmode_points.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        benches.testmode(folder, VDD)
+    path = run_of_testmode(tmp_path) / "testmode_wave.txt"
     text = path.read_text()
     path.write_text(text[: len(text) // 2])
     with pytest.raises(MeasureError):
         benches.testmode(tmp_path, VDD)
+
+
+def test_testmode_run_needs_the_corner_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        benches.run_testmode(tmp_path, VDD)
 
 
 # ------------------------------------------------------------------------------
