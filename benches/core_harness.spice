@@ -33,11 +33,9 @@ rsourcen  inn   vinn  50
 * With vgray at 1 the weight magnitude bits are the Gray code of abs(vweight),
 * so a sweep of vweight changes one bit a step and each point starts close
 * to the last; a deck that sets it reads the code back from the bit levels.
-* vtgray does the same for the trim bits.
 
 vweight  weight  0  {weight}
 vgray    gray    0  0
-vtgray   tgray   0  0
 vtrim    trim    0  dc {trim} pwl(0 {trim} 1 {trim})
 .func bit(code, k) {floor((abs(code) + 0.5) / 2 ** k) - 2 * floor((abs(code) + 0.5) / 2 ** (k + 1))}
 .func wbit(code, k, gray) {gray > 0.5 ? abs(bit(code, k) - bit(code, k + 1)) : bit(code, k)}
@@ -47,11 +45,11 @@ bw2  w2s  0  v = {vdd} * wbit(v(weight), 2, v(gray))
 bw3  w3s  0  v = {vdd} * wbit(v(weight), 3, v(gray))
 bw4  w4s  0  v = {vdd} * wbit(v(weight), 4, v(gray))
 bw5  w5s  0  v = {vdd} * (v(weight) < -0.5 ? 1 : 0)
-bt0  t0s  0  v = {vdd} * wbit(v(trim), 0, v(tgray))
-bt1  t1s  0  v = {vdd} * wbit(v(trim), 1, v(tgray))
-bt2  t2s  0  v = {vdd} * wbit(v(trim), 2, v(tgray))
-bt3  t3s  0  v = {vdd} * wbit(v(trim), 3, v(tgray))
-bt4  t4s  0  v = {vdd} * wbit(v(trim), 4, v(tgray))
+bt0  t0s  0  v = {vdd} * bit(v(trim), 0)
+bt1  t1s  0  v = {vdd} * bit(v(trim), 1)
+bt2  t2s  0  v = {vdd} * bit(v(trim), 2)
+bt3  t3s  0  v = {vdd} * bit(v(trim), 3)
+bt4  t4s  0  v = {vdd} * bit(v(trim), 4)
 vth  ths  0  {th*vdd}
 rw0  w0s  w0  200
 rw1  w1s  w1  200
