@@ -63,7 +63,7 @@ build/layout/sum_load.gds: layout/sum_load.tcl layout/extblock.py
 	$(KLAYOUT) -r layout/extblock.py -rd source=build/layout/sum_load_magic.gds -rd target=$@
 
 doc/sum_load_layout.png: build/layout/sum_load.gds layout/plot.py
-	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@
+	$(KLAYOUT) -r layout/plot.py -rd source=$< -rd target=$@ -rd height=420
 
 build/layout/vi_pair.gds: layout/vi_pair.tcl
 	@mkdir -p build/layout

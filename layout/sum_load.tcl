@@ -9,9 +9,13 @@ set segments        2
 set segment_width   [expr {$load_width / $segments}]
 set row             {VSS SUMP SUMN SUMN SUMP VSS}
 set resistor_gap    0.48
-set strap_width     1.0
+set head_length     0.43
+set strap_width     2.0   ;# 1.12 mA a segment: 0.56 mA/um, 16 Via2 cuts at 0.07 mA
+set head_cap        0.6   ;# 0.37 mA across 0.97 um of Metal2 with the head: 0.38 mA/um
+set leg_base        1.0
+set dummy_strap     1.0   ;# no current, both ends on the plate
 set ring_width      1.0
-set ring_gap_top    4.5
+set ring_gap_top    1.0
 set ring_gap_bottom 1.5
 set ring_gap_side   1.5
 
@@ -38,8 +42,10 @@ set centre_x  [expr {($row_left + $row_right) / 2.0}]
 set centre_y  [expr {($row_bottom + $row_top) / 2.0}]
 set half_row  [expr {($row_right - $row_left) / 2.0}]
 set half_body [expr {$load_length / 2.0}]
+set head_end  [expr {$half_body + $head_length}]
 set pitch     [expr {$segment_width + $resistor_gap}]
 set half_pad  [expr {$segment_width / 2.0 - 0.02}]
+set half_wire [expr {$strap_width / 2.0}]
 
 proc rect {layer x1 y1 x2 y2} {
     global centre_x centre_y
@@ -54,13 +60,66 @@ proc segment_x {index} {
 }
 
 # ------------------------------------------------------------------------------
+# SUMP and SUMN straps
+# ------------------------------------------------------------------------------
+# Each segment has its own strap: a Metal2 leg up from its head, a Via2 array
+# at the corner and a Metal3 run to the pin on the centre line. SUMN sits one
+# pitch nearer the centre than SUMP, so its legs rise one pitch higher and
+# all four paths have the same length, width and cuts. A SUMN path holds one
+# pitch more Metal2 and as much less Metal3 than a SUMP path, which the kit
+# gives the same sheet resistance.
+
+set pad_inner [expr {$half_body + 0.1}]
+set cap_top   [expr {$head_end + $head_cap}]
+
+foreach net {SUMP SUMN} {
+    set reach($net) [expr {abs([segment_x [lsearch $row $net]])}]
+}
+set longest [expr {max($reach(SUMP), $reach(SUMN))}]
+foreach net {SUMP SUMN} {
+    set bar_bottom($net) [expr {$cap_top + $leg_base + $longest - $reach($net)}]
+    set bar_top($net)    [expr {$bar_bottom($net) + $strap_width}]
+}
+
+for {set index 0} {$index < [llength $row]} {incr index} {
+    set net [lindex $row $index]
+    if {$net eq "VSS"} continue
+    set x [segment_x $index]
+    rect metal2 [expr {$x - $half_pad}] $pad_inner [expr {$x + $half_pad}] $cap_top
+    rect metal2 [expr {$x - $half_wire}] $pad_inner [expr {$x + $half_wire}] $bar_top($net)
+    rect metal3 [expr {min($x, 0.0) - $half_wire}] $bar_bottom($net) \
+        [expr {max($x, 0.0) + $half_wire}] $bar_top($net)
+    rect via2 [expr {$x - $half_wire}] $bar_bottom($net) [expr {$x + $half_wire}] $bar_top($net)
+}
+
+# ------------------------------------------------------------------------------
+# VSS plate
+# ------------------------------------------------------------------------------
+# The plate collects the bottom heads on Metal2, holds the VSS pin and reaches
+# down over the bottom band of the ring. The dummies tie their top heads down
+# to it along their outer edges.
+
+set ring_bottom  [expr {-$half_body - $ring_gap_bottom}]
+set plate_bottom [expr {$ring_bottom - $ring_width}]
+set plate_edge   [expr {abs([segment_x 0]) + $half_pad}]
+rect metal2 [expr {-$plate_edge}] $plate_bottom $plate_edge [expr {-$pad_inner}] ;# 1.25 mA a half: 0.52 mA/um over 2.4 um
+
+for {set index 0} {$index < [llength $row]} {incr index} {
+    if {[lindex $row $index] ne "VSS"} continue
+    set x     [segment_x $index]
+    set outer [expr {$x < 0 ? -1 : 1}]
+    set edge  [expr {$x + $outer * $half_pad}]
+    rect metal2 [expr {min($edge, $edge - $outer * $dummy_strap)}] [expr {-$pad_inner}] \
+        [expr {max($edge, $edge - $outer * $dummy_strap)}] $pad_inner
+}
+
+# ------------------------------------------------------------------------------
 # Substrate tie ring
 # ------------------------------------------------------------------------------
 
 set ring_left   [expr {-$half_row - $ring_gap_side}]
 set ring_right  [expr {$half_row + $ring_gap_side}]
-set ring_bottom [expr {-$half_body - $ring_gap_bottom}]
-set ring_top    [expr {$half_body + $ring_gap_top}]
+set ring_top    [expr {$bar_top(SUMN) + $ring_gap_top}]
 set tap_width   0.5
 
 foreach {x1 y1 x2 y2} [list \
@@ -86,56 +145,27 @@ foreach {layer inset} {psd 0.0 psc 0.1} {
     rect $layer [expr {$right - $band}] $bottom $right $top
 }
 
-# ------------------------------------------------------------------------------
-# Straps
-# ------------------------------------------------------------------------------
-# The bottom ends all go to VSS through one plate into the ring. At the top,
-# SUMN bridges the two middle segments and SUMP runs round it from the outer
-# pair, so both stay on Metal1.
+# The ring joins the plate through one Via1 array under the pin and nowhere
+# else, so no segment current returns through it. The array keeps to the
+# inner half of the band, clear of the tap contacts.
 
-set pad_inner [expr {$half_body + 0.1}]
-rect metal1 [expr {-$half_row}] $ring_bottom $half_row [expr {-$pad_inner}]
-
-set sumn_top    [expr {$half_body + 1.0}]
-set sump_bottom [expr {$sumn_top + 1.0}]
-set sump_top    [expr {$sump_bottom + $strap_width}]
-set sump_x {}
-set sumn_x {}
-for {set index 0} {$index < [llength $row]} {incr index} {
-    set x [segment_x $index]
-    switch [lindex $row $index] {
-        VSS  { rect metal1 [expr {$x - $half_pad}] $pad_inner [expr {$x + $half_pad}] $ring_top }
-        SUMP { lappend sump_x $x }
-        SUMN { lappend sumn_x $x }
-    }
-}
-
-set sumn_left  [expr {[lindex $sumn_x 0] - $half_pad}]
-set sumn_right [expr {[lindex $sumn_x end] + $half_pad}]
-rect metal1 $sumn_left $pad_inner $sumn_right $sumn_top
-
-set sump_left  [expr {[lindex $sump_x 0] - $strap_width}]
-set sump_right [expr {[lindex $sump_x end] + $strap_width}]
-foreach x $sump_x {
-    rect metal1 [expr {$x - $strap_width}] $pad_inner [expr {$x + $strap_width}] $sump_top
-}
-rect metal1 $sump_left $sump_bottom $sump_right $sump_top
+rect via1 -1.5 [expr {$ring_bottom - 0.45}] 1.5 $ring_bottom ;# 7 cuts, no current
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-proc pin {name x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    label $name c metal1
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
     select area label
     port make
     select clear
 }
 
-pin SUMP -1.0 $sump_bottom 1.0 $sump_top
-pin SUMN -1.0 [expr {$half_body + 0.4}] 1.0 $sumn_top
-pin VSS  -1.0 [expr {$ring_bottom - $ring_width}] 1.0 $ring_bottom
+pin SUMP metal3 -$half_wire $bar_bottom(SUMP) $half_wire $bar_top(SUMP) ;# 2.25 mA, half each way
+pin SUMN metal3 -$half_wire $bar_bottom(SUMN) $half_wire $bar_top(SUMN) ;# 2.25 mA, half each way
+pin VSS  metal2 -1.0 $plate_bottom 1.0 [expr {-$pad_inner}]             ;# 2.5 mA, half each way
 
 # ------------------------------------------------------------------------------
 # Output
