@@ -90,8 +90,8 @@ for unit in range(REPLICA):
     pmos(f"MREP_{unit}", 200 + 150 * unit, y, "VCM", "VCM", "CSR", UNIT_WIDTH, UNIT_LENGTH, 2)
 text("MSR: 1:11 copy of a source switch, which carries IA + IB, so VCM holds the whole switch drop", 600, y - 80)
 pmos("MSR", 600, y, "CSR", "VSS", "VDD", SWITCH_WIDTH, 0.13, 4)
-text("row-end dummies", 1000, y - 80)
-for index in range(2):
+text("row-end dummies, beyond the array on the left and beyond the replica on the right", 1000, y - 80)
+for index in range(4):
     pmos(f"MDUM{index + 1}", 1000 + 150 * index, y, "VDD", "VDD", "VDD", UNIT_WIDTH, UNIT_LENGTH, 2)
 
 Path(__file__).with_name("vi_pair.sch").write_text("\n".join(lines) + "\n")

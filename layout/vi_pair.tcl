@@ -9,10 +9,11 @@ set strap_gap    0.5
 set ring_width   1.0
 
 # Every V-I unit sits in one of two rows of 22 between a dummy (left) and a
-# replica unit (right). SA drains take the even slots of the top row and the
-# odd ones of the bottom row, so SA and SB alternate and share one centroid.
-# The order below puts every device within 0.05 pitch of the array centre in
-# x, with the same spread, and keeps each pair's centroids on one row line.
+# replica unit and a second dummy (right). SA drains take the even slots of
+# the top row and the odd ones of the bottom row, so SA and SB alternate and
+# share one centroid. The order below puts every device within 0.05 pitch of
+# the array centre in x, with the same spread, and keeps each pair's
+# centroids on one row line.
 set rows {
     {MA1 MB2 MA2 MB2 MA2 MB1 MA1 MB1 MA2 MB2 MA1 MB1 MA2 MB2 MA1 MB1 MA1 MB2 MA1 MB1 MA2 MB1}
     {MB2 MA1 MB1 MA2 MB1 MA1 MB1 MA2 MB1 MA2 MB2 MA1 MB2 MA2 MB2 MA1 MB2 MA2 MB1 MA1 MB2 MA2}
@@ -25,14 +26,33 @@ array set gate   {MA1 GA  MB1 GB  MA2 GB  MB2 GA}
 # units take diffusion contacts over half their width, because the contact
 # strips of drain and source face each other along their whole length and
 # were the largest part of the load on SA and SB. SA and SB run on Metal3
-# beyond the strip ends, so that they meet no source metal side on.
-array set band {SA {1.495 1.895} CS1 {0.15 0.7} CS2 {-0.7 -0.15} SB {-1.895 -1.495}}
+# beyond the strip ends, so that they meet no source metal side on, and are
+# widened over the gates only, between the columns given, near their join.
+#
+# Peak DC currents are from the extracted core at ff_hot (+-300 mV, codes
+# +-31 and 0), against 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and
+# 0.4 mA a via cut.
+#   SA, SB    Metal3 0.4 um    0.39 mA   0.97 mA/um
+#             widened 0.6 um   0.77 mA   1.29 mA/um
+#   CS1, CS2  Metal2 0.55 um   0.54 mA   0.98 mA/um
+array set band       {SA {1.495 1.895} CS1 {0.15 0.7} CS2 {-0.7 -0.15} SB {-1.895 -1.495}}
 array set band_layer {SA metal3 CS1 metal2 CS2 metal2 SB metal3}
-array set gate_band {GA {3.08 3.36} GB {-3.36 -3.08}}
+array set gate_band  {GA {3.08 3.36} GB {-3.36 -3.08}}
+array set widening   {SA {1.895 2.095 9 15} SB {-2.095 -1.895 8 14}}
 
-# Vertical Metal4 joins between the rows, by column and side of the column
+# Vertical Metal4 joins between the rows, by column, side of the column and,
+# for the source joins, the direction of the step down to Metal2
 array set join {SA {10 0.29} SB {13 -0.29} GA {8 0.29} GB {15 -0.29}}
-set source_joins {{CS1 5 0.29} {CS1 18 -0.29} {CS2 3 0.29} {CS2 20 -0.29}}
+set source_joins {{CS1 5 0.29 1} {CS1 18 -0.29 -1} {CS2 3 0.29 -1} {CS2 20 -0.29 1}}
+set signal_join_width 1.5   ;# 2.13 mA, a whole device: 1.42 mA/um
+set source_join_width 1.0   ;# 0.75 mA, one row: 0.75 mA/um
+
+# Source ties on Metal5, clear of the Metal4 pins on the centre line. The
+# source straps share the current between the two joins of their net only
+# through the tie, and a row fed from one join would carry 1.22 mA on its
+# 0.55 um strap. CS2 reaches 14.84 um a side against 11.28 um for CS1, so
+# its tie is wider in that ratio and both ties have the same resistance.
+array set tie {CS1 {0.35 1.25} CS2 {-1.535 -0.35}}   ;# 1.20 mA a side: 1.33 and 1.01 mA/um
 
 random seed 1
 drc off
@@ -98,6 +118,10 @@ for {set row 0} {$row < 2} {incr row} {
         lassign $band($net) low high
         rect $band_layer($net) $first_x [expr {$y + $low}] $last_x [expr {$y + $high}]
     }
+    foreach net {SA SB} {
+        lassign $widening($net) low high first last
+        rect metal3 [column_x $first] [expr {$y + $low}] [column_x $last] [expr {$y + $high}]
+    }
     foreach net {GA GB} {
         lassign $gate_band($net) low high
         rect metal1 [expr {[column_x 1] - 0.44}] [expr {$y + $low}] \
@@ -114,13 +138,15 @@ for {set row 0} {$row < 2} {incr row} {
         }
         incr count($device)
 
+        # sources, one via1 cut a strip at 0.10 mA
         foreach dx {-0.62 0.62} {
             lassign $band($source($device)) low high
             rect via1 [expr {$x + $dx - 0.1}] [expr {$y + $low + 0.05}] \
                 [expr {$x + $dx + 0.1}] [expr {$y + $high - 0.05}]
         }
 
-        # drain pad, via1 on the strip end and via2 under the strap
+        # drain pad, via1 on the strip end and via2 under the strap, one cut
+        # each at 0.19 mA, 0.74 mA/um on the unit's 0.26 um strip
         set sign [expr {$drain($device) eq "SA" ? 1 : -1}]
         foreach {layer inner outer half} {metal2 1.165 1.845 0.15 via1 1.18 1.39 0.1 via2 1.545 1.745 0.1} {
             set low  [expr {$y + $sign * $inner}]
@@ -134,40 +160,92 @@ for {set row 0} {$row < 2} {incr row} {
 # Joins between the rows
 # ------------------------------------------------------------------------------
 
-# Each join steps down from Metal4 to its strap's layer, with the lower vias
-# set off to the left so that none is stacked.
-proc via {layer x y low high} {
-    rect $layer [expr {$x - 0.1}] [expr {$y + $low + 0.04}] [expr {$x + 0.1}] [expr {$y + $high - 0.04}]
+# The lower vias of a join are set off along the row so that none is stacked.
+proc via {layer x y low high {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y + $low + 0.04}] [expr {$x + $half}] [expr {$y + $high - 0.04}]
 }
 
-proc vertical {column side band layer} {
+proc join_x {column side} {
+    return [expr {[column_x $column] + $side}]
+}
+
+# gate joins, no DC current
+proc gate_join {column side band} {
     global row_y
-    set x [expr {[column_x $column] + $side}]
+    set x [join_x $column $side]
     lassign $band low high
     rect metal4 [expr {$x - 0.2}] [expr {-$row_y + $low}] [expr {$x + 0.2}] [expr {$row_y + $high}]
     foreach y [list $row_y -$row_y] {
         via via3 $x $y $low $high
-        if {$layer eq "metal3"} { continue }
         rect metal3 [expr {$x - 0.6}] [expr {$y + $low}] [expr {$x + 0.2}] [expr {$y + $high}]
         via via2 [expr {$x - 0.45}] $y $low $high
-        if {$layer eq "metal2"} { continue }
         rect metal2 [expr {$x - 1.05}] [expr {$y + $low}] [expr {$x - 0.3}] [expr {$y + $high}]
         via via1 [expr {$x - 0.9}] $y $low $high
     }
     return $x
 }
 
+# drain joins, straight onto the Metal3 straps
+proc signal_join {column side band} {
+    global row_y signal_join_width
+    set x [join_x $column $side]
+    set half [expr {$signal_join_width / 2}]
+    lassign $band low high
+    rect metal4 [expr {$x - $half}] [expr {-$row_y + $low}] [expr {$x + $half}] [expr {$row_y + $high}]
+    foreach y [list $row_y -$row_y] {
+        rect metal4 [expr {$x - 1.0}] [expr {$y + $low}] [expr {$x + 1.0}] [expr {$y + $high}]
+        via via3 $x $y $low $high 0.95   ;# 5 cuts, 1.16 mA a row: 0.23 mA a cut
+    }
+    return $x
+}
+
+# Source joins land on Metal4 along the strap, step to a Metal3 pad that
+# reaches over the gap between the source straps, and drop to Metal2 beside
+# the via3 array. The pads of CS1 point inwards and those of CS2 outwards to
+# keep them apart.
+proc source_join {column side band direction} {
+    global row_y source_join_width
+    set x [join_x $column $side]
+    set half [expr {$source_join_width / 2}]
+    lassign $band low high
+    set reach [expr {$low > 0 ? -0.45 : 0.45}]
+    set pad_low  [expr {min($low, $low + $reach)}]
+    set pad_high [expr {max($high, $high + $reach)}]
+    set far [expr {$x + $direction * 3.1}]
+    rect metal4 [expr {$x - $half}] [expr {-$row_y + $low}] [expr {$x + $half}] [expr {$row_y + $high}]
+    foreach y [list $row_y -$row_y] {
+        rect metal4 [expr {$x - 1.0}] [expr {$y + $low}] [expr {$x + 1.0}] [expr {$y + $high}]
+        via via3 $x $y $low $high 0.95   ;# 5 cuts, 0.75 mA: 0.15 mA a cut
+        rect metal3 [expr {min($x - $direction, $far)}] [expr {$y + $pad_low}] \
+            [expr {max($x - $direction, $far)}] [expr {$y + $pad_high}]   ;# 1.0 um: 0.75 mA/um
+        via via2 [expr {$x + $direction * 2.1}] $y $low $high 0.95   ;# 5 cuts: 0.15 mA a cut
+    }
+    return $x
+}
+
 foreach net {SA SB} {
     lassign $join($net) column side
-    set join_x($net) [vertical $column $side $band($net) metal3]
-}
-foreach entry $source_joins {
-    lassign $entry net column side
-    set join_x($net) [vertical $column $side $band($net) metal2]
+    set join_x($net) [signal_join $column $side $band($net)]
 }
 foreach net {GA GB} {
     lassign $join($net) column side
-    set join_x($net) [vertical $column $side $gate_band($net) metal1]
+    set join_x($net) [gate_join $column $side $gate_band($net)]
+}
+foreach entry $source_joins {
+    lassign $entry net column side direction
+    lappend join_x($net) [source_join $column $side $band($net) $direction]
+}
+
+# source ties
+foreach net {CS1 CS2} {
+    lassign $tie($net) low high
+    set middle [expr {($low + $high) / 2}]
+    lassign [lsort -real $join_x($net)] left right
+    rect metal5 [expr {$left - 0.75}] $low [expr {$right + 0.75}] $high
+    foreach x [list $left $right] {
+        rect metal4 [expr {$x - 0.75}] $low [expr {$x + 0.75}] $high
+        rect via4 [expr {$x - 0.7}] [expr {$middle - 0.4}] [expr {$x + 0.7}] [expr {$middle + 0.4}]   ;# 6 cuts, 1.20 mA: 0.20 mA a cut
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -176,7 +254,8 @@ foreach net {GA GB} {
 
 set dummy_x   [column_x 0]
 set replica_x [column_x [expr {$columns - 1}]]
-set switch_x  [expr {$replica_x + 3.0}]
+set end_x     [column_x $columns]
+set switch_x  [expr {$end_x + 3.0}]
 
 set inner_left   [expr {$dummy_x - 1.64}]
 set inner_right  [expr {$switch_x + 2.3}]
@@ -199,18 +278,40 @@ set sub_bottom  [expr {$tie_bottom - $well_margin - $ring_gap}]
 # Dummies and replica
 # ------------------------------------------------------------------------------
 # Every terminal of a dummy goes to VDD through a Metal2 plate over its top
-# end and a bar to the well tie on the left. The generator leaves a 0.15 um
-# notch between the two gate pads of a unit with gate vias, so it is filled.
+# end and a bar to the well tie. The bottom row's dummy beyond the replica
+# meets the switch first and takes VDD from its outer source strip. The
+# generator leaves a 0.15 um notch between the two gate pads of a unit with
+# gate vias, so it is filled.
 
-set dummy 0
+proc dummy_plate {x y} {
+    rect metal1 [expr {$x - 0.525}] [expr {$y + 3.055}] [expr {$x + 0.525}] [expr {$y + 3.265}]
+    rect metal2 [expr {$x - 0.72}] [expr {$y + 2.69}] [expr {$x + 0.72}] [expr {$y + 3.34}]
+}
+
+proc tie_tab {x y side} {
+    set middle [expr {$x + 0.2 * $side}]
+    set cut    [expr {$x + 0.225 * $side}]
+    rect metal1 [expr {$middle - 0.3}] [expr {$y + 3.015}] [expr {$middle + 0.3}] [expr {$y + 3.34}]
+    rect via1 [expr {$cut - 0.175}] [expr {$y + 3.08}] [expr {$cut + 0.175}] [expr {$y + 3.28}]
+}
+
 set replica 0
-foreach y [list $row_y -$row_y] {
-    place $cell_end MDUM[incr dummy] $dummy_x $y $cell_offset
-    rect metal1 [expr {$dummy_x - 0.525}] [expr {$y + 3.055}] [expr {$dummy_x + 0.525}] [expr {$y + 3.265}]
-    rect metal2 [expr {$dummy_x - 0.72}] [expr {$y + 2.69}] [expr {$dummy_x + 0.72}] [expr {$y + 3.34}]
+for {set row 0} {$row < 2} {incr row} {
+    set y [expr {$row == 0 ? $row_y : -$row_y}]
+
+    place $cell_end MDUM[expr {$row + 1}] $dummy_x $y $cell_offset
+    dummy_plate $dummy_x $y
     rect metal2 $inner_left [expr {$y + 3.015}] $dummy_x [expr {$y + 3.34}]
-    rect metal1 [expr {$inner_left - 0.1}] [expr {$y + 3.015}] [expr {$inner_left + 0.5}] [expr {$y + 3.34}]
-    rect via1 [expr {$inner_left + 0.05}] [expr {$y + 3.08}] [expr {$inner_left + 0.4}] [expr {$y + 3.28}]
+    tie_tab $inner_left $y 1
+
+    place $cell_end MDUM[expr {$row + 3}] $end_x $y $cell_offset
+    dummy_plate $end_x $y
+    if {$row == 0} {
+        rect metal2 $end_x [expr {$y + 3.015}] $inner_right [expr {$y + 3.34}]
+        tie_tab $inner_right $y -1
+    } else {
+        rect metal2 $end_x [expr {$y + 3.015}] [expr {$switch_x - 0.92}] [expr {$y + 3.34}]
+    }
 
     place $cell_end MREP_$replica $replica_x $y $cell_offset
     rect metal1 [expr {$replica_x - 0.525}] [expr {$y + 3.055}] [expr {$replica_x + 0.525}] [expr {$y + 3.265}]
@@ -221,19 +322,24 @@ foreach y [list $row_y -$row_y] {
     foreach dx {-0.62 0.62} {
         rect metal2 [expr {$replica_x + $dx - 0.1}] [expr {$y - 3.19}] [expr {$replica_x + $dx + 0.1}] [expr {$y - 2.79}]
     }
-    rect metal2 [expr {$replica_x - 0.72}] [expr {$y - 3.39}] [expr {$replica_x + 1.4}] [expr {$y - 3.09}]
+    rect metal2 [expr {$replica_x - 0.72}] [expr {$y - 3.39}] [expr {$replica_x + 0.72}] [expr {$y - 3.09}]
+    rect via2 [expr {$replica_x + 0.5}] [expr {$y - 3.34}] [expr {$replica_x + 0.7}] [expr {$y - 3.14}]
 }
 
+# VCM between the replica drains, and CSR from their sources beside it on
+# Metal3, because the dummy beyond the replica takes the Metal2 track. Both
+# carry 0.14 mA (0.35 and 0.47 mA/um) and each replica unit 0.07 mA a cut.
 set vcm_bottom [expr {-$row_y + 3.03}]
 set vcm_top    [expr {$row_y + 3.33}]
 rect metal3 [expr {$replica_x - 0.2}] $vcm_bottom [expr {$replica_x + 0.2}] $vcm_top
-rect metal2 [expr {$replica_x + 1.1}] [expr {-$row_y - 3.39}] [expr {$replica_x + 1.4}] [expr {$row_y - 3.09}]
+rect metal3 [expr {$replica_x + 0.45}] [expr {-$row_y - 3.39}] [expr {$replica_x + 0.75}] [expr {$row_y - 3.09}]
 
 # ------------------------------------------------------------------------------
 # Switch copy
 # ------------------------------------------------------------------------------
 # MSR drains (second and fourth strips) go to CSR below, its sources to the
-# well tie above, and its gate to VSS over the tie on Metal2.
+# well tie above, and its gate to VSS over the tie on Metal2. Its 0.14 mA
+# passes one via2 cut to CSR and one via1 cut to the tie (0.35 mA a cut).
 
 place $cell_switch MSR $switch_x 0 -$cell_offset
 foreach dx {-1.02 0 1.02} {
@@ -246,7 +352,9 @@ rect via1 [expr {$inner_right - 0.45}] 3.05 [expr {$inner_right - 0.1}] 3.25
 foreach dx {-0.51 0.51} {
     rect metal2 [expr {$switch_x + $dx - 0.1}] -3.3 [expr {$switch_x + $dx + 0.1}] -2.6
 }
-rect metal2 [expr {$replica_x + 1.1}] -3.3 [expr {$switch_x + 0.61}] -3.0
+rect metal2 [expr {$switch_x - 0.95}] -3.3 [expr {$switch_x + 0.61}] -3.0
+rect metal3 [expr {$replica_x + 0.45}] -3.3 [expr {$switch_x - 0.6}] -3.0
+rect via2 [expr {$switch_x - 0.9}] -3.25 [expr {$switch_x - 0.7}] -3.05
 
 rect metal1 [expr {$switch_x + 0.9}] -3.025 [expr {$switch_x + 1.9}] -2.865
 rect metal1 [expr {$switch_x + 1.3}] -3.3 [expr {$switch_x + 1.9}] -2.865
@@ -301,9 +409,13 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-foreach net {SA SB GA GB CS1 CS2} {
+foreach net {SA SB GA GB} {
     set x $join_x($net)
     pin $net metal4 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] 0.3
+}
+foreach net {CS1 CS2} {
+    lassign $tie($net) low high
+    pin $net metal5 -0.5 $low 0.5 $high
 }
 pin VCM metal3 [expr {$replica_x - 0.2}] -0.3 [expr {$replica_x + 0.2}] 0.3
 pin VDD metal1 -1.0 $inner_top 1.0 $tie_top
