@@ -37,11 +37,14 @@ def function_schedule():
 
 
 def trim_schedule():
-    # TRIM_DONE rises near 105 ns, so the clock stops after its edge at 115 ns
-    # and the states that follow are held with no clock edge in them.
-    states = [State(0.0, 0.0, 31), State(TRIM_END + 10e-9, 0.0, -31), State(TRIM_END + 20e-9, 0.3, 31)]
+    # TRIM_DONE rises near 105 ns and the clock's last edges are at 115 and
+    # 120 ns, so the states that follow from 125 ns are held with no clock
+    # edge in them. Each settles within 1 ns, so 6 ns holds keep the figures
+    # of 10 ns holds (design note 36).
+    first, hold = 125e-9, 6e-9
+    states = [State(0.0, 0.0, 31), State(first, 0.0, -31), State(first + hold, 0.3, 31)]
     return Schedule("trim stimulus: start-up trim, then codes +31 and -31 at zero input, then full scale",
-                    states, [(5e-9, int((TRIM_END - 5e-9) / PERIOD))], TRIM_END + 30e-9)
+                    states, [(5e-9, int((TRIM_END - 5e-9) / PERIOD))], first + 2 * hold)
 
 
 # The DC gains of the tester procedure are read as operating points after

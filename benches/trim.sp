@@ -11,7 +11,7 @@
 
 .control
 set num_threads=1
-tran 0.25n 160n
+tran 0.25n 137n
 let vout = v(sump) - v(sumn)
 let vin = v(vdiffs)
 let w0 = v(w0)

@@ -204,7 +204,7 @@ def test_trim_fails_when_the_search_never_starts(tmp_path):
 
 def test_trim_fails_on_a_run_that_stopped_early(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        benches.trim(trim_wave(tmp_path, stop=148e-9), VDD)
+        benches.trim(trim_wave(tmp_path, stop=132e-9), VDD)
 
 
 def test_trim_fails_on_a_missing_or_garbled_file(tmp_path):
