@@ -29,8 +29,17 @@ def inl(folder, vdd):
     return {"inl_max_lsb": figures.inl_lsb([row[0] for row in rows], [row[1] for row in rows], lsb), "lsb_mv": lsb * 1e3}
 
 
+# the linearity sweep, -300 to +300 mV in 10 mV steps
+LINEARITY_INPUTS_MV = list(range(-300, 301, 10))
+
+
 def linearity(folder, vdd):
     rows = data.points(folder / "linearity_points.txt")
+    found = sorted(row[0] * 1e3 for row in rows)
+    if len(found) != len(LINEARITY_INPUTS_MV) or any(abs(mv - wanted) > 0.01
+                                                      for mv, wanted in zip(found, LINEARITY_INPUTS_MV)):
+        raise MeasureError(f"linearity needs the {len(LINEARITY_INPUTS_MV)} inputs from -300 to +300 mV "
+                           f"in 10 mV steps, each once; {len(rows)} given")
     return {"endpoint_nl_pct": figures.endpoint_nl_pct([row[0] for row in rows], [row[1] for row in rows])}
 
 

@@ -44,9 +44,10 @@ def endpoint_nl_pct(inputs, outputs):
 
 def inl_errors_lsb(codes, outputs, lsb):
     """Deviation of every code from the line through codes -31 and +31, in LSB of the full-scale product."""
-    table = dict(zip((int(code) for code in codes), _finite(outputs, "outputs")))
-    if len(table) != len(list(codes)) or -31 not in table or 31 not in table:
-        raise MeasureError("INL needs codes -31 and +31, each once")
+    codes = [int(code) for code in codes]
+    table = dict(zip(codes, _finite(outputs, "outputs")))
+    if len(table) != len(codes) or sorted(table) != list(range(-31, 32)):
+        raise MeasureError(f"INL needs every code from -31 to +31, each once; {len(codes)} given")
     if not lsb > 0 or not table[31] > table[-31]:
         raise MeasureError("the LSB and the end-point slope must be positive")
     slope = (table[31] - table[-31]) / 62

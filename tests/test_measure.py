@@ -33,6 +33,15 @@ def test_endpoint_nl_of_a_line_is_zero_in_any_order():
     assert figures.endpoint_nl_pct(inputs, [2 * x for x in inputs]) == pytest.approx(0, abs=1e-12)
 
 
+def test_endpoint_nl_picks_the_larger_of_two_bumps_in_both_orders():
+    inputs = [step / 100 - 0.3 for step in range(61)]
+    for first, second in ((0.006, -0.003), (0.003, -0.006)):
+        outputs = [x + (first if abs(x + 0.1) < 1e-9 else 0.0) + (second if abs(x - 0.2) < 1e-9 else 0.0)
+                   for x in inputs]
+        assert figures.endpoint_nl_pct(inputs, outputs) == pytest.approx(1.0)
+        assert figures.endpoint_nl_pct(inputs[::-1], outputs[::-1]) == pytest.approx(1.0)
+
+
 def test_endpoint_nl_rejects_an_inverted_output():
     with pytest.raises(MeasureError):
         figures.endpoint_nl_pct([-0.3, 0, 0.3], [0.3, 0, -0.3])
@@ -56,6 +65,22 @@ def test_inl_picks_the_larger_bump_in_both_orders():
     assert figures.inl_lsb(codes, outputs, 0.016) == pytest.approx(0.25)
     codes, outputs = weights({5: 0.002, -12: -0.004})
     assert figures.inl_lsb(list(reversed(codes)), list(reversed(outputs)), 0.008) == pytest.approx(0.5)
+
+
+def test_inl_picks_the_larger_bump_when_it_comes_first():
+    codes, outputs = weights({-12: -0.004, 5: 0.002})
+    assert figures.inl_lsb(codes, outputs, 0.008) == pytest.approx(0.5)
+    codes, outputs = weights({-12: -0.002, 5: 0.004})
+    assert figures.inl_lsb(codes[::-1], outputs[::-1], 0.008) == pytest.approx(0.5)
+
+
+def test_inl_fails_on_a_sweep_of_odd_codes_alone():
+    # a bow of 2 LSB at even codes only, which the odd codes never see
+    codes, outputs = weights({code: 0.016 for code in range(-30, 31, 2)})
+    assert figures.inl_lsb(codes, outputs, 0.008) == pytest.approx(2.0)
+    odd = [(code, output) for code, output in zip(codes, outputs) if code % 2]
+    with pytest.raises(MeasureError, match="every code"):
+        figures.inl_lsb([code for code, _ in odd], [output for _, output in odd], 0.008)
 
 
 def test_inl_of_an_offset_that_keeps_its_sign_shows_at_code_zero():
@@ -294,3 +319,25 @@ def test_command_fails_on_a_missing_folder(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure", "inl", str(tmp_path / "none"), "--vdd", "1.2"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and "missing" in done.stderr
+
+
+def linearity_folder(folder, inputs):
+    # a cubic of 4.22 % end-point nonlinearity over +-300 mV
+    rows = [f"point {x:.4f} {x - 2 * x ** 3:.10e}" for x in inputs]
+    (folder / "linearity_points.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_linearity_bench_reads_the_whole_sweep(tmp_path):
+    from measure import __main__ as benches
+    inputs = [step / 100 - 0.3 for step in range(61)]
+    figure = benches.linearity(linearity_folder(tmp_path, inputs), 1.2)["endpoint_nl_pct"]
+    assert figure == pytest.approx(4.22, abs=0.01)
+
+
+def test_linearity_bench_fails_on_a_partial_or_foreign_sweep(tmp_path):
+    from measure import __main__ as benches
+    inputs = [step / 100 - 0.3 for step in range(61)]
+    for wrong in ([-0.3, 0.0, 0.3], inputs[:-1], inputs + [0.1], inputs[:30] + [0.005] + inputs[31:]):
+        with pytest.raises(MeasureError, match="61 inputs"):
+            benches.linearity(linearity_folder(tmp_path, wrong), 1.2)
