@@ -11,7 +11,7 @@
 * with the side current. The steps span both at code +31 from -300 to
 * +300 mV.
 
-xarray    sa sb d0 d1 d2 d3 d4 oa ob vdd 0  weight_array
+xarray    sa sb d0 d1 d2 d3 d4 oa ob vdd 0 0  weight_array
 vsupply   vdd    0      {vdd}
 isa       vdd    sa     0.85m
 isb       vdd    sb     0.85m

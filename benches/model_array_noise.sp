@@ -14,7 +14,7 @@
 * With SA and SB held, every unit's own noise current leaves through OA and
 * OB. In the core it reaches them only above the source-node pole.
 
-xarray    sa sb vdd vdd vdd vdd vdd oa ob vdd 0  weight_array
+xarray    sa sb vdd vdd vdd vdd vdd oa ob vdd 0 0  weight_array
 vsupply   vdd    0      {vdd}
 vhold     hold   0      {vsource}  ac 1
 vsa       sa     hold   0

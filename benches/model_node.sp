@@ -12,13 +12,13 @@ rsourcen vcm   vinn 50
 vlow     low   0    0
 vhigh    high  0    {vdd}
 
-xsign    low cs1 cs2 vdd 0                               sign_switch
-xvi      vinp vinn cs1 cs2 sa sb vcm vdd 0               vi_pair
-xarray   sa sb high high high high high sumn sump vdd 0  weight_array
-xtrim    low low low low high low vcm sa sb vdd 0        trim_dac
-xcmp     sump sumn low low dec vdd 0                     comparator
-xmux     sump sumn low dec tp tn cmpout vdd 0            test_mux
-xload    sump sumn 0                                     sum_load
+xsign    low cs1 cs2 vdd 0                                 sign_switch
+xvi      vinp vinn cs1 cs2 sa sb vcm vdd 0                 vi_pair
+xarray   sa sb high high high high high sumn sump vdd 0 0  weight_array
+xtrim    low low low low high low vcm sa sb vdd 0          trim_dac
+xcmp     sump sumn low low dec vdd 0                       comparator
+xmux     sump sumn low dec tp tn cmpout vdd 0              test_mux
+xload    sump sumn 0                                       sum_load
 
 iprobeo  0  sump  dc 0 ac 1
 

@@ -10,7 +10,7 @@
 * swept level, because a higher summing node lifts the source nodes and so
 * takes drain voltage from the V-I devices.
 
-xarray    sa sb vdd vdd vdd vdd vdd oa ob vdd 0  weight_array
+xarray    sa sb vdd vdd vdd vdd vdd oa ob vdd 0 0  weight_array
 vsupply   vdd    0      {vdd}
 vlevel    level  0      0.8
 gsa       vdd    sa     level 0  1m

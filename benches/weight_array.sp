@@ -9,7 +9,7 @@
 * held at 40 mV, the middle of the 0 to 78 mV that 700 uA gives on one tap's
 * 112 ohm load, so the output and dump units see nearly one Vds.
 
-xarray  sa sb d0 d1 d2 d3 d4 oa ob vdd 0  weight_array
+xarray  sa sb d0 d1 d2 d3 d4 oa ob vdd 0 0  weight_array
 vsupply vdd  0    {vdd}
 isa     vdd  sa   700u
 isb     vdd  sb   700u

@@ -4,38 +4,41 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -72 -6 0 0 0.3 0.3 {}
-T {@name} 135 -72 0 0 0.2 0.2 {}
-P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=SA dir=inout}
-L 7 130 -50 150 -50 {}
-T {SA} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=SB dir=inout}
-L 7 130 -30 150 -30 {}
-T {SB} 125 -34 0 1 0.2 0.2 {}
-B 5 -152.5 -52.5 -147.5 -47.5 {name=D0 dir=in}
-L 4 -150 -50 -130 -50 {}
-T {D0} -125 -54 0 0 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=D1 dir=in}
-L 4 -150 -30 -130 -30 {}
-T {D1} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=D2 dir=in}
-L 4 -150 -10 -130 -10 {}
-T {D2} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=D3 dir=in}
-L 4 -150 10 -130 10 {}
-T {D3} -125 6 0 0 0.2 0.2 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=D4 dir=in}
-L 4 -150 30 -130 30 {}
-T {D4} -125 26 0 0 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=OA dir=inout}
-L 7 130 -10 150 -10 {}
-T {OA} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=OB dir=inout}
-L 7 130 10 150 10 {}
-T {OB} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=VDD dir=inout}
-L 7 130 30 150 30 {}
-T {VDD} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
-L 7 130 50 150 50 {}
-T {VSS} 125 46 0 1 0.2 0.2 {}
+T {@name} 135 -82 0 0 0.2 0.2 {}
+P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=SA dir=inout}
+L 7 130 -60 150 -60 {}
+T {SA} 125 -64 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=SB dir=inout}
+L 7 130 -40 150 -40 {}
+T {SB} 125 -44 0 1 0.2 0.2 {}
+B 5 -152.5 -62.5 -147.5 -57.5 {name=D0 dir=in}
+L 4 -150 -60 -130 -60 {}
+T {D0} -125 -64 0 0 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=D1 dir=in}
+L 4 -150 -40 -130 -40 {}
+T {D1} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=D2 dir=in}
+L 4 -150 -20 -130 -20 {}
+T {D2} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=D3 dir=in}
+L 4 -150 0 -130 0 {}
+T {D3} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=D4 dir=in}
+L 4 -150 20 -130 20 {}
+T {D4} -125 16 0 0 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=OA dir=inout}
+L 7 130 -20 150 -20 {}
+T {OA} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=OB dir=inout}
+L 7 130 0 150 0 {}
+T {OB} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=VDD dir=inout}
+L 7 130 20 150 20 {}
+T {VDD} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=VSS dir=inout}
+L 7 130 40 150 40 {}
+T {VSS} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=VSSD dir=inout}
+L 7 130 60 150 60 {}
+T {VSSD} 125 56 0 1 0.2 0.2 {}

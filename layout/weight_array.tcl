@@ -210,17 +210,35 @@ for {set j 0} {$j <= 7} {incr j} {
 # Rows
 # ------------------------------------------------------------------------------
 # A row has three bands: output toward the ON channel, source in the middle
-# and dump toward the OFF channel. Only the source strap runs along the row
-# on Metal2. Output and dump stripes rise on Metal2 to the row's edge, where
-# the output strap runs on Metal3 and the dump risers cross to one VSS strap
-# in the middle of the OFF channel, shared with the row beyond. Every strap
-# thus keeps clear of the source strap, because each fF on SA, OA and OB costs
-# bandwidth. The spines stand beyond the ends of the other side's output
-# straps, so OA never crosses OB.
+# and dump toward the OFF channel. Output and dump stripes rise on Metal2 to
+# the row's edge, where the output strap runs on Metal3 and the dump risers
+# cross to one VSSD strap in the middle of the OFF channel, shared with the
+# row beyond. The source stripes meet on a Metal2 strap across the row, fed
+# by two via stacks from a Metal5 strap, which crosses the output spine to
+# the source spine. Straps of different nets keep apart, because each fF on
+# SA, OA and OB costs bandwidth, and only the ends nearest the spines are
+# wide.
 
-set spine_x [dict create SA -11.2 OA -10.3 OB 10.3 SB 11.2]
-set strap_rise 0.70
-set vss_ends {}
+# Peak DC current at ff_hot and +-300 mV: a side carries up to 2.36 mA
+# (2.12 mA from its V-I device and the whole 0.24 mA of the trim DAC at trim
+# code 0 or 31), which is 76 uA a unit and 0.61 mA a row of eight. Straps
+# are sized for 1.4 mA/um, 70 % of the kit's 2 mA/um.
+set unit_peak    0.076
+set density      1.4
+
+# output spine on Metal4 beside the array, source spine on Metal5 beyond it
+set spine_x      [dict create SA -15.0 OA -11.4 OB 11.4 SB 15.0]
+set spine_layer  [dict create SA metal5 OA metal4 OB metal4 SB metal5]
+set spine_least  0.45
+set strap_rise   0.70
+set stack_ranks  {1 3}
+set dump_width   0.8
+
+# Width for a peak current in mA, on a 0.05 um grid
+proc sized {current least} {
+    global density
+    return [expr {max($least, ceil($current / $density / 0.05) * 0.05)}]
+}
 
 # Via1 on the stripe at its band, a Metal2 riser to via2 at the row's edge,
 # then Metal3 on to the strap (output) or across the OFF channel (dump).
@@ -234,7 +252,26 @@ proc riser {x y side end_y} {
     rect metal3 [expr {$x - 0.1}] [expr {$via2_y - $side * 0.15}] [expr {$x + 0.1}] $end_y
 }
 
-set spine_span [dict create]
+# A strap from the spine at spine_x past every tap in xs (each drawing
+# current units), in segments sized for what flows in each. Its edge stays
+# at y + f * edge and it widens away from it by f * grow.
+proc tapered {layer spine_x xs current least y edge grow} {
+    set near [expr {$spine_x < 0 ? 1 : -1}]
+    set xs [lsort -real [expr {$near > 0 ? "-increasing" : "-decreasing"}] $xs]
+    set from $spine_x
+    set taps [llength $xs]
+    for {set k 0} {$k < $taps} {incr k} {
+        set to [lindex $xs $k]
+        set width [sized [expr {$current * ($taps - $k) / $taps}] $least]
+        rect $layer [expr {$from - $near * 0.15}] [expr {$y + $edge}] \
+            [expr {$to + $near * 0.15}] [expr {$y + $edge + $grow * $width}]
+        set from $to
+    }
+    return [sized $current $least]
+}
+
+set spine_taps [dict create]
+set dump_span  [dict create]
 set gate_stubs [list]
 
 for {set r 0} {$r <= 7} {incr r} {
@@ -245,7 +282,17 @@ for {set r 0} {$r <= 7} {incr r} {
     set f      [facing $r]
     set strap_y  [expr {$y + $f * $strap_rise}]
     set vss_y    [expr {$y - $f * $row_pitch / 2.0}]
+    set near     [expr {[dict get $spine_x $source] < 0 ? 1 : -1}]
     set output_vias {}
+    set stacks {}
+    set units 0
+
+    # A spare in the second stack's cell moves that stack one cell nearer.
+    set ranks $stack_ranks
+    set spare_rank [lindex $ranks end]
+    if {[slot_bit [expr {$near > 0 ? $spare_rank : 7 - $spare_rank}] $r] eq "spare"} {
+        lset ranks end [expr {$spare_rank - 1}]
+    }
 
     for {set j 0} {$j <= 7} {incr j} {
         set x   [column_x $j]
@@ -253,8 +300,10 @@ for {set r 0} {$r <= 7} {incr r} {
         if {$bit eq "spare"} {
             dummy_plate $x $y
             riser $x $y [expr {-$f}] $vss_y
+            dict lappend dump_span $vss_y $x
             continue
         }
+        incr units
 
         # output unit on the inner side of the cell, dump unit outer
         set inner [expr {$j <= 3 ? 1 : -1}]
@@ -268,6 +317,26 @@ for {set r 0} {$r <= 7} {incr r} {
         riser $dump_x $y [expr {-$f}] $vss_y
         riser $output_x $y $f $strap_y
         lappend output_vias $output_x
+        dict lappend dump_span $vss_y $dump_x
+
+        # via stack from the Metal2 to the Metal5 source strap, half the row
+        # each (0.31 mA): two cuts a layer, 0.15 mA a cut. It reaches out
+        # from the dump stripe, away from the VSSD bus over the centre.
+        set rank [expr {$near > 0 ? $j : 7 - $j}]
+        if {$rank in $ranks} {
+            set pitch [expr {-$inner * 0.41}]
+            foreach k {0 1} {
+                via via2 [expr {$dump_x + $k * $pitch}] $y
+                via via3 [expr {$dump_x + (2 + $k) * $pitch}] $y
+                via via4 [expr {$dump_x + $k * $pitch}] $y
+            }
+            rect metal3 [expr {$dump_x + $inner * 0.15}] [expr {$y - 0.12}] \
+                [expr {$dump_x + 3 * $pitch - $inner * 0.15}] [expr {$y + 0.12}]
+            rect metal4 [expr {$dump_x + $inner * 0.1}] [expr {$y - 0.15}] \
+                [expr {$dump_x + 3 * $pitch - $inner * 0.1}] [expr {$y + 0.15}]
+            lappend stacks [expr {$near > 0 ? max($dump_x, $dump_x + $pitch) \
+                                            : min($dump_x, $dump_x + $pitch)}]
+        }
 
         # gate bars on both sides, joining each unit's two fingers
         foreach unit_x [list $output_x $dump_x] {
@@ -279,49 +348,93 @@ for {set r 0} {$r <= 7} {incr r} {
         lappend gate_stubs [list $r $output_x $f "G${bit}ON"]
         lappend gate_stubs [list $r $dump_x [expr {-$f}] "G${bit}OFF"]
     }
+    set row_peak [expr {$units * $unit_peak}]
 
-    # source strap across the row, out to its spine
+    # Metal2 source strap, 0.21 um from the risers. The stacks share the
+    # row nearly equally, because their cuts outweigh the strap between them,
+    # so it carries at most the four units beyond the second stack
+    # (0.31 mA on 0.22 um, 1.39 mA/um).
+    rect metal2 [expr {[column_x 0] - 2 * $finger_pitch - 0.15}] [expr {$y - 0.11}] \
+        [expr {[column_x 7] + 2 * $finger_pitch + 0.15}] [expr {$y + 0.11}]
+
+    # Metal5 source strap, its OA-side edge kept at the source strap's edge:
+    # 0.61 mA on 0.45 um to the first stack (1.35 mA/um), then 0.30 mA on 0.3 um
     set spine [dict get $spine_x $source]
-    set first [expr {min([column_x 0] - 2 * $finger_pitch, $spine) - 0.15}]
-    set last  [expr {max([column_x 7] + 2 * $finger_pitch, $spine) + 0.15}]
-    rect metal2 $first [expr {$y - 0.1}] $last [expr {$y + 0.1}]
+    tapered metal5 $spine $stacks $row_peak 0.3 $y [expr {$f * 0.15}] [expr {-$f}]
+    dict lappend spine_taps $source [list $y $row_peak]
 
-    # dump strap in the OFF channel, shared with the row across it
-    if {[lsearch $vss_ends $vss_y] < 0} {
-        rect metal3 [expr {[column_x 0] - 2 * $finger_pitch}] [expr {$vss_y - 0.15}] \
-            [expr {$ring_right - 0.85}] [expr {$vss_y + 0.15}]
-        lappend vss_ends $vss_y
-    }
-
-    # output strap on Metal3, through the spine position
+    # Metal3 output strap, one unit less a cell: 0.61 mA on 0.45 um at the
+    # spine, down to 0.25 um (1.35 mA/um at most)
     set spine [dict get $spine_x $output]
-    set left  [expr {min([tcl::mathfunc::min {*}$output_vias], $spine) - 0.15}]
-    set right [expr {max([tcl::mathfunc::max {*}$output_vias], $spine) + 0.15}]
-    rect metal3 $left [expr {$strap_y - 0.1}] $right [expr {$strap_y + 0.1}]
-    via via3 $spine $strap_y
-    dict lappend spine_span $output $strap_y
-
-    # source pad under its spine, reaching inward
-    set spine [dict get $spine_x $source]
-    set inward [expr {$spine < 0 ? 1 : -1}]
-    rect metal3 [expr {$spine - $inward * 0.15}] [expr {$y - 0.1}] \
-        [expr {$spine + $inward * 0.6}] [expr {$y + 0.1}]
-    via via3 $spine $y
-    via via2 [expr {$spine + $inward * 0.45}] $y
-    dict lappend spine_span $source $y
+    set width [tapered metal3 $spine $output_vias $row_peak 0.25 $y [expr {$f * 0.55}] $f]
+    dict lappend spine_taps $output [list $y $row_peak [expr {$y + $f * 0.55}] \
+        [expr {$y + $f * (0.55 + $width)}]]
 }
 
 # ------------------------------------------------------------------------------
 # Spines
 # ------------------------------------------------------------------------------
+# Side A's pins are at the top and side B's at the bottom, so the point
+# reflection maps every source and output path of side A, pins included, onto
+# its side B twin. Each segment of a spine is sized for the rows it carries:
+# 0.61, 1.22, 1.75 and 2.36 mA on 0.45, 0.9, 1.25 and 1.7 um (1.40 mA/um at
+# most). An output strap lands on its spine through four via3 cuts, 0.15 mA
+# a cut, and a source strap joins its spine on Metal5.
 
-set pin_top [expr {$array_top + 0.2}]
+set pin_top    [expr {$array_top + 0.2}]
+set pin_bottom [expr {-$pin_top}]
 dict for {net x} $spine_x {
-    set ys [dict get $spine_span $net]
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    rect metal4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $pin_top
-    pin $net metal4 [expr {$x - 0.1}] [expr {$pin_top - 0.4}] [expr {$x + 0.1}] $pin_top
+    set layer [dict get $spine_layer $net]
+    set upward [expr {[string index $net 1] eq "A"}]
+    set taps [lsort -real -index 0 [expr {$upward ? "-increasing" : "-decreasing"}] \
+        [dict get $spine_taps $net]]
+    set carried 0.0
+    set from [expr {[lindex $taps 0 0] - ($upward ? 1 : -1) * 1.1}]
+    for {set k 0} {$k < [llength $taps]} {incr k} {
+        lassign [lindex $taps $k] tap_y peak low high
+        set carried [expr {$carried + $peak}]
+        set to [expr {$k + 1 < [llength $taps] ? [lindex $taps [expr {$k + 1}] 0] \
+                                              : ($upward ? $pin_top : $pin_bottom)}]
+        set half [expr {[sized $carried $spine_least] / 2.0}]
+        rect $layer [expr {$x - $half}] $from [expr {$x + $half}] $to
+        if {$low ne ""} {
+            set pad_end [expr {$low + ($high - $low) / abs($high - $low) * 0.7}]
+            rect via3 [expr {$x - 0.35}] $low [expr {$x + 0.35}] $pad_end
+        }
+        set from $tap_y
+    }
+    set half [expr {[sized $carried $spine_least] / 2.0}]
+    set edge [expr {$upward ? $pin_top - 0.4 : $pin_bottom + 0.4}]
+    pin $net $layer [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$upward ? $pin_top : $pin_bottom}]
 }
+
+# ------------------------------------------------------------------------------
+# Dump bus
+# ------------------------------------------------------------------------------
+# The dump current has its own bus and pin, VSSD, drawn in metal only: a
+# shape of VSSD that tapped the substrate would join it to VSS in the
+# extraction, and the substrate ring is left to tie the substrate and feed the
+# drivers. Each OFF channel strap lands on a Metal5 bus over the centre of the
+# array, which stays two layers above the output straps it crosses.
+
+set stack_half     0.65
+set dump_bus_half  0.9
+dict for {vss_y xs} $dump_span {
+    # two rows' dump, 1.22 mA at code 0, splits to both halves: 0.61 mA, 0.8 um
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$vss_y - $dump_width / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$vss_y + $dump_width / 2.0}]
+
+    # 1.22 mA through a via3 and a via4 array side by side
+    rect metal3 -$dump_bus_half [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
+    rect metal4 -$dump_bus_half [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
+    rect via3 -$dump_bus_half [expr {$vss_y - $stack_half}] -0.05 [expr {$vss_y + $stack_half}]
+    rect via4 0.05 [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
+}
+
+# whole dump, 2.50 mA at code 0, on 1.8 um of Metal5 (1.39 mA/um)
+set dump_low [expr {[tcl::mathfunc::min {*}[dict keys $dump_span]] - $stack_half}]
+rect metal5 -$dump_bus_half $dump_low $dump_bus_half $pin_top
+pin VSSD metal5 -$dump_bus_half [expr {$pin_top - 0.4}] $dump_bus_half $pin_top
 
 # ------------------------------------------------------------------------------
 # Gate channels
@@ -481,14 +594,9 @@ rect metal1 $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top
 rect metal1 $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top
 rect metal1 [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top
 
-# driver sources and dump straps onto the ring
+# driver sources onto the ring
 foreach y $driver_vss {
     rect metal1 [expr {$ring_left + $ring_width}] [expr {$y - 0.13}] [expr {$driver_n_x - 0.2}] [expr {$y + 0.13}]
-}
-foreach y $vss_ends {
-    via via2 [expr {$ring_right - 1.0}] $y
-    rect metal2 [expr {$ring_right - 1.15}] [expr {$y - 0.1}] [expr {$ring_right - 0.25}] [expr {$y + 0.1}]
-    via via1 [expr {$ring_right - 0.4}] $y
 }
 
 pin VDD metal1 $tie_left [expr {$tie_top - $tap_width}] [expr {$tie_left + 2.0}] $tie_top

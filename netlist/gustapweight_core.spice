@@ -21,7 +21,7 @@ xvi     VINP VINN cs1 cs2 sa sb VCM VDD VSS       vi_pair
 * OA drives SUMN and OB drives SUMP, so a positive input at a positive
 * weight lifts SUMP above SUMN.
 
-xarray  sa sb W0 W1 W2 W3 W4 SUMN SUMP VDD VSS    weight_array
-xtrim   T0 T1 T2 T3 T4 TH VCM sa sb VDD VSS       trim_dac
+xarray  sa sb W0 W1 W2 W3 W4 SUMN SUMP VDD VSS VSS  weight_array
+xtrim   T0 T1 T2 T3 T4 TH VCM sa sb VDD VSS         trim_dac
 
 .ends gustapweight_core
