@@ -501,3 +501,87 @@ against 2.92 GHz from the ac bench. The V-I gates behind the 50 ohm source
 form a pole near 8.1 GHz (V-I block by hand), which the model leaves out,
 and that accounts for only part of the gap. The rest is not found, so the
 model's bandwidth is not used for any figure of the datasheet.
+
+36. Test mode, trim DAC and trim benches over the CPU budget
+============================================================
+
+Two clean-clone CI runs of the drawn core took 197.7 and 202.7 CPU minutes
+against a budget that is now 150, and trim (80 runs), trimdac (80 runs) and
+testmode (4 runs) were about 80 % of it. The testmode transient of 2270 ns
+held every code for 3 ns in normal and 12 ns in test mode, so most of its
+11 minutes a corner went on DC levels that a transient need not resolve,
+and the test pins still lagged a one-code step by up to 0.08 LSB at
+ss_cold. Fix: the testmode bench runs the start-up trim and the CMP_OUT
+decisions as one 290 ns whole-IP transient, then reads the tester
+procedure's DC levels as four Gray-order dc sweeps of the core and node
+at the trim code that the transient ended on, with TEST_EN and the
+comparator request as in the whole IP. It took 112 s at tt (50 s of them
+the sweeps) against about 660 s, with a gain-match ratio of 0.0145
+(testmode bench at tt).
+
+A dc sweep of the trim code in Gray order fell back to gmin stepping at 19
+of 33 solutions and cost 28 s against 25 s for the ramp transient (trimdac
+deck by hand at tt, sample 1). The ramp changed the code at times the
+simulator did not know, so every bit flip cost rejected steps. A staircase
+with a 50 ps edge between 4 ns holds and trtol 20 took 18.6 s at tt and
+17.8 s at ss_hot against 25.5 s and 20.8 s, with every code within 2 uV
+of the ramp at tt and the largest step 0.0025 LSB above a dc sweep at
+ss_hot (0.2605 against 0.2580), as the ramp was (0.2598). Holds of 2 ns
+read 0.013 LSB high there and 3 ns 0.0065 LSB. In the trim bench neither
+trtol 20, a 1 ns largest step nor looser vntol or abstol saved time,
+because its cost is in the clocked search. Its three states after the trim
+hold 6 ns from 125 ns in place of 10 ns from 130 ns, which moved every
+figure by under 0.001 LSB (trim bench at tt and ss_hot, two samples each).
+
+37. Load straps of unequal resistance
+=====================================
+
+SUMP's Metal1 strap ran round SUMN's, which put about 0.56 ohm (0.5 %) more
+on the SUMP side of the 111.8 ohm load, worth 0.07 LSB of INL at code 0 in
+every sample, and the capacitance-only extraction could not show it. The
+VSS pin sat on the substrate-tie ring, so the return current of up to
+2.5 mA crossed the 1 um Metal1 band. Fix: each segment has its own strap,
+a 2 um Metal2 leg from its head, a Via2 array of 16 cuts and a 2 um Metal3
+run to its pin on the centre line. SUMN's segments sit one pitch nearer
+the centre, so their legs rise one pitch higher, and every path is 4.86
+squares and 16 cuts, 0.875 ohm a side with the tech LEF's 0.103 ohm per
+square of Metal2 and Metal3 and 20 ohm a Via2 cut. The two layers carry
+the same sheet resistance in the kit, which is why legs and runs of
+different length on them match. The segment ends land on a Metal2 plate
+that holds the VSS pin, and the ring joins it at one Via1 array under the
+pin and carries no current. SUMN's longer legs and their crossing under
+SUMP's run add 3.7 fF to SUMN and 1.1 fF to SUMP (pex of sum_load, 33.6
+against 29.4 fF), and the bandwidth at ss_hot fell from 2.65 to 2.633 GHz
+(ac bench at ss_hot with the new load alone).
+
+38. Single-cut joins in the V-I pair
+====================================
+
+Every join of the V-I pair was a 0.4 um Metal4 line with one via3 and one
+via2 cut a row, and the second join of CS1 and CS2 overwrote the first in
+the script, so each was pinned at one join. The active pair's 2.26 mA at
+ff_hot thus entered through single cuts at about twice the 0.4 mA limit
+and ran at 5.6 mA/um on the Metal4 join. Fix: each source join is 1 um of
+Metal4 with 5-cut via3 and via2 arrays, and both joins of a net are tied
+on Metal5 through 6 via4 cuts each, with the pin at the centre of the tie.
+The CS2 tie is wider than the CS1 tie in the ratio of their lengths, so
+both have the same resistance. SA and SB keep one join each, 1.5 um of
+Metal4 for a whole device's 2.13 mA, and the straps beside it are widened
+to 0.6 um over the gates only. A dummy pair now stands beyond the replica
+too, which moved the replica's route to the switch copy onto Metal3. SA
+and SB gained 2.5 fF each, and the bandwidth at ss_hot fell from 2.647 to
+2.636 GHz (ac bench at ss_hot with the new pair alone).
+
+39. pair_match follows the order of the extracted devices
+=========================================================
+
+After the V-I pair was redrawn, pair_match read 0.591 % against 0.706 %,
+with nothing drawn that could explain it. The new shapes reorder the
+extracted devices, and each device takes a different draw of the fixed
+seed. With seed 2 the old layout gives 0.516 % and the new one 0.504 %
+(vi_pair bench, 40 samples at tt each), so the change is a new draw, and
+figures from one seed on two layouts are not compared. On the schematic
+device list, where the kit draws its length error once per two-finger unit
+and not once per finger, the row gives 0.589 % (default seed) and 0.565 %
+(seed 2), against 0.591 % and 0.504 % on the extracted pair (signoff sim
+of vi_pair with and without --schematic).
