@@ -76,6 +76,10 @@ module trim_ctrl_tb;
         if (clock_on) clk = ~clk;
     end
 
+    int rising_edges = 0;
+
+    always @(posedge clk) rising_edges++;
+
     // ------------------------------------------------------------------------
     // Analog loop model
     // ------------------------------------------------------------------------
@@ -251,23 +255,45 @@ module trim_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Short reset pulse
+    // ------------------------------------------------------------------------
+
+    task automatic short_pulse(input int offset, input realtime width, input string label);
+        int edges_before = rising_edges;
+
+        rst_n = 1'b0;
+        #(0.01) check_reset({label, ", short pulse asserted"});
+        #(width - 0.02) check_reset({label, ", end of the short pulse"});
+        rst_n = 1'b1;
+        #(0.01) check_edge(offset, 0, {label, ", short pulse released"});
+        check(rising_edges == edges_before,
+              $sformatf("%s: the %0.2f ns pulse spans a rising edge", label, width));
+    endtask
+
+    // ------------------------------------------------------------------------
     // One start-up trim
     // ------------------------------------------------------------------------
     // rst_n is asserted and released phase ns after a rising edge. A nonzero
-    // abort_edge pulls rst_n low again after that edge. pause_edge >= 0 stops
-    // the clock after that edge (0 is right after the release) for pause ns.
-    // toggle_test_en drives a random test_en on every edge.
+    // abort_edge pulls rst_n low again after that edge. A nonzero restart_edge
+    // pulls rst_n low for pulse ns, phase ns after that edge and before the
+    // next one, and then checks a whole new trim counted from that pulse.
+    // pause_edge >= 0 stops the clock after that edge (0 is right after the
+    // release) for pause ns. toggle_test_en drives a random test_en on every
+    // edge.
 
     task automatic run_trim(input int      offset,
                             input realtime phase,
                             input int      edges,
                             input int      abort_edge,
+                            input int      restart_edge,
+                            input realtime pulse,
                             input int      pause_edge,
                             input realtime pause,
                             input bit      toggle_test_en,
                             input bit      show,
                             input string   label);
         int done_edge = 0;
+        bit restarted = 1'b0;
 
         @(posedge clk);
         #(phase) rst_n = 1'b0;
@@ -304,6 +330,14 @@ module trim_ctrl_tb;
                 #(phase / 2.0) rst_n = 1'b0;
                 #(0.01) check_reset({label, ", restarted"});
                 return;
+            end
+
+            if (edge_count == restart_edge && restart_edge > 0 && !restarted) begin
+                #(phase - period / 10.0);
+                short_pulse(offset, pulse, label);
+                restarted  = 1'b1;
+                edge_count = 0;
+                done_edge  = 0;
             end
 
             w_pin = 6'($urandom);
@@ -424,27 +458,34 @@ module trim_ctrl_tb;
         // Cycle timing
         $display("Trim at offset +5.25 steps, 100 MHz, edges counted from the rise of rst_n");
         $display("  edge   trim  trim_done  w_core  cmp_req");
-        run_trim(21, 2.0, 12, 0, -1, 0, 1'b0, 1'b1, "timing");
+        run_trim(21, 2.0, 12, 0, 0, 0, -1, 0, 1'b0, 1'b1, "timing");
 
         // Offset sweep, both signs and beyond the range
         for (int offset = -SWEEP_LIMIT; offset <= SWEEP_LIMIT; offset++)
-            run_trim(offset, 1.0 + (offset + SWEEP_LIMIT) % 9, 12, 0, -1, 0, 1'b0, 1'b0, "sweep");
+            run_trim(offset, 1.0 + (offset + SWEEP_LIMIT) % 9, 12, 0, 0, 0, -1, 0, 1'b0, 1'b0, "sweep");
 
         // Restart by rst_n mid-trim
         for (int abort = 1; abort < DONE_EDGE; abort++) begin
-            run_trim(-37, 3.0, DONE_EDGE, abort, -1, 0, 1'b0, 1'b0, "aborted");
-            run_trim(45, 3.0, 12, 0, -1, 0, 1'b0, 1'b0, "after restart");
+            run_trim(-37, 3.0, DONE_EDGE, abort, 0, 0, -1, 0, 1'b0, 1'b0, "aborted");
+            run_trim(45, 3.0, 12, 0, 0, 0, -1, 0, 1'b0, 1'b0, "after restart");
+        end
+
+        // Restart by a short rst_n pulse, during the trim and after it
+        for (int restart = 1; restart <= DONE_EDGE + 2; restart++) begin
+            run_trim(-37, 3.0, 12, 0, restart, 3.0, -1, 0, 1'b0, 1'b0, "3 ns pulse");
+            run_trim(45, 6.0, 12, 0, restart, 1.0, -1, 0, 1'b0, 1'b0, "1 ns pulse");
+            run_trim(21, 1.5, 16, 0, restart, 8.0, -1, 0, 1'b1, 1'b0, "8 ns pulse");
         end
 
         // Test mode during and after the trim
         for (int offset = -70; offset <= 70; offset += 7)
-            run_trim(offset, 4.0, 16, 0, -1, 0, 1'b1, 1'b0, "test_en toggled");
+            run_trim(offset, 4.0, 16, 0, 0, 0, -1, 0, 1'b1, 1'b0, "test_en toggled");
         check_pass_through("clock running");
 
         // Stopped clock
-        run_trim(13, 2.0, 12, 0, 0, 1000.0, 1'b0, 1'b0, "clock stopped at release");
-        run_trim(-29, 2.0, 12, 0, 7, 500.0, 1'b0, 1'b0, "clock stopped mid-trim");
-        run_trim(50, 2.0, 12, 0, 11, 200.0, 1'b0, 1'b0, "clock stopped after trim");
+        run_trim(13, 2.0, 12, 0, 0, 0, 0, 1000.0, 1'b0, 1'b0, "clock stopped at release");
+        run_trim(-29, 2.0, 12, 0, 0, 0, 7, 500.0, 1'b0, 1'b0, "clock stopped mid-trim");
+        run_trim(50, 2.0, 12, 0, 0, 0, 11, 200.0, 1'b0, 1'b0, "clock stopped after trim");
         @(posedge clk);
         #1 clock_on = 1'b0;
         check_pass_through("clock stopped");
@@ -461,10 +502,10 @@ module trim_ctrl_tb;
         for (int pattern = 0; pattern < 32; pattern++) begin
             logic [4:0] code;
             script = 5'(pattern);
-            run_trim(0, 2.5, 12, 0, -1, 0, 1'b0, 1'b0, "scripted answers");
+            run_trim(0, 2.5, 12, 0, 0, 0, -1, 0, 1'b0, 1'b0, "scripted answers");
             code = trim;
             script = ~5'(pattern);
-            run_trim(0, 2.5, 12, 0, -1, 0, 1'b0, 1'b0, "opposite answers");
+            run_trim(0, 2.5, 12, 0, 0, 0, -1, 0, 1'b0, 1'b0, "opposite answers");
             check(trim === ~code, $sformatf("opposite answers to %b: code %b after %b", script, trim, code));
         end
         scripted = 1'b0;
@@ -486,7 +527,7 @@ module trim_ctrl_tb;
         // Maximum clock rate
         period = 5.0;
         for (int offset = -66; offset <= 66; offset += 11)
-            run_trim(offset, 0.5 + (offset + 66) % 4, 12, 0, -1, 0, 1'b0, 1'b0, "200 MHz");
+            run_trim(offset, 0.5 + (offset + 66) % 4, 12, 0, 0, 0, -1, 0, 1'b0, 1'b0, "200 MHz");
 
         // Summary
         foreach (done_edges[i])

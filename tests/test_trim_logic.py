@@ -10,11 +10,14 @@ from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASE  = ROOT / "tests" / "cases" / "trim_logic_smoke.sp"
-IMAGE = ROOT / "build" / "rtl" / "trim_ctrl.vvp"
-STEP  = 2.16
-NAMES = ("trim_done_ns", "trim_code", "weight_reset", "weight_trim", "weight_pins_a", "weight_pins_b")
+ROOT    = Path(__file__).resolve().parents[1]
+CASE    = ROOT / "tests" / "cases" / "trim_logic_smoke.sp"
+IMAGE   = ROOT / "build" / "rtl" / "trim_ctrl.vvp"
+STEP    = 2.16
+NAMES   = ("trim_done_ns", "trim_code", "weight_reset", "weight_trim", "weight_pins_a", "weight_pins_b")
+SOURCES = ("rtl/trim_ctrl.sv", "rtl/trim_ctrl4.sv", "rtl/trim_ctrl_tb.sv")
+SLIPS   = ("release_sync_without_clear", "release_sync_reset_on_clock", "settle_reset_on_clock")
+FAULT   = ROOT / "tests" / "faults" / "decision_sense_inverted.patch"
 
 
 def expected_code(offset_mv):
@@ -78,3 +81,64 @@ def test_trim_logic_finds_the_code_and_hands_over_the_pins(tmp_path, offset_mv):
 
 def test_the_two_offsets_end_on_different_codes():
     assert (expected_code(7.1), expected_code(-9.4)) == (18, 11)
+
+
+# ------------------------------------------------------------------------------
+# Logic bench on patched copies
+# ------------------------------------------------------------------------------
+
+def patched_copy(folder, patch=None):
+    """Copies rtl/ and the Makefile into folder and applies patch as signoff applies a fault."""
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    shutil.copy(ROOT / "Makefile", folder / "Makefile")
+    if patch is not None:
+        done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                              cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+def bench_figures(log):
+    """failures and reset_unknowns as the bench prints them, each exactly once."""
+    figures = {}
+    for name in ("failures", "reset_unknowns"):
+        values = re.findall(rf"^{name} = (\d+)$", log, re.MULTILINE)
+        assert len(values) == 1, f"{name} printed {len(values)} times"
+        figures[name] = int(values[0])
+    return figures
+
+
+def run_bench(folder):
+    """Builds the bench as the Makefile does and runs it."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+    image = folder / "build" / "rtl" / "trim_ctrl_tb.vvp"
+    image.parent.mkdir(parents=True)
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES],
+                           cwd=folder, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+    return done.stdout
+
+
+def test_the_design_passes_the_logic_bench(tmp_path):
+    log = run_bench(patched_copy(tmp_path))
+    assert bench_figures(log) == {"failures": 0, "reset_unknowns": 0}
+
+
+@pytest.mark.parametrize("slip", SLIPS)
+def test_each_reset_slip_fails_on_the_short_pulses(tmp_path, slip):
+    log = run_bench(patched_copy(tmp_path, ROOT / "tests" / "cases" / f"{slip}.patch"))
+    assert bench_figures(log)["failures"] > 0
+
+    # the rest of the bench starts every trim with a reset over two clock
+    # edges, so only the short-pulse runs can catch these slips
+    failed = re.findall(r"^FAIL at .*$", log, re.MULTILINE)
+    assert failed and all("pulse" in line for line in failed), failed[:5]
+
+
+def test_the_planted_logic_fault_fails_make_logic(tmp_path):
+    folder = patched_copy(tmp_path, FAULT)
+    done = subprocess.run(["make", "-s", "logic"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+    assert bench_figures(done.stdout)["failures"] > 0
