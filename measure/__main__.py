@@ -152,8 +152,23 @@ def run_testmode(folder, vdd):
         raise MeasureError(str(error)) from None
 
 
+CURRENT_NETS = ("ia", "ib", "cs1", "cs2", "oa", "ob", "dump", "load")
+
+
+def currents(folder, vdd):
+    """Peak DC current of each drawn net in uA, over trim 0, 16, 31, weight +-31, 0 and +-300 mV, 0."""
+    rows = data.points(folder / "currents_points.txt", columns=3 + len(CURRENT_NETS))
+    found = sorted((trim, weight, volts) for trim, weight, volts, *_ in rows)
+    wanted = sorted((trim, weight, volts) for trim in (0, 16, 31) for weight in (31, 0, -31) for volts in (0.3, 0, -0.3))
+    if found != wanted:
+        raise MeasureError(f"currents needs the 27 points of trim 0, 16, 31, weight +-31, 0 and +-300, 0 mV, "
+                           f"each once; {len(rows)} given")
+    return {f"{net}_peak_ua": max(row[3 + index] for row in rows) for index, net in enumerate(CURRENT_NETS)}
+
+
 BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function, "trim": trim,
-           "testmode": testmode, "four_tap": four_tap.compression, "four_tap_trim": four_tap.trim}
+           "testmode": testmode, "four_tap": four_tap.compression, "four_tap_trim": four_tap.trim,
+           "currents": currents}
 # command benches, whose decks run before their figures are read
 RUNS = {"testmode": run_testmode}
 

@@ -341,3 +341,30 @@ def test_linearity_bench_fails_on_a_partial_or_foreign_sweep(tmp_path):
     for wrong in ([-0.3, 0.0, 0.3], inputs[:-1], inputs + [0.1], inputs[:30] + [0.005] + inputs[31:]):
         with pytest.raises(MeasureError, match="61 inputs"):
             benches.linearity(linearity_folder(tmp_path, wrong), 1.2)
+
+
+def currents_folder(folder, skip=None, peak=2.0):
+    rows = []
+    for trim in (0, 16, 31):
+        for weight in (31, 0, -31):
+            for volts in (0.3, 0, -0.3):
+                if (trim, weight, volts) == skip:
+                    continue
+                values = [1.0] * 8
+                if (trim, weight, volts) == (31, 31, -0.3):
+                    values[4] = peak
+                rows.append(f"point {trim} {weight} {volts} " + " ".join(f"{value:g}" for value in values))
+    (folder / "currents_points.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_currents_bench_keeps_each_net_peak(tmp_path):
+    from measure import __main__ as benches
+    results = benches.currents(currents_folder(tmp_path, peak=2363.0), 1.32)
+    assert results["oa_peak_ua"] == 2363.0 and results["ob_peak_ua"] == 1.0
+
+
+def test_currents_bench_fails_on_a_missing_point(tmp_path):
+    from measure import __main__ as benches
+    with pytest.raises(MeasureError, match="27 points"):
+        benches.currents(currents_folder(tmp_path, skip=(0, 0, 0.0)), 1.32)
