@@ -106,6 +106,17 @@ cycle later. If CLK stops, the trim never finishes and the weight stays at
 +31. Pulling RST_N low restarts the trim. TEST_EN does not stop a running
 trim.
 
+A low pulse of RST_N of at least 1 ns restarts the trim at any point of the
+sequence or after TRIM_DONE, whether or not it spans a rising edge of CLK,
+because every flip-flop of the trim logic is cleared by RST_N directly. The
+reset flip-flops (sg13g2_dfrbpq_1) need 0.17 ns low at RESET_B with a sharp
+edge and 0.70 ns at a 0.40 ns transition, the slowest estimated for the
+buffered RST_N net at the slow corner (min_pulse_width of RESET_B in the
+kit's standard-cell Liberty at 1.08 V and 125 C). The input path lengthens
+a low pulse by up to 0.06 ns (OpenSTA on a synthesised netlist), so 1 ns
+keeps a margin. The logic testbench restarts the trim with pulses of 1, 3
+and 8 ns that span no clock edge.
+
 3.3 Taps sharing a load
 -----------------------
 
@@ -254,3 +265,49 @@ array.
 .. image:: vi_pair_layout.png
 
 .. image:: weight_array_layout.png
+
+
+7. Current density of the drawn blocks
+======================================
+
+Extraction is capacitance only, so every strap and via array of the drawn
+blocks is sized by hand from its peak DC current at the kit's average DC
+limits (Metal1 1 mA per um of width, Metal2 to Metal5 2 mA/um, 0.4 mA per
+Via1 to Via4 cut). The peaks come from the currents bench at ff_hot, the
+corner of the highest current, over trim codes 0, 16 and 31, weights +31,
+0 and -31 and inputs of +300, 0 and -300 mV (`make bench BENCH=currents
+CORNER=ff_hot`). The table below gives every DC net of the three drawn
+blocks with its narrowest width or fewest cuts. Cut counts are read from
+the written GDS. Shares of a unit or a row assume equal units.
+
+=============  ==============================  ========  =====================  ============  =====
+Block          Net and element                 Peak, mA  Narrowest drawn        Density       Share
+=============  ==============================  ========  =====================  ============  =====
+ARRAY_ROWS
+vi_pair        SA, SB join, Metal4             2.13      1.5 um                 1.42 mA/um    71 %
+               SA, SB row tap, via3            1.16      5 cuts                 0.23 mA/cut   58 %
+               SA, SB strap by the join        0.77      0.6 um Metal3          1.29 mA/um    64 %
+               SA, SB strap                    0.39      0.4 um Metal3          0.97 mA/um    49 %
+               Unit drain, via1 and via2       0.19      1 cut                  0.19 mA/cut   48 %
+               Unit drain strip, Metal1        0.19      0.26 um                0.74 mA/um    74 %
+               CS1, CS2 tie, Metal5            1.20      0.9 um                 1.33 mA/um    67 %
+               CS1, CS2 tie, via4              1.20      6 cuts                 0.20 mA/cut   50 %
+               CS1, CS2 join, Metal4           0.75      1.0 um                 0.75 mA/um    38 %
+               CS1, CS2 join, via3 and via2    0.75      5 cuts                 0.15 mA/cut   38 %
+               CS1, CS2 strap, Metal2          0.54      0.55 um                0.98 mA/um    49 %
+               Unit source, via1               0.10      1 cut                  0.10 mA/cut   24 %
+               VCM, Metal3                     0.14      0.4 um                 0.35 mA/um    18 %
+               CSR, via2                       0.14      1 cut                  0.14 mA/cut   35 %
+               VDD to the switch copy, Metal2  0.14      0.3 um, 1 via1         0.47 mA/um    35 %
+sum_load       SUMP, SUMN leg and run, M2, M3  1.18      2.0 um                 0.59 mA/um    30 %
+               SUMP, SUMN corner, via2         1.18      16 cuts                0.074 mA/cut  18 %
+               SUMP, SUMN head, via1           1.18      14 cuts                0.084 mA/cut  21 %
+               SUMP, SUMN pin, Metal3          2.36      2.0 um, both ends      0.59 mA/um    30 %
+               VSS plate at the pin, Metal2    2.50      2.4 um, both sides     0.52 mA/um    26 %
+               VSS segment ends, via1          1.18      14 cuts                0.084 mA/cut  21 %
+=============  ==============================  ========  =====================  ============  =====
+
+The substrate-tie rings of all three blocks carry no DC current. The dump
+current of the array returns on its own VSSD bus, which gustapweight_core
+ties to VSS, and the summing load returns on the plate that holds its VSS
+pin.

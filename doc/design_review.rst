@@ -8,8 +8,9 @@ gustapweight design review
 The plan of the tap (blocks, ports and budgets) was reviewed before any
 design work against the specification and its locked rows. Ten faults were
 found, each with a failing case, and the plan was corrected. A second
-reading of the plan found five more cases, and a review of the first cut
-found thirteen more (section 4). This document keeps the tables with the
+reading of the plan found five more cases, a review of the first cut
+found thirteen more (section 4), and a review of the drawn core ten more
+(section 5). This document keeps the tables with the
 first-cut figure where one exists. Figures name the run that made
 them. "First-cut sign-off run" means the run of the sign-off configuration
 whose results are in the README, on schematics with estimated wire loads.
@@ -267,7 +268,8 @@ on the schematics with the summing load extracted.
      - serious
      - gustapweight brings out DEC and takes CMP_REQ_IN, ORed with the
        tap's CMP_REQ at the node.
-     - Four taps trimming in turn, not built yet (four_tap_runs).
+     - Four taps trimming in turn on one node, outside CI (README,
+       four_tap_trim).
    * - R21
      - Three gustapweight_tap cells on the ac bench would need four Icarus
        images in one ngspice process.
@@ -290,3 +292,105 @@ on the schematics with the summing load extracted.
        D between dummies, at about eight times the first cut's area.
      - Row load_match of the sum_load configuration, 0.25 % sigma over 40
        samples at tt; row weight_inl_mismatch.
+
+
+5. Findings of the review of the drawn core
+===========================================
+
+The design with its three drawn blocks was read against the kit's DC
+current limits and the extracted netlists, and its measurements, logic
+testbench and planted faults were read with short runs. The table below
+gives each finding, the fix in this version and what covers it. R28 and
+R29 concern the model and are open (the model records in the open items).
+Peak currents come from the currents bench at ff_hot, the corner of the
+highest current, and the density of every drawn net is in the datasheet
+(section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R24
+     - The array's SA, SB, OA and OB spines were 0.2 um of Metal4 for a
+       whole side's current, up to 2.36 mA (11.8 mA/um against 2), and
+       the row taps were single via2 and via3 cuts.
+     - serious
+     - Spines of up to 1.7 um, narrowing with the current they carry,
+       output spines on Metal4 and source spines on Metal5, row straps
+       tapered from their spine end, and via arrays of 2 to 6 cuts. Every
+       size has its current beside it in the script.
+     - Datasheet current table (at most 70 % of a limit); drc and lvs of
+       weight_array; row bandwidth.
+   * - R25
+     - Every V-I join was a single cut, and CS1 and CS2 were pinned at one
+       of their two joins, so the active pair's 2.26 mA crossed one cut
+       of 0.4 mA.
+     - serious
+     - Source joins of 1 um Metal4 with 5-cut arrays, the two joins of a
+       net tied on Metal5 with the pin at the centre, SA and SB joins of
+       1.5 um.
+     - Datasheet current table (at most 74 %); drc and lvs of vi_pair.
+   * - R26
+     - The dump current, up to 2.5 mA, left the array through single cuts
+       and ran round the substrate-tie ring to the one VSS pin.
+     - moderate
+     - A metal-only VSSD bus of 1.8 um Metal5 with its own pin, tied to
+       VSS in gustapweight_core. The ring carries no current.
+     - Datasheet current table; lvs of weight_array (12 ports).
+   * - R27
+     - SUMP's strap ran round SUMN's, 0.56 ohm more on the SUMP side, an
+       offset that the capacitance-only extraction cannot see.
+     - moderate
+     - Each segment has its own strap of equal squares and cuts, 0.875 ohm
+       a side from the drawn shapes (notes, entry 37); the VSS pin sits on
+       the plate that collects the segment ends.
+     - Drawn shapes; row weight_inl_mismatch.
+   * - R28
+     - The model's poles came from single-ended probes, and its bandwidth
+       was 23 % above the ac bench.
+     - moderate
+     - Open: differential probes and the input pole belong to the model's
+       next revision.
+     - Open item model_records.
+   * - R29
+     - model_nl_match cannot see the model's unit-weight tables.
+     - serious
+     - Open, as R28.
+     - Open item model_records.
+   * - R30
+     - Three slips of the reset style in trim_ctrl passed the logic bench,
+       because every reset in it spanned two clock edges.
+     - moderate
+     - The bench restarts the trim with RST_N pulses of 1, 3 and 8 ns that
+       span no clock edge, after every edge of the sequence and after
+       TRIM_DONE, each followed by the full per-edge check. Each slip is a
+       test patch that must fail the bench (665, 665 and 823 failures).
+     - Row logic_bench; unit tests of the trim logic.
+   * - R31
+     - The INL accepted a sweep of odd codes alone, the end-point
+       nonlinearity any three points, and the INL test of both orders put
+       the larger error last each time.
+     - moderate
+     - The INL fails unless every code from -31 to +31 was measured, the
+       linearity unless all 61 inputs were, and the worst-keeping figures
+       are tested with the larger error first in one case.
+     - Unit tests of the measurements.
+   * - R32
+     - The three analog planted faults were all edits of layout scripts.
+     - moderate
+     - A circuit fault in the sign switch schematic (MS1 typed 24 um in
+       place of 240 um), caught by full_scale. The fault that must move a
+       figure of the model is open.
+     - [[fault]] entries; open item model_fault.
+   * - R33
+     - The extraction draws the kit's per-instance length error per
+       finger, where the schematic draws it per unit.
+     - minor
+     - pair_match and array_inl run once on the schematic device list
+       (notes, entries 39 and 40).
+     - Notes.

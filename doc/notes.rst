@@ -585,3 +585,58 @@ device list, where the kit draws its length error once per two-finger unit
 and not once per finger, the row gives 0.589 % (default seed) and 0.565 %
 (seed 2), against 0.591 % and 0.504 % on the extracted pair (signoff sim
 of vi_pair with and without --schematic).
+
+40. Weighting array spines and the dump return
+==============================================
+
+The array's SA, SB, OA and OB spines were 0.2 um of Metal4 for a whole
+side's current, and each dump strap left through one via2 and one via1
+onto the substrate-tie ring, which carried the whole dump current to the
+one VSS pin. The peak is 2.36 mA a side, not the 2.25 mA measured first at
+trim code 16, because the trim codes 0 and 31 put the trim DAC's whole
+current on one side (currents bench at ff_hot). Fix: spines and straps
+sized from that peak, and a metal-only VSSD bus with its own pin. The first
+redraw put 1.8 um spines 0.4 um apart and Metal4 source straps over every
+cell, which raised SA to 37 fF and OA to 28 fF, 4.3 fF of it between the
+SA and OA spines, so the spines were spaced apart, the source strap runs
+only over the half row that needs it, and only the spine ends of the
+straps are wide. Via stacks that reached toward the centre shorted SA and
+SB to VSSD (lvs), and in rows 3 and 4 one stack landed on the spare cell
+and was dropped without an error, which left 0.38 mA on a 0.22 um Metal2
+strap. A count of the cuts in the GDS showed it (14 stacks of 16). The
+array alone took the bandwidth at ss_hot from 2.647 to 2.578 GHz, and the
+core with all three redrawn blocks gave 2.555 GHz (ac bench at ss_hot).
+On the schematic device list array_inl gives a sigma of 0.058 LSB and a
+worst of 0.433 LSB, against 0.066 and 0.4285 on the extracted array
+(unit_weights, 40 samples at tt, with and without --schematic).
+
+41. Reset slips that the logic bench passed
+===========================================
+
+Three slips of the reset style in the trim controller passed the logic
+bench: a release synchroniser of two plain flops, a synchroniser reset on
+the clock, and a settle count reset on the clock. Every reset in the bench
+was held low over two rising clock edges, so a clock-sampled reset always
+acted. With an RST_N pulse that spans no rising edge the slips keep a
+released synchroniser or a finished settle count, and the new trim ends on
+edge 8 or 5 in place of 10, deciding on an unsettled core. The design was
+correct, because every flop is cleared by RST_N directly. Fix: the bench
+restarts the trim with 1, 3 and 8 ns pulses that span no edge, after every
+edge of the sequence and after TRIM_DONE, and checks the outputs during
+and right after each pulse and every edge of the new trim. The slips are
+kept as test patches that must fail the bench (665, 665 and 823 failures).
+
+42. Trim DAC bench slower on the redrawn V-I pair
+=================================================
+
+With the redrawn V-I pair the trimdac transient took about 6000 Newton
+iterations against 3800 on the same time points (25.4 s against 18 s at
+tt, sample 1), while trim and inl kept their times. Swapping the old pair's
+extracted netlist back in restored 3800 in three samples at tt and
+ss_cold, and neither the pair's old capacitances nor the removal of its
+new dummies did. Both layouts hold the same devices, and the extraction
+orders them differently, so each device takes another draw of the fixed
+seed. A node held only by leakage, such as the idle pair's source (CS2 at
+code +31), is one place where a draw could slow Newton, but that was not
+checked, so the cause is not found and no fix is made. (Runs of the trimdac deck by hand with
+rusage.)
