@@ -222,22 +222,22 @@ for {set j 0} {$j <= 7} {incr j} {
 # Peak DC current at ff_hot and +-300 mV: a side carries up to 2.36 mA
 # (2.12 mA from its V-I device and the whole 0.24 mA of the trim DAC at trim
 # code 0 or 31), which is 76 uA a unit and 0.61 mA a row of eight. Straps
-# are sized for 1.4 mA/um, 70 % of the kit's 2 mA/um.
+# are sized for 1.5 mA/um, 75 % of the kit's 2 mA/um, on a 0.01 um grid.
 set unit_peak    0.076
-set density      1.4
+set density      1.5
 
 # output spine on Metal4 beside the array, source spine on Metal5 beyond it
 set spine_x      [dict create SA -15.0 OA -11.4 OB 11.4 SB 15.0]
 set spine_layer  [dict create SA metal5 OA metal4 OB metal4 SB metal5]
-set spine_least  0.45
+set spine_least  0.2
 set strap_rise   0.70
 set stack_ranks  {1 3}
-set dump_width   0.8
+set dump_width   0.41
 
-# Width for a peak current in mA, on a 0.05 um grid
+# Width for a peak current in mA, rounded up to 0.01 um
 proc sized {current least} {
     global density
-    return [expr {max($least, ceil($current / $density / 0.05) * 0.05)}]
+    return [expr {max($least, ceil($current / $density / 0.01 - 1e-9) * 0.01)}]
 }
 
 # Via1 on the stripe at its band, a Metal2 riser to via2 at the row's edge,
@@ -358,17 +358,19 @@ for {set r 0} {$r <= 7} {incr r} {
         [expr {[column_x 7] + 2 * $finger_pitch + 0.15}] [expr {$y + 0.11}]
 
     # Metal5 source strap, its OA-side edge kept at the source strap's edge:
-    # 0.61 mA on 0.45 um to the first stack (1.35 mA/um), then 0.30 mA on 0.3 um
+    # 0.61 mA on 0.41 um to the first stack (1.48 mA/um), then 0.30 mA on
+    # 0.3 um, which the Via4 cuts of the far stack need for their enclosure
     set spine [dict get $spine_x $source]
-    tapered metal5 $spine $stacks $row_peak 0.3 $y [expr {$f * 0.15}] [expr {-$f}]
-    dict lappend spine_taps $source [list $y $row_peak]
+    set width [tapered metal5 $spine $stacks $row_peak 0.3 $y [expr {$f * 0.15}] [expr {-$f}]]
+    dict lappend spine_taps $source [list $row_peak [expr {$y + $f * 0.15}] \
+        [expr {$y + $f * (0.15 - $width)}] ""]
 
-    # Metal3 output strap, one unit less a cell: 0.61 mA on 0.45 um at the
-    # spine, down to 0.25 um (1.35 mA/um at most)
+    # Metal3 output strap, one unit less a cell: 0.61 mA on 0.41 um at the
+    # spine, down to 0.25 um (1.48 mA/um at most)
     set spine [dict get $spine_x $output]
-    set width [tapered metal3 $spine $output_vias $row_peak 0.25 $y [expr {$f * 0.55}] $f]
-    dict lappend spine_taps $output [list $y $row_peak [expr {$y + $f * 0.55}] \
-        [expr {$y + $f * (0.55 + $width)}]]
+    tapered metal3 $spine $output_vias $row_peak 0.25 $y [expr {$f * 0.55}] $f
+    dict lappend spine_taps $output [list $row_peak [expr {$y + $f * 0.55}] \
+        [expr {$y + $f * 1.25}] via3]
 }
 
 # ------------------------------------------------------------------------------
@@ -376,36 +378,38 @@ for {set r 0} {$r <= 7} {incr r} {
 # ------------------------------------------------------------------------------
 # Side A's pins are at the top and side B's at the bottom, so the point
 # reflection maps every source and output path of side A, pins included, onto
-# its side B twin. Each segment of a spine is sized for the rows it carries:
-# 0.61, 1.22, 1.75 and 2.36 mA on 0.45, 0.9, 1.25 and 1.7 um (1.40 mA/um at
-# most). An output strap lands on its spine through four via3 cuts, 0.15 mA
-# a cut, and a source strap joins its spine on Metal5.
+# its side B twin. A spine widens at the near edge of each strap's landing, so
+# every segment is sized for the rows it carries: 0.61, 1.22, 1.75 and
+# 2.36 mA on 0.41, 0.82, 1.17 and 1.58 um (1.49 mA/um at most). An output
+# strap lands on its spine through four via3 cuts, 0.15 mA a cut, and a source
+# strap joins its spine on Metal5.
 
 set pin_top    [expr {$array_top + 0.2}]
 set pin_bottom [expr {-$pin_top}]
 dict for {net x} $spine_x {
-    set layer [dict get $spine_layer $net]
+    set layer  [dict get $spine_layer $net]
     set upward [expr {[string index $net 1] eq "A"}]
-    set taps [lsort -real -index 0 [expr {$upward ? "-increasing" : "-decreasing"}] \
-        [dict get $spine_taps $net]]
+    set end    [expr {$upward ? $pin_top : $pin_bottom}]
+
+    set landings {}
+    foreach tap [dict get $spine_taps $net] {
+        lassign $tap peak edge far pad
+        lappend landings [list [expr {$upward ? min($edge, $far) : max($edge, $far)}] $peak]
+        if {$pad ne ""} {
+            rect $pad [expr {$x - 0.35}] $edge [expr {$x + 0.35}] $far
+        }
+    }
+    set landings [lsort -real -index 0 [expr {$upward ? "-increasing" : "-decreasing"}] $landings]
+
     set carried 0.0
-    set from [expr {[lindex $taps 0 0] - ($upward ? 1 : -1) * 1.1}]
-    for {set k 0} {$k < [llength $taps]} {incr k} {
-        lassign [lindex $taps $k] tap_y peak low high
+    for {set k 0} {$k < [llength $landings]} {incr k} {
+        lassign [lindex $landings $k] from peak
         set carried [expr {$carried + $peak}]
-        set to [expr {$k + 1 < [llength $taps] ? [lindex $taps [expr {$k + 1}] 0] \
-                                              : ($upward ? $pin_top : $pin_bottom)}]
+        set to [expr {$k + 1 < [llength $landings] ? [lindex $landings [expr {$k + 1}] 0] : $end}]
         set half [expr {[sized $carried $spine_least] / 2.0}]
         rect $layer [expr {$x - $half}] $from [expr {$x + $half}] $to
-        if {$low ne ""} {
-            set pad_end [expr {$low + ($high - $low) / abs($high - $low) * 0.7}]
-            rect via3 [expr {$x - 0.35}] $low [expr {$x + 0.35}] $pad_end
-        }
-        set from $tap_y
     }
-    set half [expr {[sized $carried $spine_least] / 2.0}]
-    set edge [expr {$upward ? $pin_top - 0.4 : $pin_bottom + 0.4}]
-    pin $net $layer [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$upward ? $pin_top : $pin_bottom}]
+    pin $net $layer [expr {$x - $half}] [expr {$end - ($upward ? 0.4 : -0.4)}] [expr {$x + $half}] $end
 }
 
 # ------------------------------------------------------------------------------
@@ -418,20 +422,22 @@ dict for {net x} $spine_x {
 # array, which stays two layers above the output straps it crosses.
 
 set stack_half     0.65
-set dump_bus_half  0.9
+set dump_bus_half  0.84
 dict for {vss_y xs} $dump_span {
-    # two rows' dump, 1.22 mA at code 0, splits to both halves: 0.61 mA, 0.8 um
+    # two rows' dump, 1.22 mA at code 0, splits to both halves: 0.61 mA on
+    # 0.41 um (1.48 mA/um)
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$vss_y - $dump_width / 2.0}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$vss_y + $dump_width / 2.0}]
 
-    # 1.22 mA through a via3 and a via4 array side by side
+    # 1.22 mA through a via3 and a via4 array side by side, six cuts each
+    # (0.20 mA a cut)
     rect metal3 -$dump_bus_half [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
     rect metal4 -$dump_bus_half [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
     rect via3 -$dump_bus_half [expr {$vss_y - $stack_half}] -0.05 [expr {$vss_y + $stack_half}]
     rect via4 0.05 [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
 }
 
-# whole dump, 2.50 mA at code 0, on 1.8 um of Metal5 (1.39 mA/um)
+# whole dump, 2.505 mA at code 0, on 1.68 um of Metal5 (1.49 mA/um)
 set dump_low [expr {[tcl::mathfunc::min {*}[dict keys $dump_span]] - $stack_half}]
 rect metal5 -$dump_bus_half $dump_low $dump_bus_half $pin_top
 pin VSSD metal5 -$dump_bus_half [expr {$pin_top - 0.4}] $dump_bus_half $pin_top
