@@ -283,7 +283,19 @@ the written GDS. Shares of a unit or a row assume equal units.
 =============  ==============================  ========  =====================  ============  =====
 Block          Net and element                 Peak, mA  Narrowest drawn        Density       Share
 =============  ==============================  ========  =====================  ============  =====
-ARRAY_ROWS
+weight_array   SA, SB spine, Metal5            2.36      1.58 um                1.49 mA/um    75 %
+               OA, OB spine, Metal4            2.36      1.58 um                1.49 mA/um    75 %
+               OA, OB row strap, Metal3        0.61      0.41 um                1.48 mA/um    74 %
+               OA, OB landing, via3            0.61      4 cuts                 0.15 mA/cut   38 %
+               SA, SB row strap, Metal5        0.61      0.41 um                1.48 mA/um    74 %
+               SA, SB stack, via2 to via4      0.30      2 cuts a level         0.15 mA/cut   38 %
+               SA, SB row strap, Metal2        0.31      0.22 um                1.39 mA/um    70 %
+               Unit source, via1               0.076     1 cut                  0.076 mA/cut  19 %
+               Unit stripe, Metal1             0.076     0.26 um                0.29 mA/um    29 %
+               Unit risers, via1 and via2      0.076     1 cut                  0.076 mA/cut  19 %
+               VSSD channel strap, Metal3      0.61      0.41 um                1.48 mA/um    74 %
+               VSSD to the bus, via3 and via4  1.22      6 cuts                 0.20 mA/cut   51 %
+               VSSD bus, Metal5                2.51      1.68 um                1.49 mA/um    75 %
 vi_pair        SA, SB join, Metal4             2.13      1.5 um                 1.42 mA/um    71 %
                SA, SB row tap, via3            1.16      5 cuts                 0.23 mA/cut   58 %
                SA, SB strap by the join        0.77      0.6 um Metal3          1.29 mA/um    64 %

@@ -606,6 +606,17 @@ and was dropped without an error, which left 0.38 mA on a 0.22 um Metal2
 strap. A count of the cuts in the GDS showed it (14 stacks of 16). The
 array alone took the bandwidth at ss_hot from 2.647 to 2.578 GHz, and the
 core with all three redrawn blocks gave 2.555 GHz (ac bench at ss_hot).
+Each spine segment had been drawn from the landing before it to the one
+after it, one current step wider than needed below every landing. Segments
+that start at the near edge of their landing, straps, spines and the VSSD
+bus sized at 1.5 mA/um (75 % of the limit) on a 0.01 um grid, and VSSD
+channel straps of 0.41 um for their 0.61 mA took OA from 21.6 to 20.6 fF
+and SA from 27.7 to 27.0 fF, and the core's bandwidth at ss_hot to 2.569
+GHz. With a 0.21 um tail on the Metal5 source strap the far stack's Via4
+cuts failed the Metal5 end enclosure (M5.c1), so that tail stays 0.3 um.
+Other layers or positions for the spines did not lower OA, and with every
+strap at its minimum width OA would still be 19.3 fF, so a further saving
+needs another arrangement of the VSSD bus and the source straps.
 On the schematic device list array_inl gives a sigma of 0.058 LSB and a
 worst of 0.433 LSB, against 0.066 and 0.4285 on the extracted array
 (unit_weights, 40 samples at tt, with and without --schematic).
