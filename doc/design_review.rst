@@ -320,11 +320,11 @@ highest current, and the density of every drawn net is in the datasheet
        whole side's current, up to 2.36 mA (11.8 mA/um against 2), and
        the row taps were single via2 and via3 cuts.
      - serious
-     - Spines of up to 1.7 um, narrowing with the current they carry,
+     - Spines of up to 1.58 um, narrowing with the current they carry,
        output spines on Metal4 and source spines on Metal5, row straps
        tapered from their spine end, and via arrays of 2 to 6 cuts. Every
        size has its current beside it in the script.
-     - Datasheet current table (at most 70 % of a limit); drc and lvs of
+     - Datasheet current table (at most 75 % of a limit); drc and lvs of
        weight_array; row bandwidth.
    * - R25
      - Every V-I join was a single cut, and CS1 and CS2 were pinned at one
