@@ -183,24 +183,26 @@ Characteristic                              Limit       Worst       Where       
 ==========================================  ==========  ==========  ================  =====================
 Full scale, +300 mV at code +31             >= 180 mV   201.8 mV    ss_hot            extracted core
 Weight INL at +150 mV                       <= 0.5 LSB  0.17 LSB    ss_cold           extracted core
-Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.37 LSB    ff_hot sample 11  extracted core
+Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.34 LSB    ff_hot sample 2   extracted core
 End-point nonlinearity, +-300 mV            <= 6 %      2.16 %      ss_cold           extracted core
--3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.65 GHz    ss_hot            extracted cores
+-3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.57 GHz    ss_hot            extracted cores
 Product error after trim, whole IP          <= 2 LSB    0.41 LSB    ff_hot            extracted core, RTL
-Residual offset after trim, mismatch        <= 1.5 LSB  0.33 LSB    ff_hot sample 15  extracted core, RTL
-Offset before trim, mismatch (printed)      --          0.16 LSB    ss_hot sample 17  extracted core, RTL
-Offset at code -31 after trim (printed)     --          0.28 LSB    tt sample 16      extracted core, RTL
-Trim step, mismatch                         <= 0.4 LSB  0.28 LSB    ss_hot sample 19  extracted core
-Test-mode gain match (ratio to its bound)   <= 1        0.12        ss_hot            extracted core, RTL
+Residual offset after trim, mismatch        <= 1.5 LSB  0.40 LSB    ff_hot sample 1   extracted core, RTL
+Offset before trim, mismatch (printed)      --          0.13 LSB    tt sample 3       extracted core, RTL
+Offset at code -31 after trim (printed)     --          0.45 LSB    ff_hot sample 2   extracted core, RTL
+Trim step, mismatch                         <= 0.4 LSB  0.28 LSB    ss_hot sample 4   extracted core
+Test-mode gain match (ratio to its bound)   <= 1        0.022       ss_cold           extracted core, RTL
 Power at 1.2 V                              <= 5 mW     2.38 mW     tt                extracted core, RTL
-Output noise, 1 MHz to 10 GHz (estimate)    --          313 uV rms  ss_hot            extracted core
+Output noise, 1 MHz to 10 GHz (estimate)    --          310 uV rms  ss_hot            extracted core
 Model against transistors, end-point NL     <= 1 pp     0.032 pp    tt                model, extracted core
 Trim logic, routed violations               0           0           --                OpenROAD flow
 Trim logic, worst slack, 5 % derate         >= 0 ns     0.087 ns    fast Liberty      OpenROAD flow
 ==========================================  ==========  ==========  ================  =====================
 
-The noise figure is an estimate from .noise of the core at code +31 and
-zero input. ngspice has no periodic noise analysis, so the noise of the
+The test-mode gain match is read as operating points of the core and its
+node at the trim code that a whole-IP transient, with the trim logic
+acting, ended on, with the test pins at 1 Mohm. The noise figure is an
+estimate from .noise of the core at code +31 and zero input. ngspice has no periodic noise analysis, so the noise of the
 clocked comparator and logic is not included. The full scale and LSB at
 each corner are listed below.
 
@@ -209,7 +211,7 @@ Quantity         tt     ss_cold  ss_hot  ff_hot
 ===============  =====  =======  ======  ======
 Full scale, mV   221.9  227.3    201.8   203.0
 LSB, mV          7.16   7.33     6.51    6.55
-Bandwidth, GHz   2.92   2.83     2.65    3.03
+Bandwidth, GHz   2.84   2.74     2.57    2.94
 ===============  =====  =======  ======  ======
 
 

@@ -17,7 +17,7 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Share the axis labelling of the datasheet curves" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Review table figures of the array as drawn" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
@@ -25,48 +25,47 @@ The table below holds every row of the specification with the worst figure over 
 | function, product error after trim | at most 2 LSB | 0.41 LSB | ff_hot | 1.59 LSB | extracted core | met |
 | full_scale | at least 180 mV | 201.8 mV | ss_hot | 21.8 mV | extracted core | met |
 | weight_inl | at most 0.5 LSB | 0.17 LSB | ss_cold | 0.33 LSB | extracted core | met |
-| weight_inl_mismatch | at most 0.5 LSB | 0.37 LSB | ff_hot sample 11 | 0.13 LSB | extracted core | met |
+| weight_inl_mismatch | at most 0.5 LSB | 0.34 LSB | ff_hot sample 2 | 0.16 LSB | extracted core | met |
 | endpoint_nl | at most 6 % | 2.16 % | ss_cold | 3.84 pp | extracted core | met |
-| bandwidth | at least 2.5 GHz | 2.65 GHz | ss_hot | 0.15 GHz | extracted core, three further extracted tap cores | met |
-| trim_residual | at most 1.5 LSB | 0.33 LSB | ff_hot sample 15 | 1.17 LSB | extracted core | met |
-| trim_step | at most 0.4 LSB | 0.28 LSB | ss_hot sample 19 | 0.12 LSB | extracted core | met |
-| offset_before_trim (printed) | 6 LSB | 0.16 LSB | ss_hot sample 17 | | extracted core | printed |
-| offset_code_m31 (printed) | 1.5 LSB | 0.28 LSB | tt sample 16 | | extracted core | printed |
-| test_gain | at most 1 | 0.12 | ss_hot | 0.88 | extracted core | met |
+| bandwidth | at least 2.5 GHz | 2.57 GHz | ss_hot | 0.07 GHz | extracted core, three further extracted tap cores | met |
+| trim_residual | at most 1.5 LSB | 0.40 LSB | ff_hot sample 1 | 1.10 LSB | extracted core | met |
+| trim_step | at most 0.4 LSB | 0.28 LSB | ss_hot sample 4 | 0.12 LSB | extracted core | met |
+| offset_before_trim (printed) | 6 LSB | 0.13 LSB | tt sample 3 | | extracted core | printed |
+| offset_code_m31 (printed) | 1.5 LSB | 0.45 LSB | ff_hot sample 2 | | extracted core | printed |
+| test_gain | at most 1 | 0.022 | ss_cold | 0.98 | extracted core | met |
 | power | at most 5 mW | 2.38 mW | tt | 2.62 mW | extracted core | met |
-| output_noise (printed, estimate from .noise) | 850 uV | 313 uV | ss_hot | | extracted core | printed |
+| output_noise (printed, estimate from .noise) | 850 uV | 310 uV | ss_hot | | extracted core | printed |
 | model_nl_match | at most 1 pp | 0.032 pp (model 0.828 %, transistors 0.796 %) | tt | 0.97 pp | model against extracted core | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | | RTL | met |
 | flow_violations | 0 | 0 | | | stock OpenROAD flow | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.345 ns and 0.087 ns (hold) | slow and fast Liberty, 5 % derate | 0.345 ns and 0.087 ns | routed trim logic | met |
 | ffe_eye (printed) | 50 % | none | | | | not built yet |
 
-The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match within 0.75 % over 40 samples), weight_array (array_inl within 0.5 block LSB over 40 samples) and sum_load. The stretch row ffe_eye is printed as not measured, because the eye bench is not built (open item eye_bench). Three planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.91 to 0.96 LSB at every corner), the load segments drawn 3.9 um long in place of 4.9 um by full_scale (162.8 mV at ss_hot, and the model's load falls from 111.8 to 90.2 ohm at tt), and an inverted decision sense in the trim logic by logic_bench (2572 failed checks). A fourth, a SUMP segment of the load drawn on SUMN, is caught by the load's lvs.
+The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The stretch row ffe_eye is printed as not measured, because the eye bench is not built (open item eye_bench). The mismatch figures of the drawn blocks moved because the redrawn layouts order their extracted devices differently, so each device takes another draw of the fixed seed (design note 39). The bandwidth margin fell from 0.15 to 0.07 GHz when the three blocks were redrawn for the kit's current-density limits (design notes 37, 38 and 40). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
+
+Four planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.91 to 0.96 LSB at every corner), the load segments drawn 3.9 um long in place of 4.9 um by full_scale (162.8 mV at ss_hot), the straight pair's source switch typed 24 um wide in place of 240 um in its schematic by full_scale (108.5 to 127.2 mV at every corner), and an inverted decision sense in the trim logic by logic_bench (3028 failed checks). A fifth, a SUMP segment of the load drawn on SUMN, is caught by the load's lvs. The circuit fault that must also move a figure of the model is not planted yet (open item model_fault). The logic testbench also fails each of three reset slips kept as test patches in `tests/cases/` (665, 665 and 823 failed checks), which its unit tests apply to a copy.
 
 ### CI time
 
-The clean-clone run took 1974 s of wall time on 8 cores and 197.7 CPU minutes (11789 s user and 74 s system) against the budget of 200. A second clean-clone run, of commit "Share the per-code end-point INL between the figure, the model record and the curves; find the model's poles once per bandwidth sweep", gave every figure of the first to the last digit but took 2011 s and 202.7 CPU minutes (12087 s user and 74 s system), the 80 trim runs alone 71.9 minutes against 63.5. The cost therefore sits on the budget, and which side of it a run lands on depends on how the eight parallel runs share the machine, so the budget is not met with any margin (open item ci_time). The table below gives the minutes of each bench in that run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads and its span is 1.4 minutes. Eight runs shared the eight cores, and a trim run took about 48 s there against 29 s on an idle machine. drc, lvs and extraction of the three drawn blocks took under a minute of wall time in all (signoff's report).
+The clean-clone run took 994 s of wall time on 8 cores and 117.6 CPU minutes (6984 s user and 69 s system) against the budget of 150, on this machine with nothing else running. The table below gives the minutes of each bench in that run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads. drc, lvs and extraction of the three drawn blocks and their block rows took 2 minutes in all.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 80 | 63.5 |
-| trimdac | 80 | 47.2 |
-| testmode | 4 | 43.8 |
-| inl | 84 | 23.6 |
-| function | 4 | 6.2 |
-| power | 1 | 2.5 |
-| weight_array, unit_weights | 40 | 2.2 |
-| flow | 1 | 1.4 |
-| model | 1 | 1.2 |
-| ac | 4 | 0.9 |
-| vi_pair | 40 | 0.6 |
-| linearity | 4 | 0.5 |
-| noise | 4 | 0.4 |
-| fullscale, load, logic | 4, 40, 1 | 0.4 |
-| planted faults (their builds and inl, fullscale and logic runs) | 13 | 2.4 |
-| all ngspice and command runs | 405 | 196.9 |
+| trim | 80 | 42.7 |
+| trimdac | 80 | 36.3 |
+| inl | 84 | 15.5 |
+| testmode | 4 | 9.4 |
+| function | 4 | 4.3 |
+| power | 1 | 1.7 |
+| flow | 1 | 0.9 |
+| model | 1 | 0.8 |
+| ac | 4 | 0.7 |
+| linearity, noise, fullscale, logic | 4, 4, 4, 1 | 0.8 |
+| planted faults (their inl, fullscale and logic runs) | 13 | 1.1 |
+| weight_array, vi_pair and sum_load block rows | 120 | 2.0 |
+| all ngspice and command runs | 406 | 116.1 |
 
-The cost came down from 304 CPU minutes in the previous clean-clone run by a 1 Tohm shunt on every node, which stopped KLU from seeing the PSP devices' internal noise nodes as singular and halved the Newton iterations, by the inl sweep in Gray order, and by reltol 1e-3 for the function bench (design note 25). No row, sample or corner was dropped.
+The cost came down from about 200 CPU minutes in the two previous clean-clone runs mostly in the testmode bench, which now runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points of the core and node at the trim code that the transient ended on (43.8 to 9.4 minutes). The trimdac staircase has breakpoints at every code, and the trim bench holds its states after the trim for 6 ns (design note 36). No row, sample or corner was dropped.
 
 ## Layout
 
@@ -74,9 +73,11 @@ Three blocks are drawn in Magic, each by one short script in `layout/` (`make la
 
 | Block | Script | Drawing | Row on the block alone |
 |---|---|---|---|
-| summing load | `layout/sum_load.tcl` | two 6 um by 4.9 um rppd segments a side, interleaved D P N N P D between dummies | load_match, resistance mismatch sigma at 0.7 mA, 40 samples at tt, at most 0.35 % |
-| V-I pair | `layout/vi_pair.tcl` | two rows of 24 slots, MA and MB units alternating about the centre, the replica units and dummies at the row ends, SA and SB on Metal3 | pair_match, MA1 against MB1 current mismatch sigma, 40 samples at tt, at most 0.75 % |
-| weighting array | `layout/weight_array.tcl` | an 8 by 8 grid of output-and-dump pair cells, both sides about one centre by point reflection, inside a ring of 36 dummy cells, the ten gate drivers beside it | array_inl, unit-weight INL with ideal source currents, 40 samples at tt, at most 0.5 LSB |
+| summing load | `layout/sum_load.tcl` | two 6 um by 4.9 um rppd segments a side, interleaved D P N N P D between dummies, each segment on its own strap of equal squares and cuts to its pin, the segment ends on a Metal2 plate that holds the VSS pin | load_match, resistance mismatch sigma at 0.7 mA, 40 samples at tt, at most 0.35 % |
+| V-I pair | `layout/vi_pair.tcl` | two rows of 24 slots, MA and MB units alternating about the centre, the replica units and dummies at the row ends with a dummy beyond the replica too, SA and SB on Metal3, the two joins of CS1 and of CS2 tied on Metal5 | pair_match, MA1 against MB1 current mismatch sigma, 40 samples at tt, at most 0.75 % |
+| weighting array | `layout/weight_array.tcl` | an 8 by 8 grid of output-and-dump pair cells, both sides about one centre by point reflection, inside a ring of 36 dummy cells, the ten gate drivers beside it, output spines on Metal4 and source spines on Metal5, and the dump current on its own Metal5 bus and pin (VSSD) | array_inl, unit-weight INL with ideal source currents, 40 samples at tt, at most 0.5 LSB |
+
+Extraction is capacitance only, so every strap and via array is sized in its script from its peak DC current at ff_hot (currents bench, `make bench BENCH=currents CORNER=ff_hot`), at most 75 % of the kit's average DC limits, and every path that must match is drawn equal by construction. The datasheet (current density of the drawn blocks) lists every DC net with its density.
 
 ## Model
 
@@ -143,7 +144,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | `make model_inl` | the weight INL from the model at every input level and both signs, at each corner |
 | `make test` | builds everything, runs the unit tests and the trim-logic testbench, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make bench BENCH=inl CORNER=ss_hot` runs one bench at one corner while designing.
+`make bench BENCH=inl CORNER=ss_hot` runs one bench at one corner while designing, and `make bench BENCH=currents CORNER=ff_hot` prints the peak DC current of every drawn net.
 
 ## Contents
 
