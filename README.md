@@ -91,7 +91,7 @@ The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` 
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the ranges, with the three drawn blocks extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all four (run of this version, 2814 CPU seconds). The V-I device at the peak current is 35 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.12 %) absorbs, and the full scale there is the lowest of all runs (188.5 mV against the limit of 180).
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, with the three drawn blocks extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all four (run of this version after the clean-clone run, 17.9 CPU minutes of ngspice runs). The test-mode gain match is now read as operating points at the trim code (design note 36), and the bandwidth carries the current-density redraw of the three drawn blocks. The V-I device at the peak current is 35 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.12 %) absorbs, and the full scale there is the lowest of all runs (188.5 mV against the limit of 180).
 
 | Figure | ff 1.08 V 85 C bcs | ff 1.32 V -20 C bcs | ss 1.08 V -20 C bcs | ff 1.32 V 85 C wcs |
 |---|---|---|---|---|
@@ -99,15 +99,15 @@ The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` 
 | weight INL, LSB | 0.16 | 0.18 | 0.14 | 0.21 |
 | end-point nonlinearity, % | 0.72 | 0.47 | 2.12 | 0.32 |
 | Vsd - Vdsat of the V-I device at the peak, mV | 55 | 256 | -35 | 255 |
-| bandwidth with three further taps, GHz | 2.93 | 3.21 | 3.04 | 2.81 |
+| bandwidth with three further taps, GHz | 2.85 | 3.12 | 2.96 | 2.72 |
 | largest trim step, LSB | 0.25 | 0.19 | 0.20 | 0.24 |
 | residual after trim at +31 / -31, LSB | 0.12 / 0.12 | 0.10 / 0.10 | 0.10 / 0.10 | 0.12 / 0.12 |
-| test-mode gain match | 0.071 | 0.038 | 0.078 | 0.064 |
+| test-mode gain match | 0.016 | 0.011 | 0.018 | 0.014 |
 | comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.66 | 1.33 |
 
 ### Four taps on one node
 
-`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
+`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench, rerun on this version with every figure below unchanged at the printed digits). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
 
 | Codes | Sum abs(w) | Compression tt / ss_cold / ff_hot, % | Unit margin tt / ss_cold / ff_hot, mV |
 |---|---|---|---|
