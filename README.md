@@ -120,7 +120,7 @@ The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` 
 | 31 31 31 0 | 93 | 3.94 / 7.63 / 2.10 | -191 / -113 / -230 |
 | 31 31 31 31 | 124 | 13.05 / 19.91 / 6.53 | -328 / -223 / -390 |
 
-`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, 763 s on one core), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap.
+`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, about 13 minutes on one core, rerun on this version with the figures below unchanged), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap.
 
 | Tap | Input offset, LSB | Trim code | Offset at +31, LSB | Offset at -31, LSB |
 |---|---|---|---|---|
