@@ -160,7 +160,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | `flow/` | the stock OpenROAD flow of the trim logic and its timing script |
 | `scripts/` | `run_minutes.py`, which prints the minutes of every bench of a sign-off run |
 | `signoff/` | sign-off configurations (`gustapweight.toml` for the IP, `sum_load.toml` for the drawn load alone), the locked limits and the open items |
-| `tests/` | unit tests of the measurements, the model and the flow script, and the planted faults |
+| `tests/` | unit tests of the measurements, the model, the flow script and the trim logic, the planted faults in `tests/faults/`, and in `tests/cases/` the trim-logic smoke deck and three reset slips that the logic testbench must fail |
 | `doc/` | datasheet, design review, design notes, and `curves.py`, which draws the datasheet curves from a sign-off run (`make curves`) |
 
 ## Not done yet
