@@ -15,7 +15,6 @@ CASE    = ROOT / "tests" / "cases" / "trim_logic_smoke.sp"
 IMAGE   = ROOT / "build" / "rtl" / "trim_ctrl.vvp"
 STEP    = 2.16
 NAMES   = ("trim_done_ns", "trim_code", "weight_reset", "weight_trim", "weight_pins_a", "weight_pins_b")
-SOURCES = ("rtl/trim_ctrl.sv", "rtl/trim_ctrl4.sv", "rtl/trim_ctrl_tb.sv")
 SLIPS   = ("release_sync_without_clear", "release_sync_reset_on_clock", "settle_reset_on_clock")
 FAULT   = ROOT / "tests" / "faults" / "decision_sense_inverted.patch"
 
@@ -109,14 +108,9 @@ def bench_figures(log):
 
 
 def run_bench(folder):
-    """Builds the bench as the Makefile does and runs it."""
+    """Builds and runs the bench with the Makefile's own logic target."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
-    image = folder / "build" / "rtl" / "trim_ctrl_tb.vvp"
-    image.parent.mkdir(parents=True)
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES],
-                           cwd=folder, capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["make", "-s", "logic"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
     return done.stdout
 
@@ -138,7 +132,4 @@ def test_each_reset_slip_fails_on_the_short_pulses(tmp_path, slip):
 
 
 def test_the_planted_logic_fault_fails_make_logic(tmp_path):
-    folder = patched_copy(tmp_path, FAULT)
-    done = subprocess.run(["make", "-s", "logic"], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
-    assert bench_figures(done.stdout)["failures"] > 0
+    assert bench_figures(run_bench(patched_copy(tmp_path, FAULT)))["failures"] > 0
