@@ -6,8 +6,10 @@
 * hold. Against the ramp that this replaced, every code read within 2 uV at
 * tt in 73 % of the time, and against a dc sweep the largest step read
 * 0.003 LSB high at ss_hot, as the ramp did. Holds of 3 ns read 0.007 LSB
-* high there.
-.option method=gear reltol=1e-4 trtol=20
+* high there. With the breakpoints, reltol 1e-3 reads every code within
+* 2 uV of 1e-4 at tt and ss_hot in three quarters of the time; on the ramp
+* it had moved the largest step by 0.09 LSB.
+.option method=gear reltol=1e-3 trtol=20
 .save v(sump) v(sumn)
 
 .control

@@ -527,7 +527,11 @@ with a 50 ps edge between 4 ns holds and trtol 20 took 18.6 s at tt and
 17.8 s at ss_hot against 25.5 s and 20.8 s, with every code within 2 uV
 of the ramp at tt and the largest step 0.0025 LSB above a dc sweep at
 ss_hot (0.2605 against 0.2580), as the ramp was (0.2598). Holds of 2 ns
-read 0.013 LSB high there and 3 ns 0.0065 LSB. In the trim bench neither
+read 0.013 LSB high there and 3 ns 0.0065 LSB. With the breakpoints,
+reltol 1e-3 gave every code within 2 uV of 1e-4 at tt and ss_hot (sample
+1, step 0.236886 against 0.236891 LSB at tt) in 76 % of the time, where on
+the ramp it had moved the largest step by 0.09 LSB, so the staircase runs
+at 1e-3. In the trim bench neither
 trtol 20, a 1 ns largest step nor looser vntol or abstol saved time,
 because its cost is in the clocked search. Its three states after the trim
 hold 6 ns from 125 ns in place of 10 ns from 130 ns, which moved every
@@ -651,3 +655,20 @@ seed. A node held only by leakage, such as the idle pair's source (CS2 at
 code +31), is one place where a draw could slow Newton, but that was not
 checked, so the cause is not found and no fix is made. (Runs of the trimdac deck by hand with
 rusage.)
+
+43. CI cost follows the machine's speed
+=======================================
+
+Two clean-clone CI runs an hour apart on the same machine, with only a
+unit test changed between them, took 117.6 and 161.8 CPU minutes. Every
+bench grew by about the same factor (trim 42.7 to 62.4 minutes, trimdac
+36.3 to 47.2, inl 15.5 to 23.2), and a trim run that took 20 s alone took
+38 to 61 s in the second run with eight running. The same trim run took
+18 to 25 s alone or eight at once before the first run, 25 to 36 s eight
+at once after the second, and 17.5 to 19 s six at once later still (runs
+of one extracted trim deck by hand). The cost of a run thus varies by
+about a third from one time to another on the same machine, for reasons
+outside the project.
+A shunt of 1 Gohm on every node in place of 1 Tohm cut inl by 13 % and
+trimdac by a third, but moved the LSB by 0.06 % and points by up to 80 uV,
+so it was not taken.
