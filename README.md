@@ -17,7 +17,7 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Review table figures of the array as drawn" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Run the trimdac staircase at reltol 1e-3, which its breakpoints allow; note on the spread of CI cost on one machine" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,25 +47,24 @@ Four planted faults in the IP's configuration are caught: a side-A unit of the a
 
 ### CI time
 
-The clean-clone run took 994 s of wall time on 8 cores and 117.6 CPU minutes (6984 s user and 69 s system) against the budget of 150, on this machine with nothing else running. The table below gives the minutes of each bench in that run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads. drc, lvs and extraction of the three drawn blocks and their block rows took 2 minutes in all.
+The clean-clone run took 1233 s of wall time on 8 cores and 143.5 CPU minutes (8523 s user and 87 s system) against the budget of 150. The same machine gave very different costs for the same work within two hours. A clean-clone run of the commit before the trimdac reltol change took 117.6 CPU minutes at first and 161.8 an hour later, with every bench slower by about the same factor (design note 43), so the budget is met with little margin when the machine runs slow. The table below gives the minutes of each bench in the clean-clone run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 80 | 42.7 |
-| trimdac | 80 | 36.3 |
-| inl | 84 | 15.5 |
-| testmode | 4 | 9.4 |
-| function | 4 | 4.3 |
-| power | 1 | 1.7 |
-| flow | 1 | 0.9 |
-| model | 1 | 0.8 |
-| ac | 4 | 0.7 |
-| linearity, noise, fullscale, logic | 4, 4, 4, 1 | 0.8 |
-| planted faults (their inl, fullscale and logic runs) | 13 | 1.1 |
-| weight_array, vi_pair and sum_load block rows | 120 | 2.0 |
-| all ngspice and command runs | 406 | 116.1 |
+| trim | 80 | 59.2 |
+| trimdac | 80 | 30.0 |
+| inl | 84 | 24.4 |
+| testmode | 4 | 11.3 |
+| function | 4 | 6.7 |
+| power | 1 | 1.8 |
+| flow | 1 | 1.1 |
+| ac, model | 4, 1 | 1.8 |
+| linearity, noise, fullscale, logic | 4, 4, 4, 1 | 1.1 |
+| planted faults (their inl, fullscale and logic runs) | 13 | 1.7 |
+| weight_array, vi_pair and sum_load block rows | 121 | 2.6 |
+| all ngspice and command runs | 406 | 141.6 |
 
-The cost came down from about 200 CPU minutes in the two previous clean-clone runs mostly in the testmode bench, which now runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points of the core and node at the trim code that the transient ended on (43.8 to 9.4 minutes). The trimdac staircase has breakpoints at every code, and the trim bench holds its states after the trim for 6 ns (design note 36). No row, sample or corner was dropped.
+The cost came down from about 200 CPU minutes in the two earlier clean-clone runs mostly in the testmode bench, which now runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points of the core and node at the trim code that the transient ended on (43.8 to about 10 minutes). The trimdac staircase has breakpoints at every code and runs at reltol 1e-3, and the trim bench holds its states after the trim for 6 ns (design note 36). No row, sample or corner was dropped.
 
 ## Layout
 
