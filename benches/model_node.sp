@@ -3,7 +3,8 @@
 * model_node.sp    summing-node admittance without further taps
 * ============================================================================
 * The blocks are wired as in the budget deck, without the three further
-* taps, which is the load of the noise bench.
+* taps, which is the load of the noise bench. The probe is differential,
+* as in the budget deck.
 
 vsupply  vdd   0    {vdd}
 ibias    vcm   0    140u
@@ -20,12 +21,13 @@ xcmp     sump sumn low low dec vdd 0                       comparator
 xmux     sump sumn low dec tp tn cmpout vdd 0              test_mux
 xload    sump sumn 0                                       sum_load
 
-iprobeo  0  sump  dc 0 ac 1
+iprobeop  0     sump  dc 0 ac 1
+iprobeon  sumn  0     dc 0 ac 1
 
 .control
 set num_threads=1
 ac dec 1 1meg 1g
-let zo = v(sump)
+let zo = (v(sump) - v(sumn)) / 2
 let yo_high = 1 / zo[3]
 let csum_ff = imag(yo_high) / (2 * pi * 1e9) * 1e15
 print csum_ff

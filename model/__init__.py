@@ -3,4 +3,4 @@
 # ==============================================================================
 
 from .parameters import ParameterError
-from .tap import ModelError, Tap
+from .tap import Mismatch, ModelError, Tap

@@ -94,6 +94,10 @@ def block_parameters(folder, header, netlist):
             "into_sb_a": [float(row[3]) for row in rows]}
     sources_noise = simulate.columns(folder / "model_noise_sources.txt")
 
+    # input pole of the V-I pair behind its 50 ohm source
+    text = run("model_input", [], {"vsource": level})
+    f_input = simulate.printed(text, "finput_ghz") * 1e9
+
     # noise of the conducting array units at the zero-input levels
     run("model_array_noise", ["model_noise_array.txt"], {"vsource": level, "vnode": node})
     array_noise = simulate.columns(folder / "model_noise_array.txt")
@@ -119,7 +123,8 @@ def block_parameters(folder, header, netlist):
 
     # source-node and summing-node capacitance, with three further taps and alone
     text = run("budget", [])
-    poles = {"c_source_f": simulate.printed(text, "cs_ff") * 1e-15, "c_sum_f": simulate.printed(text, "csum_ff") * 1e-15}
+    poles = {"f_input_hz": f_input, "c_source_f": simulate.printed(text, "cs_ff") * 1e-15,
+             "c_sum_f": simulate.printed(text, "csum_ff") * 1e-15}
     text = run("model_node", [])
     poles["c_sum_alone_f"] = simulate.printed(text, "csum_ff") * 1e-15
 
@@ -136,6 +141,21 @@ def transistor_transfer(folder, header, netlist):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
+def transistor_bandwidth(folder, header, netlist):
+    """-3 dB point of the core with three further taps, from the deck of the ac bench."""
+    simulate.run("ac", folder, header, netlist, None, ["ac_response.txt"])
+    columns = data.table(folder / "ac_response.txt", ("frequency", "vout"))
+    return figures.f3db_hz(columns["frequency"], columns["vout"])
+
+
+def transistor_inl(folder, header, netlist):
+    """Per-code INL at +150 mV in LSB, from the deck of the inl bench."""
+    simulate.run("inl", folder, header, netlist, None, ["inl_points.txt"])
+    rows = data.points(folder / "inl_points.txt")
+    lsb = figures.lsb_from_fullscale(data.points(folder / "inl_points.txt", "fullscale", 1)[0][0])
+    return figures.inl_errors_lsb([row[0] for row in rows], [row[1] for row in rows], lsb)
+
+
 # ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
@@ -150,13 +170,18 @@ def main(arguments=()):
         parameters.save(folder / "model_parameters.json", block_parameters(folder, header, netlist))
         tap = Tap.from_file(folder / "model_parameters.json")
         inputs, outputs = transistor_transfer(folder, header, netlist)
+        core_f3db = transistor_bandwidth(folder, header, netlist)
+        core_inl = transistor_inl(folder, header, netlist)
 
         model_outputs = tap.transfer(31, inputs)
         model_nl = figures.endpoint_nl_pct(inputs, model_outputs)
         transistor_nl = figures.endpoint_nl_pct(inputs, outputs)
         lsb = tap.lsb()
-        source_pole, output_pole = tap.poles_hz()
-        _, _, inl = tap.inl(0.15)
+        input_pole, source_pole, output_pole = tap.poles_hz()
+        f3db = tap.f3db_hz()
+        codes, model_outputs_150, inl = tap.inl(0.15)
+        model_inl = figures.inl_errors_lsb(codes, model_outputs_150, lsb)
+        inl_diff = max(abs(model_inl[code] - core_inl[code]) for code in codes)
         point = tap.operating_point(0.0, 31)
         units = tap.unit_weights("a", point.side_a) + tap.unit_weights("b", point.side_b)
         results = {
@@ -170,16 +195,22 @@ def main(arguments=()):
             "offset_lsb":              tap.offset_lsb(),
             "trim_step_max_lsb":       max(abs(step) for step in tap.trim_steps_lsb()),
             "inl_150mv_lsb":           inl,
+            "inl_core_150mv_lsb":      max(abs(value) for value in core_inl.values()),
+            "inl_diff_max_lsb":        inl_diff,
             "unit_error_max":          max(abs(weight - 2 ** (index % 5)) / 2 ** (index % 5)
                                            for index, weight in enumerate(units)),
             "gm_w_ms":                 tap.gm_w() * 1e3,
+            "f_input_ghz":             input_pole / 1e9,
             "c_source_ff":             tap.c_source * 1e15,
             "f_source_ghz":            source_pole / 1e9,
             "r_load_ohm":              tap.r_load,
             "c_sum_ff":                tap.c_sum * 1e15,
             "c_sum_alone_ff":          tap.c_sum_alone * 1e15,
             "f_output_ghz":            output_pole / 1e9,
-            "f3db_ghz":                tap.f3db_hz() / 1e9,
+            "f3db_ghz":                f3db / 1e9,
+            "f3db_core_ghz":           core_f3db / 1e9,
+            "f3db_ratio":              f3db / core_f3db,
+            "bandwidth_error_pct":     100 * abs(f3db / core_f3db - 1),
             "vout_noise_uv":           tap.output_noise_rms() * 1e6,
             "lsb_mv":                  lsb * 1e3,
         }

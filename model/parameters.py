@@ -114,7 +114,7 @@ def check(data):
         _number(_key(load, side, "load"), f"load.{side}", positive=True)
 
     poles = _section(data, "poles")
-    for name in ("c_source_f", "c_sum_f", "c_sum_alone_f"):
+    for name in ("f_input_hz", "c_source_f", "c_sum_f", "c_sum_alone_f"):
         _number(_key(poles, name, "poles"), f"poles.{name}", positive=True)
 
     noise = _section(data, "noise")

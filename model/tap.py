@@ -5,6 +5,7 @@
 import math
 from bisect import bisect_right
 from collections import namedtuple
+from dataclasses import dataclass
 
 from measure import figures
 
@@ -18,6 +19,36 @@ Point = namedtuple("Point", "side_a side_b level_a level_b sumn sump")
 
 class ModelError(Exception):
     """The model was asked for a point outside its tables."""
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """One mismatch draw, each figure relative to its nominal value.
+
+    units_a and units_b are the errors of the five bits' units of each array
+    side, pair_straight and pair_crossed the (IA - IB) / mean of each V-I pair
+    at equal gates, load the (R_SUMP - R_SUMN) / mean of the load, and
+    trim_bits the errors of the trim DAC's five sources.
+    """
+    units_a:       tuple = (0.0,) * 5
+    units_b:       tuple = (0.0,) * 5
+    pair_straight: float = 0.0
+    pair_crossed:  float = 0.0
+    load:          float = 0.0
+    trim_bits:     tuple = (0.0,) * 5
+
+    def __post_init__(self):
+        for name in ("units_a", "units_b", "trim_bits"):
+            values = getattr(self, name)
+            if len(values) != 5 or not all(math.isfinite(value) and value > -1 for value in values):
+                raise ModelError(f"mismatch {name} needs five finite errors above -1")
+        for name in ("pair_straight", "pair_crossed", "load"):
+            if not (math.isfinite(getattr(self, name)) and abs(getattr(self, name)) < 2):
+                raise ModelError(f"mismatch {name} is not a finite error below 2")
+
+
+def _bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
 
 
 # ------------------------------------------------------------------------------
@@ -63,8 +94,9 @@ def _settle(step, start, what, tolerance=1e-12, limit=100):
 class Tap:
     """One tap: V-I pairs, trim DAC, weighting array and summing load, with its two poles."""
 
-    def __init__(self, data):
+    def __init__(self, data, mismatch=None):
         data = parameters.check(data)
+        self.mismatch = mismatch or Mismatch()
         vi = data["vi"]
         self.inputs = vi["inputs_v"]
         self.levels = vi["levels_v"]
@@ -87,10 +119,17 @@ class Tap:
         self.node_levels = array["levels_v"]
         self.shares = {"a": array["share_a"], "b": array["share_b"]}
 
-        self.r_sump = data["load"]["r_sump_ohm"]
-        self.r_sumn = data["load"]["r_sumn_ohm"]
+        self.r_sump = data["load"]["r_sump_ohm"] * (1 + self.mismatch.load / 2)
+        self.r_sumn = data["load"]["r_sumn_ohm"] * (1 - self.mismatch.load / 2)
         self.r_load = (self.r_sump + self.r_sumn) / 2
 
+        # each bit's share of a side's current, 2^k / 31 with no mismatch
+        self.bit_shares = {}
+        for side, errors in (("a", self.mismatch.units_a), ("b", self.mismatch.units_b)):
+            total = sum(2 ** bit * (1 + error) for bit, error in enumerate(errors))
+            self.bit_shares[side] = [2 ** bit * (1 + error) / total - 2 ** bit / 31 for bit, error in enumerate(errors)]
+
+        self.f_input = data["poles"]["f_input_hz"]
         self.c_source = data["poles"]["c_source_f"]
         self.c_sum = data["poles"]["c_sum_f"]
         self.c_sum_alone = data["poles"]["c_sum_alone_f"]
@@ -111,18 +150,27 @@ class Tap:
 
     def trim_currents(self, code):
         """Currents into SA and SB. Each code step moves one unit from SB to SA."""
-        if not 0 <= code <= 31:
-            raise ModelError(f"trim code {code} is not 0 to 31")
+        if not 0 <= code <= 31 or code != int(code):
+            raise ModelError(f"trim code {code} is not an integer from 0 to 31")
+        code = int(code)
+        # units moved from SB to SA against code 16, with each source's error
+        moved = sum((now - mid) * 2 ** bit * error
+                    for bit, (now, mid, error) in enumerate(zip(_bits(code), _bits(16), self.mismatch.trim_bits)))
         if code in self.trim_table:
-            return self.trim_table[code]
-        return (self.trim_mid[0] + (code - 16) * self.trim_unit[0],
-                self.trim_mid[1] - (code - 16) * self.trim_unit[1])
+            into_sa, into_sb = self.trim_table[code]
+        else:
+            into_sa = self.trim_mid[0] + (code - 16) * self.trim_unit[0]
+            into_sb = self.trim_mid[1] - (code - 16) * self.trim_unit[1]
+        return into_sa + moved * self.trim_unit[0], into_sb - moved * self.trim_unit[1]
 
     def vi_currents(self, volts, negative, level_a, level_b):
         """IA and IB of the pair that the sign selects, with SA and SB at the given levels."""
         pair = self.pairs[negative]
-        return (interpolate2(self.levels, self.inputs, pair["ia_a"], level_a, volts, "SA level or input"),
-                interpolate2(self.levels, self.inputs, pair["ib_a"], level_b, volts, "SB level or input"))
+        error = self.mismatch.pair_crossed if negative else self.mismatch.pair_straight
+        return (interpolate2(self.levels, self.inputs, pair["ia_a"], level_a, volts, "SA level or input")
+                * (1 + error / 2),
+                interpolate2(self.levels, self.inputs, pair["ib_a"], level_b, volts, "SB level or input")
+                * (1 - error / 2))
 
     def operating_point(self, volts, code, trim=16):
         """Side currents, source levels and summing nodes at one input and weight code.
@@ -160,11 +208,23 @@ class Tap:
     # Array and load
     # --------------------------------------------------------------------------
 
-    def share(self, side, magnitude, node, current):
-        """Share of a side's current that code magnitude sends to its summing node."""
+    def _table_share(self, side, magnitude, node, current):
         grid = [[row[magnitude] for row in grid] for grid in self.shares[side]]
         return interpolate2(self.array_currents, self.node_levels, grid, current, node,
                             f"side {side} current or summing node level")
+
+    def share(self, side, magnitude, node, current):
+        """Share of a side's current that code magnitude sends to its summing node.
+
+        A unit error moves the bit's part of the span between codes 0 and 31,
+        so the mismatch-free table is kept exactly when the errors are zero.
+        """
+        nominal = self._table_share(side, magnitude, node, current)
+        moved = sum(error for bit, error in zip(_bits(magnitude), self.bit_shares[side]) if bit)
+        if not moved:
+            return nominal
+        span = self._table_share(side, 31, node, current) - self._table_share(side, 0, node, current)
+        return nominal + span * moved
 
     def unit_weights(self, side, current, node=0.0):
         """Units of each bit on one side from the single-bit codes, where full scale is 31 units."""
@@ -200,6 +260,19 @@ class Tap:
     def offset_lsb(self, code=31, trim=16):
         return self.output(0.0, code, trim) / self.lsb()
 
+    def trim_search(self, comparator_offset=0.0):
+        """Trim code that the start-up search ends on, at zero input and code +31.
+
+        Each bit from the MSB down is tried and kept when SUMP stays above
+        SUMN by more than the comparator's input offset (in volts).
+        """
+        code = 0
+        for bit in reversed(range(5)):
+            trial = code | 1 << bit
+            if self.output(0.0, 31, trial) > comparator_offset:
+                code = trial
+        return code
+
     def trim_steps_lsb(self):
         """Output steps at code +31 from trim code 15 to 16 and 16 to 17, the measured codes."""
         lsb = self.lsb()
@@ -218,23 +291,24 @@ class Tap:
         return 2 * span / rise
 
     def poles_hz(self, further_taps=True):
-        """Source-node and output poles, the latter with three further taps on the node or with this tap alone."""
+        """Input, source-node and output poles, the last with three further taps on the node or this tap alone."""
         c_sum = self.c_sum if further_taps else self.c_sum_alone
-        return self.gm_w() / (2 * math.pi * self.c_source), 1 / (2 * math.pi * self.r_load * c_sum)
+        return (self.f_input, self.gm_w() / (2 * math.pi * self.c_source),
+                1 / (2 * math.pi * self.r_load * c_sum))
 
     @staticmethod
-    def _magnitude(frequency, source, output):
-        return 1 / math.sqrt((1 + (frequency / source) ** 2) * (1 + (frequency / output) ** 2))
+    def _magnitude(frequency, poles):
+        return 1 / math.sqrt(math.prod(1 + (frequency / pole) ** 2 for pole in poles))
 
     def response(self, frequency, further_taps=True):
-        """Magnitude of the source-node and output poles together, 1 at DC."""
-        return self._magnitude(frequency, *self.poles_hz(further_taps))
+        """Magnitude of the three poles together, 1 at DC."""
+        return self._magnitude(frequency, self.poles_hz(further_taps))
 
     def f3db_hz(self, further_taps=True):
         # the poles need an operating point, so they are found once for the sweep
-        source, output = self.poles_hz(further_taps)
+        poles = self.poles_hz(further_taps)
         frequencies = [10 ** (6 + step / 400) for step in range(1801)]
-        return figures.f3db_hz(frequencies, [self._magnitude(frequency, source, output) for frequency in frequencies])
+        return figures.f3db_hz(frequencies, [self._magnitude(frequency, poles) for frequency in frequencies])
 
     def output_noise_rms(self, band=BAND, further_taps=False):
         """Output noise at code +31 from the current noise into SA and SB, the array units and the load.
@@ -245,7 +319,7 @@ class Tap:
         output pole, and the load noise that pole alone. The node carries this
         tap alone unless further_taps is set.
         """
-        source, output = self.poles_hz(further_taps)
+        _, source, output = self.poles_hz(further_taps)
         point = self.operating_point(0.0, 31)
         gain = (self.r_sumn * self.share("a", 31, point.sumn, point.side_a)
                 + self.r_sump * self.share("b", 31, point.sump, point.side_b)) / 2

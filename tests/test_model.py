@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from measure.figures import MeasureError
-from model import ModelError, ParameterError, Tap, parameters, simulate
+from model import Mismatch, ModelError, ParameterError, Tap, parameters, simulate
 from model.record import inl_table
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -33,7 +33,7 @@ def square_law_pair(k=4e-3, overdrive=0.5):
 
 
 def parameter_set(ia=None, ib=None, share=lambda code: code / 31, trim=(10e-6, 10e-6, 1e-6), c_source=1e-18,
-                  c_sum=1e-12, noise=(0.0, 0.0, 0.0)):
+                  c_sum=1e-12, noise=(0.0, 0.0, 0.0), f_input=1e18):
     """A tap with flat source levels, ideal units, equal loads and the given V-I table."""
     if ia is None:
         ia, ib = square_law_pair()
@@ -52,7 +52,7 @@ def parameter_set(ia=None, ib=None, share=lambda code: code / 31, trim=(10e-6, 1
                  "into_sb_a": [mid_b + unit, mid_b, mid_b - unit]},
         "array": {"currents_a": currents, "levels_v": [0.0, 0.5], "share_a": [grid, grid], "share_b": [grid, grid]},
         "load": {"r_sump_ohm": LOAD, "r_sumn_ohm": LOAD},
-        "poles": {"c_source_f": c_source, "c_sum_f": c_sum, "c_sum_alone_f": c_sum},
+        "poles": {"f_input_hz": f_input, "c_source_f": c_source, "c_sum_f": c_sum, "c_sum_alone_f": c_sum},
         "noise": {"frequencies_hz": frequencies, "sources_a_rthz": [noise[0]] * len(frequencies),
                   "array_a_rthz": [noise[1]] * len(frequencies), "load_v_rthz": [noise[2]] * len(frequencies)},
     }
@@ -154,7 +154,7 @@ def test_trim_imbalance_is_the_offset_and_a_trim_step_lowers_the_output():
 def test_single_output_pole_gives_its_own_3db_point():
     c_sum = 1 / (2 * math.pi * LOAD * 2e9)
     tap = Tap(parameter_set(c_sum=c_sum))
-    assert tap.poles_hz()[1] == pytest.approx(2e9)
+    assert tap.poles_hz()[2] == pytest.approx(2e9)
     assert tap.f3db_hz() == pytest.approx(2e9, rel=0.002)
 
 
@@ -273,3 +273,76 @@ def test_deck_includes_are_read_in_with_the_root_filled():
     assert text.splitlines()[0].startswith("* linearity")
     assert "$ROOT" not in text and ".subckt gustapweight_core" in text
     assert text.index('.include "/tmp/header.spice"') < text.index("vsupply")
+
+
+# ------------------------------------------------------------------------------
+# Input pole and mismatch draws
+# ------------------------------------------------------------------------------
+
+def test_three_equal_poles_give_the_textbook_3db_point():
+    pole = 3e9
+    probe = Tap(parameter_set(c_sum=1 / (2 * math.pi * LOAD * pole)))
+    tap = Tap(parameter_set(c_sum=1 / (2 * math.pi * LOAD * pole), c_source=probe.gm_w() / (2 * math.pi * pole),
+                            f_input=pole))
+    assert tap.poles_hz() == pytest.approx((pole,) * 3)
+    assert tap.f3db_hz() == pytest.approx(pole * math.sqrt(2 ** (1 / 3) - 1), rel=0.002)
+
+
+def test_zero_draws_give_the_nominal_figures_exactly():
+    data = parameter_set(share=bumped({5: 0.3}), trim=(50e-6, 51e-6, 2e-6))
+    nominal, drawn = Tap(data), Tap(data, Mismatch())
+    for volts, code, trim in ((0.3, 31, 16), (0.15, -7, 16), (0.0, 31, 3), (-0.2, 12, 29)):
+        assert drawn.output(volts, code, trim) == nominal.output(volts, code, trim)
+    assert drawn.inl(0.15) == nominal.inl(0.15)
+
+
+def test_pair_error_gives_its_offset_on_its_own_sign_alone():
+    ia, ib = square_law_pair()
+    data = parameter_set(ia, ib)
+    tap = Tap(data, Mismatch(pair_straight=0.01))
+    middle = ia[30]
+    assert tap.output(0.0, 31) == pytest.approx(-LOAD * 0.01 * middle, rel=1e-6)
+    assert tap.output(0.0, -31) == pytest.approx(Tap(data).output(0.0, -31), abs=1e-12)
+
+
+def test_load_error_splits_about_the_mean():
+    tap = Tap(parameter_set(), Mismatch(load=0.02))
+    assert tap.r_sump == pytest.approx(LOAD * 1.01)
+    assert tap.r_sumn == pytest.approx(LOAD * 0.99)
+    assert tap.r_load == pytest.approx(LOAD)
+
+
+def test_unit_error_moves_its_bit_and_keeps_the_end_points():
+    tap = Tap(parameter_set(), Mismatch(units_a=(0.0, 0.0, 0.0, 0.1, 0.0), units_b=(0.0, 0.0, 0.0, 0.1, 0.0)))
+    weights = tap.unit_weights("a", 1e-3)
+    assert weights[3] == pytest.approx(8 * 1.1 * 31 / 31.8, rel=1e-9)
+    assert weights[0] == pytest.approx(31 / 31.8, rel=1e-9)
+    assert sum(weights) == pytest.approx(31, rel=1e-9)
+    assert tap.inl(0.15)[2] > 0.1
+    assert tap.output(0.3, 31) == pytest.approx(Tap(parameter_set()).output(0.3, 31), rel=1e-12)
+
+
+def test_trim_source_error_moves_the_step_across_the_middle():
+    unit = 2e-6
+    data = parameter_set(trim=(50e-6, 50e-6, unit))
+    tap = Tap(data, Mismatch(trim_bits=(0.0, 0.0, 0.0, 0.0, 0.5)))
+    nominal = Tap(data)
+    # below code 16 the MSB source sits on SB, 8 units short of 16
+    assert (tap.output(0.0, 31, 16) - tap.output(0.0, 31, 15)) == pytest.approx(
+        nominal.output(0.0, 31, 16) - nominal.output(0.0, 31, 15) - 16 * unit * LOAD, rel=1e-9)
+    assert tap.output(0.0, 31, 0) - nominal.output(0.0, 31, 0) == pytest.approx(16 * unit * LOAD, rel=1e-9)
+    assert tap.output(0.0, 31, 31) == pytest.approx(nominal.output(0.0, 31, 31), rel=1e-9)
+
+
+@pytest.mark.parametrize("offset_units, code", [(5, 20), (-5, 10), (0.4, 16)])
+def test_trim_search_ends_on_the_last_code_above_balance(offset_units, code):
+    unit = 2e-6
+    tap = Tap(parameter_set(trim=(50e-6, 50e-6 + offset_units * 2 * unit, unit)))
+    assert tap.trim_search() == code
+
+
+def test_bad_draws_fail():
+    with pytest.raises(ModelError):
+        Mismatch(units_a=(0.0,) * 4)
+    with pytest.raises(ModelError):
+        Mismatch(load=float("nan"))
