@@ -54,6 +54,14 @@ if length(idiff) eq 32
   print step_max_ua
   print step_min_ua
   print dnl_max_lsb
+
+  * each source's error against the mean step, for the model's draws
+  let bit_error_0 = (idiff[1] - idiff[0]) / mean_step - 1
+  let bit_error_1 = (idiff[2] - idiff[0]) / (2 * mean_step) - 1
+  let bit_error_2 = (idiff[4] - idiff[0]) / (4 * mean_step) - 1
+  let bit_error_3 = (idiff[8] - idiff[0]) / (8 * mean_step) - 1
+  let bit_error_4 = (idiff[16] - idiff[0]) / (16 * mean_step) - 1
+  print bit_error_0 bit_error_1 bit_error_2 bit_error_3 bit_error_4
 else
   echo "trim_dac_block: the code sweep did not finish, no figures"
 end

@@ -46,13 +46,27 @@ let current = i(voa)
 let lsb = abs(current[last] - current[0]) / 31
 let inl_a_lsb = vecmax(abs(current - current[0] - (current[last] - current[0]) * codes / 31)) / lsb
 let fullscale_a_ua = 1e6 * abs(current[last] - current[0])
+let unit_a_0 = abs(current[1] - current[0]) / lsb - 1
+let unit_a_1 = abs(current[2] - current[0]) / (2 * lsb) - 1
+let unit_a_2 = abs(current[4] - current[0]) / (4 * lsb) - 1
+let unit_a_3 = abs(current[8] - current[0]) / (8 * lsb) - 1
+let unit_a_4 = abs(current[16] - current[0]) / (16 * lsb) - 1
 
 let current = i(vob)
 let lsb = abs(current[last] - current[0]) / 31
 let inl_b_lsb = vecmax(abs(current - current[0] - (current[last] - current[0]) * codes / 31)) / lsb
 let fullscale_b_ua = 1e6 * abs(current[last] - current[0])
+let unit_b_0 = abs(current[1] - current[0]) / lsb - 1
+let unit_b_1 = abs(current[2] - current[0]) / (2 * lsb) - 1
+let unit_b_2 = abs(current[4] - current[0]) / (4 * lsb) - 1
+let unit_b_3 = abs(current[8] - current[0]) / (8 * lsb) - 1
+let unit_b_4 = abs(current[16] - current[0]) / (16 * lsb) - 1
 
 let inl_max_lsb = max(inl_a_lsb, inl_b_lsb)
 print points inl_a_lsb inl_b_lsb fullscale_a_ua fullscale_b_ua inl_max_lsb
+
+* each bit's error against the end-point LSB, for the model's draws
+print unit_a_0 unit_a_1 unit_a_2 unit_a_3 unit_a_4
+print unit_b_0 unit_b_1 unit_b_2 unit_b_3 unit_b_4
 .endc
 .end
