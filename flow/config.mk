@@ -41,6 +41,12 @@ export MAKE_TRACKS      = $(PROJECT_DIR)/flow/make_tracks.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The stage's own timing repair is skipped and run in post_cts.tcl instead,
+# once the constraints are read again with the tree built.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_DIR)/flow/post_cts.tcl
+export TRIM_SDC               = $(SDC_FILE)
+
 # ------------------------------------------------------------------------------
 # Routing and fill
 # ------------------------------------------------------------------------------

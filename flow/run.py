@@ -74,6 +74,21 @@ def worst_slack(text):
     return min(slacks)
 
 
+def unannotated_drivers(text):
+    """Drivers on a net that the corner's SPEF leaves without parasitics, from timing.tcl's report."""
+    found = re.search(r"^Found (\d+) unannotated drivers\.\n((?: \S+\n)*)"
+                      r"Found (\d+) partially unannotated drivers\.$", text, re.MULTILINE)
+    if not found:
+        raise FlowError("no parasitic annotation report")
+    listed = found.group(2).split()
+    if len(listed) != int(found.group(1)):
+        raise FlowError(f"the annotation report counts {found.group(1)} unannotated drivers and lists {len(listed)}")
+    if int(found.group(3)):
+        raise FlowError(f"{found.group(3)} drivers are partially annotated")
+    unconnected = set(re.findall(r"^unconnected_driver = (\S+)$", text, re.MULTILINE))
+    return [pin for pin in listed if pin not in unconnected]
+
+
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
@@ -91,7 +106,11 @@ def main():
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
     flow_home = Path(os.environ["FLOW_HOME"])
-    library   = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    kit       = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    library   = kit / "libs.ref" / "sg13g2_stdcell" / "lib"
+    rules     = kit / "libs.tech" / "librelane" / "openrcx" / "IHP_rcx_patterns.rules"
+    if not rules.is_file():
+        raise FlowError(f"{rules} is missing")
 
     # The flow's make is incremental, so every run starts from an empty folder.
     shutil.rmtree(WORK, ignore_errors=True)
@@ -105,13 +124,17 @@ def main():
     violations = route_violations(WORK / "reports" / STAGE / "5_route_drc.rpt",
                                   WORK / "logs" / STAGE / "5_2_route.log")
 
-    # Final timing, one corner at a time
+    # Final timing, one corner at a time, each at its own RC
     slacks = {}
     for corner, liberty in LIBERTY.items():
-        corner_env = dict(env, TIMING_LIBERTY=str(library / liberty), TIMING_RESULTS=str(results),
-                          TIMING_SDC=str(ROOT / "flow" / "constraint.sdc"))
+        corner_env = dict(env, TIMING_CORNER=corner, TIMING_LIBERTY=str(library / liberty),
+                          TIMING_RESULTS=str(results), TIMING_SDC=str(ROOT / "flow" / "constraint.sdc"),
+                          TIMING_RULES=str(rules), TIMING_SPEF=str(WORK / f"timing_{corner}.spef"))
         text = run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "flow/timing.tcl"],
                    WORK / f"timing_{corner}.log", corner_env)
+        missed = unannotated_drivers(text)
+        if missed:
+            raise FlowError(f"{corner}: no parasitics on {', '.join(missed)}")
         slacks[corner] = worst_slack(text)
 
     print(f"route_violations = {violations}")

@@ -1,15 +1,40 @@
 # ==============================================================================
-# timing.tcl    final slack at one corner with a 5 % derate
+# timing.tcl    final slack at one corner, its own RC, 5 % derate
 # ==============================================================================
+
+source [file join [file dirname [info script]] rc_corners.tcl]
+set rc [dict get $rc_corners $::env(TIMING_CORNER)]
 
 read_liberty $::env(TIMING_LIBERTY)
 read_db      $::env(TIMING_RESULTS)/6_final.odb
 read_sdc     $::env(TIMING_SDC)
-read_spef    $::env(TIMING_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------------------
+# Parasitics
+# ------------------------------------------------------------------------------
+# The flow's own SPEF is nominal, so each corner is extracted again and scaled
+# to the maximum RC at the slow corner and the minimum RC at the fast one.
+
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(TIMING_RULES)
+adjust_rc -res_factor  [dict get $rc resistance] \
+          -cc_factor   [dict get $rc capacitance] \
+          -gndc_factor [dict get $rc capacitance]
+write_spef $::env(TIMING_SPEF)
+read_spef  $::env(TIMING_SPEF)
+
+# run.py fails on any unannotated driver but those on no net, such as the
+# outputs of the tree's dummy loads.
+report_parasitic_annotation -report_unannotated
+foreach pin [get_pins -hierarchical -filter "direction == output"] {
+    if {[get_nets -quiet -of_objects $pin] in {"" NULL}} {
+        puts "unconnected_driver = [get_full_name $pin]"
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Constraint coverage

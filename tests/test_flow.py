@@ -76,3 +76,25 @@ def test_a_missing_or_repeated_or_garbled_slack_fails():
         flow.worst_slack("setup_slack_ns = 0.65\nhold_slack_ns = 1000000000000000019884624838656.0000\n")
     with pytest.raises(flow.FlowError, match="no timed path"):
         flow.worst_slack("setup_slack_ns = inf\nhold_slack_ns = 0.1\n")
+
+
+# ------------------------------------------------------------------------------
+# Parasitic annotation
+# ------------------------------------------------------------------------------
+
+ANNOTATION = ("Found 2 unannotated drivers.\n clkload0/Y\n _47_/Y\n"
+              "Found 0 partially unannotated drivers.\n")
+
+
+def test_only_drivers_on_a_net_count_as_unannotated():
+    assert flow.unannotated_drivers(ANNOTATION + "unconnected_driver = clkload0/Y\n") == ["_47_/Y"]
+    assert flow.unannotated_drivers(ANNOTATION + "unconnected_driver = clkload0/Y\nunconnected_driver = _47_/Y\n") == []
+
+
+def test_a_missing_or_garbled_annotation_report_fails():
+    with pytest.raises(flow.FlowError, match="no parasitic annotation"):
+        flow.unannotated_drivers("setup_slack_ns = 0.65\n")
+    with pytest.raises(flow.FlowError, match="counts 3"):
+        flow.unannotated_drivers(ANNOTATION.replace("Found 2", "Found 3"))
+    with pytest.raises(flow.FlowError, match="partially"):
+        flow.unannotated_drivers(ANNOTATION.replace("Found 0 partially", "Found 1 partially") + " _12_/X\n")
