@@ -18,7 +18,7 @@ KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl test logic flow signoff curves clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl model_surface model_draws test logic flow signoff curves clean
 
 all: netlists layout rtl
 
@@ -134,6 +134,37 @@ model_inl: all
 	  $(PYTHON) -m model inl build/signoff/model_inl/spec/model/$$corner/model_parameters.json \
 	    > build/model/inl_$$corner.txt || exit 1; \
 	  tail -n 1 build/model/inl_$$corner.txt; \
+	done
+
+# outside CI: the transfer surface at each corner, from the model
+model_surface: model_inl
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  $(PYTHON) -m model surface build/signoff/model_inl/spec/model/$$corner/model_parameters.json \
+	    > build/model/surface_$$corner.txt || exit 1; \
+	  tail -n 1 build/model/surface_$$corner.txt; \
+	done
+
+# outside CI: mismatch statistics of the blocks alone at tt, each with the
+# kit's mismatch on that block only, and the trimmed weight INL over 1,000
+# draws from them with the model of each corner
+STATISTICS := build/signoff/statistics
+
+build/model/statistics.json: $(NETLISTS) build/layout/vi_pair.gds build/layout/sum_load.gds \
+                             build/layout/weight_array.gds benches/vi_pair.sp benches/load.sp \
+                             benches/weight_array.sp benches/trim_dac_block.sp
+	signoff sim signoff/vi_pair.toml vi_pair --corner tt --samples 40 -j $(JOBS) --out $(STATISTICS)/vi_pair
+	signoff sim signoff/sum_load.toml load --corner tt --samples 40 -j $(JOBS) --out $(STATISTICS)/sum_load
+	signoff sim signoff/weight_array.toml unit_weights --corner tt --samples 40 -j $(JOBS) --out $(STATISTICS)/weight_array
+	signoff sim $(CONFIG) trim_dac_block --corner tt --samples 40 -j $(JOBS) --out $(STATISTICS)/trim_dac
+	@mkdir -p build/model
+	$(PYTHON) -m model statistics $(STATISTICS)/vi_pair $(STATISTICS)/sum_load $(STATISTICS)/weight_array \
+	  $(STATISTICS)/trim_dac > $@.part && mv $@.part $@
+
+model_draws: model_inl build/model/statistics.json
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  $(PYTHON) -m model draws build/signoff/model_inl/spec/model/$$corner/model_parameters.json \
+	    build/model/statistics.json > build/model/draws_$$corner.txt || exit 1; \
+	  echo "$$corner: $$(tail -n 1 build/model/draws_$$corner.txt)"; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -4,9 +4,10 @@
 
 import sys
 
-from . import bench, record
+from . import bench, draws, record
 
-COMMANDS = {"bench": bench.main, "inl": record.main}
+COMMANDS = {"bench": bench.main, "inl": record.main, "surface": record.surface_main,
+            "statistics": draws.statistics_main, "draws": draws.main}
 
 if len(sys.argv) < 2 or sys.argv[1] not in COMMANDS:
     sys.exit(f"usage: python3 -m model {{{','.join(COMMANDS)}}} ...")

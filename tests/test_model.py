@@ -346,3 +346,87 @@ def test_bad_draws_fail():
         Mismatch(units_a=(0.0,) * 4)
     with pytest.raises(ModelError):
         Mismatch(load=float("nan"))
+
+
+# ------------------------------------------------------------------------------
+# Statistics of the block runs and the trimmed INL record
+# ------------------------------------------------------------------------------
+
+BLOCK_PRINTS = {
+    "unit_weights":   [f"unit_a_{bit}" for bit in range(5)] + [f"unit_b_{bit}" for bit in range(5)],
+    "vi_pair":        ["mismatch_pct"],
+    "load":           ["mismatch_pct"],
+    "trim_dac_block": [f"bit_error_{bit}" for bit in range(5)],
+}
+
+
+def block_runs(tmp_path, values, samples=20, skip=None, garble=None):
+    """signoff sim folders whose samples print the given values in turn."""
+    folders = []
+    for bench, names in BLOCK_PRINTS.items():
+        folder = tmp_path / bench
+        for sample in range(1, samples + 1):
+            run = folder / "spec" / bench / f"tt_sample_{sample}"
+            run.mkdir(parents=True)
+            lines = [f"{name} = {values[sample % len(values)]:.6e}" for name in names if name != skip]
+            if garble and sample == 1:
+                lines.append(f"{garble} = 1.2.3")
+            (run / "run.log").write_text("\n".join(["Doing analysis at TEMP = 27", *lines]) + "\n")
+        folders.append(folder)
+    return folders
+
+
+def test_statistics_give_the_sample_sigma_with_percent_scaled(tmp_path):
+    from model import draws
+    sigma = draws.sigmas(block_runs(tmp_path, [-0.5, 0.5]))
+    expected = statistics_stdev([-0.5, 0.5] * 10)
+    assert sigma["units_a"] == pytest.approx([expected] * 5)
+    assert sigma["pair"] == pytest.approx(expected / 100)
+    assert sigma["load"] == pytest.approx(expected / 100)
+    assert sigma["samples"]["trim_bits"] == 20
+
+
+def statistics_stdev(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+@pytest.mark.parametrize("damage", ["few", "missing", "garbled"])
+def test_statistics_fail_on_short_or_broken_runs(tmp_path, damage):
+    from model import draws
+    options = {"few": {"samples": 5}, "missing": {"skip": "unit_b_3"}, "garbled": {"garble": "mismatch_pct"}}[damage]
+    with pytest.raises(draws.DrawError):
+        draws.sigmas(block_runs(tmp_path, [0.1, 0.2], **options))
+
+
+def zero_sigmas():
+    return {"units_a": [0.0] * 5, "units_b": [0.0] * 5, "pair": 0.0, "load": 0.0, "trim_bits": [0.0] * 5}
+
+
+def test_draws_at_zero_sigma_give_the_nominal_trimmed_inl():
+    from model import draws
+    data = parameter_set(share=bumped({5: 0.3}), trim=(50e-6, 50.5e-6, 2e-6))
+    nominal = draws.trimmed_inl(data, Mismatch())
+    assert draws.record(data, zero_sigmas(), 3, seed=1) == [nominal] * 3
+    assert nominal[1] == pytest.approx(Tap(data).inl(0.15)[2], rel=1e-6)
+
+
+def test_draws_repeat_with_their_seed_and_spread_with_the_sigma():
+    from model import draws
+    data = parameter_set(trim=(50e-6, 50e-6, 2e-6))
+    sigma = zero_sigmas() | {"units_a": [0.01] * 5, "units_b": [0.01] * 5, "pair": 0.005}
+    first, again = draws.record(data, sigma, 20, seed=3), draws.record(data, sigma, 20, seed=3)
+    assert first == again
+    assert max(value for _, value in first) > 0.01
+    assert len({code for code, _ in first}) > 1
+
+
+def test_garbled_statistics_file_fails(tmp_path):
+    from model import draws
+    path = tmp_path / "statistics.json"
+    path.write_text(json.dumps(zero_sigmas() | {"pair": -0.1}))
+    with pytest.raises(draws.DrawError):
+        draws.load_sigmas(path)
+    path.write_text("{")
+    with pytest.raises(draws.DrawError):
+        draws.load_sigmas(path)
