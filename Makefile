@@ -18,7 +18,7 @@ KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl test logic flow signoff curves clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl model_four_taps eye_plot test logic flow signoff curves clean
 
 all: netlists layout rtl
 
@@ -135,6 +135,18 @@ model_inl: all
 	    > build/model/inl_$$corner.txt || exit 1; \
 	  tail -n 1 build/model/inl_$$corner.txt; \
 	done
+
+# outside CI: compression of four taps on one node, the model built at tt
+# beside the four_tap bench
+model_four_taps: all
+	signoff sim $(CONFIG) model four_tap --corner tt --samples 0 -j 2 --out build/signoff/model_four_taps
+	$(PYTHON) -m model four_taps build/signoff/model_four_taps/spec/model/tt/model_parameters.json \
+	  build/signoff/model_four_taps/spec/four_tap/tt
+
+# outside CI: the equalized and unequalized eyes of the eye bench
+eye_plot: all
+	signoff sim $(CONFIG) eye --corner tt --samples 0 --out build/signoff/eye
+	$(PYTHON) doc/eye.py build/signoff/eye/spec/eye/tt/eye_data.json
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

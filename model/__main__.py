@@ -4,9 +4,9 @@
 
 import sys
 
-from . import bench, record
+from . import bench, eye, node, record
 
-COMMANDS = {"bench": bench.main, "inl": record.main}
+COMMANDS = {"bench": bench.main, "inl": record.main, "eye": eye.main, "four_taps": node.main}
 
 if len(sys.argv) < 2 or sys.argv[1] not in COMMANDS:
     sys.exit(f"usage: python3 -m model {{{','.join(COMMANDS)}}} ...")
