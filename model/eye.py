@@ -222,7 +222,8 @@ def run_eye(node, poles_hz, line, pulse_line, codes, bits, samples, step):
     """Output waveform, opening, offset and opening over twice the main cursor, in percent.
 
     Every pole of the tap is applied after the static node, to the sum of
-    the taps, which holds while the node stays near linear over one bit.
+    the taps. That order is exact only while the node is linear, and the
+    node compresses by up to 8 % within the bound on the sum of abs(w).
     """
     output = filtered(node_output(node, line, codes, samples), poles_hz, step)
     opening, offset = eye_opening(output, bits, samples)
