@@ -11,7 +11,7 @@ from measure import data, figures
 from measure.figures import MeasureError
 
 from . import parameters, simulate
-from .tap import ModelError, Tap, interpolate, interpolate2
+from .tap import ModelError, Tap, interpolate2
 
 VI_LEVELS   = 11
 NODE_LEVELS = 5
@@ -134,6 +134,14 @@ def block_parameters(folder, header, netlist):
             "array": array, "load": load, "poles": poles, "noise": noise}
 
 
+def built_model():
+    """Runs the block decks in the signoff run's folder and returns it, the corner's files and the tap."""
+    folder = Path(_environment("SIGNOFF_DIR"))
+    header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
+    parameters.save(folder / "model_parameters.json", block_parameters(folder, header, netlist))
+    return folder, header, netlist, Tap.from_file(folder / "model_parameters.json")
+
+
 def transistor_transfer(folder, header, netlist):
     """SUMP - SUMN of the core at code +31, from the deck of the linearity bench."""
     simulate.run("linearity", folder, header, netlist, None, ["linearity_points.txt"])
@@ -165,10 +173,7 @@ def main(arguments=()):
         print("model bench: takes no arguments", file=sys.stderr)
         return 2
     try:
-        folder = Path(_environment("SIGNOFF_DIR"))
-        header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
-        parameters.save(folder / "model_parameters.json", block_parameters(folder, header, netlist))
-        tap = Tap.from_file(folder / "model_parameters.json")
+        folder, header, netlist, tap = built_model()
         inputs, outputs = transistor_transfer(folder, header, netlist)
         core_f3db = transistor_bandwidth(folder, header, netlist)
         core_inl = transistor_inl(folder, header, netlist)

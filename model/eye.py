@@ -5,14 +5,13 @@
 import json
 import math
 import sys
-from pathlib import Path
 
 from measure.figures import MeasureError
 
 from . import parameters, simulate
-from .bench import _cpu_seconds, _environment, block_parameters
+from .bench import _cpu_seconds, built_model
 from .node import SUM_BOUND, Node
-from .tap import ModelError, Tap
+from .tap import ModelError
 
 # Nyquist at 4 GHz lies above the tap's -3 dB point, which the bench checks
 RATE_BPS  = 8e9
@@ -282,10 +281,7 @@ def main(arguments=()):
         print("eye bench: takes no arguments", file=sys.stderr)
         return 2
     try:
-        folder = Path(_environment("SIGNOFF_DIR"))
-        header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
-        parameters.save(folder / "model_parameters.json", block_parameters(folder, header, netlist))
-        tap = Tap.from_file(folder / "model_parameters.json")
+        folder, _, _, tap = built_model()
         results, record = equalizer_eye(tap)
     except (simulate.SimulationError, parameters.ParameterError, ModelError, MeasureError) as error:
         print(f"eye: {error}", file=sys.stderr)
