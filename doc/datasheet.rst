@@ -18,9 +18,10 @@ Every figure in this document is a simulation in ngspice with the kit's
 models. The summing load, the V-I pairs and the weighting array are drawn
 in Magic, and every figure uses their extracted netlists (capacitance
 only). The sign switch, trim DAC, comparator and test mux are schematics,
-the trim DAC with estimated wire loads. The Python model is held to the
-transistors by its end-point nonlinearity, and no characteristic of
-section 4 comes from it.
+the trim DAC with estimated wire loads. The Python model of section 6 is
+held to the transistors by its end-point nonlinearity, its -3 dB point and
+its INL at every code. No characteristic of section 4 comes from it, while
+the equalizer eye of section 3.5 and the records of section 6 do.
 
 The IP is built in three SPICE levels. gustapweight_core holds the sign
 switch, the V-I pairs, the weighting array and the trim DAC of one tap.
@@ -101,6 +102,21 @@ that time. The sequence is as follows.
    which lowers the output by half a trim step and centres the residual on
    the comparator's trip point.
 
+The trim DAC moves one unit current from SB to SA for each code step. Its
+range, the output at trim code 0 less that at code 31 with zero input and
+weight +31, is given below in LSB and referred to the input, where one LSB
+is 300 mV / 31 = 9.68 mV of input at code +31 (trimdac bench, nominal,
+run of this version before the clean-clone run). From its mid code the
+trim corrects about half the range either way.
+
+=========================  =====  =======  ======  ======
+Trim range                 tt     ss_cold  ss_hot  ff_hot
+=========================  =====  =======  ======  ======
+Output, LSB                7.06   6.33     7.82    7.23
+Referred to the input, mV  68.4   61.2     75.7    70.0
+Largest step, LSB          0.230  0.208    0.255   0.235
+=========================  =====  =======  ======  ======
+
 If RST_N rises within a setup time of a clock edge, TRIM_DONE may come one
 cycle later. If CLK stops, the trim never finishes and the weight stays at
 +31. Pulling RST_N low restarts the trim. TEST_EN does not stop a running
@@ -166,6 +182,40 @@ With TEST_EN high, SUMP and SUMN reach TP and TN through transmission gates
 and CMP_OUT carries the comparator decision, buffered for 10 pF. The
 comparator is connected to the summing node in test mode, which adds about
 0.42 pF to each side of it, so the bandwidth is not specified in test mode.
+
+3.5 Equalizer eye
+-----------------
+
+The eye bench forms a four-tap T-spaced equalizer from the Python model at
+tt and runs PRBS7 NRZ at 8 Gb/s through a modelled line (`python3 -m model
+eye`, stretch row ffe_eye). The line is a skin-effect line, H(s) =
+exp(-a sqrt(s)), with 12 dB of loss at the 4 GHz Nyquist frequency, which
+lies above the model's -3 dB point of 2.85 GHz. It is driven at +-300 mV,
+so every tap input stays within the full-scale input. Tap k takes the line
+output delayed by k unit intervals through a delay line outside the IP,
+which the bench takes as ideal, and the four taps share one load as in
+section 3.3. The codes come from zero-forcing on the sampled pulse
+response of the line and the tap's poles, with one pre-cursor, the main
+cursor and two post-cursors, scaled so that the main tap sits at +31, and
+rounded within the bound of 54 on the sum of abs(w). The tap's three
+poles act on the summed output of the node's static model. The opening is
+the vertical opening at the best sampling phase over twice the main
+cursor. It is a figure of the model, not of the transistors, and holds for
+PRBS7, whose runs of seven bits do not reach the worst pattern of the
+line's long tail. The results are given below (eye bench at tt, run of
+this version before the clean-clone run).
+
+=======================================  ================
+Quantity                                 Value
+=======================================  ================
+Data rate                                8 Gb/s
+Line loss at Nyquist                     12.0 dB
+Codes (pre-cursor, main, post, post)     -4, +31, -15, +1
+Eye opening, equalized                   85.9 %
+Eye opening, main tap alone at +31       -15.3 % (closed)
+=======================================  ================
+
+.. image:: eye.png
 
 4. Characteristics
 ==================
@@ -234,7 +284,107 @@ Load each test pin with the tester (1 Mohm and 10 pF). Then:
    cycle on.
 
 
-6. Curves
+6. Model
+========
+
+The Python model (`model/`) computes the product as the circuit does, from
+tables that block runs give at the corner in question. Each V-I device runs
+at the source-node level that its array side gives it, each array side
+splits its current between the summing node and the dump as its table
+gives for the code, the side current and the summing-node level, and both
+sides meet the load. The operating point is found by iteration. The
+dynamics are three real poles, the input pole of the V-I pair behind its
+50 ohm source, the source-node pole gm_w / C_S and the output pole
+1 / (R_L C_sum). The noise estimate passes the current noise of the V-I
+pair and trim DAC through both inner poles, and the load noise through the
+output pole. The model has no input for the comparator or the trim logic.
+
+The parameters and the block runs that give them are listed below. Each
+run is a plain deck in `benches/`, run by the model bench at the corner
+that signoff gives.
+
+====================================  ===================  =================================================
+Parameter                             Deck                 Conditions
+====================================  ===================  =================================================
+IA, IB against input and SA/SB level  model_vi             sign switch and V-I pair, SA and SB held at
+                                                           0.4 to 0.9 V, -300 to +300 mV, both signs
+SA/SB level against side current      model_source_node    array at code +31, summing node held at
+                                                           0 to 0.6 V
+Output share of each side             model_array          array at every code, side current and
+                                                           summing-node level swept
+Trim currents into SA and SB          model_trim           V-I pair and trim DAC, SA and SB held at the
+                                                           zero-input level, trim codes 15 to 17
+Load resistance                       model_load           summing load alone
+Input pole                            model_input          V-I pair behind 50 ohm, SA and SB held, -3 dB
+                                                           point of IA - IB
+C_S, C_sum                            budget               core at code +31 with three further taps,
+                                                           differential probes at 1 GHz
+C_sum of one tap alone                model_node           as budget without the further taps
+Noise densities                       model_trim,          V-I pair and trim DAC, conducting array units,
+                                      model_array_noise,   load
+                                      model_load
+====================================  ===================  =================================================
+
+The model is held to the extracted core at tt by three figures of the
+model bench, which runs the core's linearity, ac and inl decks in the same
+run. The table below gives them at all four corners (`make model_inl`,
+run of this version before the clean-clone run). Single-ended and
+differential probes give the same C_S (338.45 fF) and C_sum (264.69 fF) at
+tt, and the input pole at 9.33 GHz is what brings the model's -3 dB point
+from 3.09 to 2.85 GHz.
+
+===================================================  ============  =======  =======  =======  =======
+Agreement with the extracted core                    Limit at tt   tt       ss_cold  ss_hot   ff_hot
+===================================================  ============  =======  =======  =======  =======
+End-point nonlinearity, difference (model_nl_match)  <= 1 pp       0.032    0.108    0.056    0.015
+-3 dB point, difference (model_bandwidth)            <= 10 %       0.40 %   0.13 %   0.09 %   1.11 %
+Per-code INL at +150 mV, worst difference            <= 0.1 LSB    0.0037   0.0071   0.0100   0.0029
+(model_inl_match)
+Model -3 dB point, GHz                               --            2.85     2.75     2.57     2.97
+Model trim step, LSB (model_trim_step)               <= 0.4 LSB    0.228    0.206    0.254    0.234
+===================================================  ============  =======  =======  =======  =======
+
+Mismatch enters the model as relative errors of each bit's units on both
+array sides, of each V-I pair's currents, of the two load halves and of
+each trim DAC source. With every error at zero the model gives its nominal
+figures exactly. The draws are Gaussian with the sigmas of the block runs
+below, 40 fixed-seed samples at tt of each block alone with the kit's
+mismatch on that block only (`make model_draws`). Draws are independent,
+and both V-I pairs take the pair's sigma.
+
+==================================  ===========================================  ==================
+Error                               Sigma, % (bit 0 to bit 4)                    Block run
+==================================  ===========================================  ==================
+Array units, side A                 3.44, 2.29, 2.22, 0.99, 0.60                 unit_weights
+Array units, side B                 3.10, 2.46, 1.52, 1.11, 0.64                 unit_weights
+V-I pair, (IA - IB) / mean          0.59                                         vi_pair
+Load, (R_SUMP - R_SUMN) / mean      0.27                                         load
+Trim DAC sources                    0.68, 0.47, 0.34, 0.18, 0.12                 trim_dac_block
+==================================  ===========================================  ==================
+
+Three records come from the model. The weight INL at every input level
+from -300 to +300 mV and both signs is worst at +-300 mV near codes 21 and
+22, with 0.38 LSB at tt, 0.28 at ss_cold and ss_hot and 0.39 at ff_hot
+(`make model_inl`). The transfer surface over every input and code is
+written at each corner (`make model_surface`). The trimmed weight INL at
++150 mV over 1,000 draws, each trimmed by the model's own search with an
+ideal comparator, is given below (`make model_draws`). The CI rows run the
+transistors over 20 samples at each corner, with the trim at its mid code,
+and their worst is 0.34 LSB (ff_hot sample 2).
+
+=========================  =======  =======  =======  =======
+Trimmed INL, 1,000 draws   tt       ss_cold  ss_hot   ff_hot
+=========================  =======  =======  =======  =======
+Nominal, LSB               0.177    0.181    0.168    0.172
+Median, LSB                0.285    0.278    0.286    0.285
+99th percentile, LSB       0.438    0.419    0.450    0.445
+Worst, LSB                 0.465    0.460    0.490    0.470
+Yield at 0.5 LSB           100 %    100 %    100 %    100 %
+Trim codes                 14-17    14-17    14-17    14-17
+=========================  =======  =======  =======  =======
+
+
+7. Curves
 =========
 
 The curves below are drawn by doc/curves.py from the run folders of the
@@ -269,7 +419,7 @@ array.
 .. image:: weight_array_layout.png
 
 
-7. Current density of the drawn blocks
+8. Current density of the drawn blocks
 ======================================
 
 Extraction is capacitance only, so every strap and via array of the drawn

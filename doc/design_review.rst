@@ -300,11 +300,10 @@ on the schematics with the summing load extracted.
 The design with its three drawn blocks was read against the kit's DC
 current limits and the extracted netlists, and its measurements, logic
 testbench and planted faults were read with short runs. The table below
-gives each finding, the fix in this version and what covers it. R28 and
-R29 concern the model and are open (the model records in the open items).
+gives each finding, the fix in this version and what covers it.
 Peak currents come from the currents bench at ff_hot, the corner of the
 highest current, and the density of every drawn net is in the datasheet
-(section 7).
+(section 8).
 
 .. list-table::
    :header-rows: 1
@@ -354,14 +353,22 @@ highest current, and the density of every drawn net is in the datasheet
      - The model's poles came from single-ended probes, and its bandwidth
        was 23 % above the ac bench.
      - moderate
-     - Open: differential probes and the input pole belong to the model's
-       next revision.
-     - Open item model_records.
+     - Differential probes and the input pole of the V-I pair behind
+       50 ohm. The runs show the same C_S and C_sum from either probe
+       (338.45 and 264.69 fF at tt), and the gap was the missing input
+       pole (9.33 GHz at tt), which brings the model from 3.09 to
+       2.85 GHz (notes, entry 44).
+     - Row model_bandwidth of the project, 0.40 % at tt against the core's
+       2.84 GHz (limit 10 %).
    * - R29
-     - model_nl_match cannot see the model's unit-weight tables.
+     - model_nl_match cannot see the model's unit-weight tables, and the
+       model had no input for unit-weight errors or the V-I offset.
      - serious
-     - Open, as R28.
-     - Open item model_records.
+     - The model bench runs the core's inl deck and compares the INL at
+       every code. Mismatch enters as errors of the array bits, V-I
+       pairs, load and trim sources, drawn from the block runs.
+     - Row model_inl_match of the project, 0.004 LSB at tt (limit 0.1);
+       unit tests of the draws.
    * - R30
      - Three slips of the reset style in trim_ctrl passed the logic bench,
        because every reset in it spanned two clock edges.
@@ -384,9 +391,10 @@ highest current, and the density of every drawn net is in the datasheet
      - The three analog planted faults were all edits of layout scripts.
      - moderate
      - A circuit fault in the sign switch schematic (MS1 typed 24 um in
-       place of 240 um), caught by full_scale. The fault that must move a
-       figure of the model is open.
-     - [[fault]] entries; open item model_fault.
+       place of 240 um), caught by full_scale, and one in the trim DAC
+       schematic (one unit of bit 3 on the tail of bit 4), caught by the
+       DAC's own row trim_dac_dnl and by the model's trim step.
+     - [[fault]] entries.
    * - R33
      - The extraction draws the kit's per-instance length error per
        finger, where the schematic draws it per unit.

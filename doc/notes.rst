@@ -672,3 +672,45 @@ outside the project.
 A shunt of 1 Gohm on every node in place of 1 Tohm cut inl by 13 % and
 trimdac by a third, but moved the LSB by 0.06 % and points by up to 80 uV,
 so it was not taken.
+
+44. The model's bandwidth, answered
+===================================
+
+Design note 35 left part of the gap between the model's 3.60 GHz and the
+ac bench's 2.92 GHz unexplained, and the review put it on single-ended
+probes that let the shared gate node G4ON follow. On the present drawn
+core the budget deck gives C_S = 338.45 fF and C_sum = 264.69 fF at tt
+with either probe, to five digits, so that mechanism does not show in the
+runs. The model's two poles give 3.09 GHz against 2.84 GHz from the ac
+bench. The input pole of the V-I pair behind its 50 ohm source, 9.33 GHz
+from an ac run of the V-I block with SA and SB held, brings the model to
+2.85 GHz, 0.4 % from the core. Fix: the model takes the input pole as its
+third pole, the probes are differential as the signal is, and a row of
+the project holds the model within 10 % of the ac deck at tt. The 3.60
+GHz of note 35 was not rerun on the earlier layout. (Model bench at tt,
+and make model_inl at all four corners: 0.09 to 1.1 %.)
+
+45. Four taps leave the model's tables
+======================================
+
+The first node model of four taps stopped with a model error at codes
+31 15 0 0, because the high summing node reaches 0.36 to 0.49 V and the
+array and source-node tables ended at 0.3 V. Fix: those block decks sweep
+the node from 0 to 0.6 V in 0.15 V steps (1.7 CPU s more). A 0.1 V step to
+0.9 V agreed slightly better at codes 14 14 14 12 (0.08 against 0.31 pp)
+at twice the cost of the array deck, and would still not reach the sets
+with a sum of abs(w) of 93 and 124, where the source nodes pass the 0.9 V
+of the V-I table. Those sets lie far past the bound of 54, with the MSB
+output unit out of saturation, and the comparison leaves them out.
+(make model_four_taps at tt.)
+
+46. The eye's line lost its tail
+================================
+
+The skin-effect pulse falls only as t^-1.5, so folding four periods of
+it into the periodic pulse left 2.8 % of a bit's area out, and the eye
+opening read 87.5 %. Fix: the rest of the tail is added as a constant,
+which is close to exact because the tail is flat there, and the opening
+moved to 89.4 % (two poles). A linear check in the frequency domain with
+the same codes gave 86.4 %. (Eye bench at tt by hand, before the input
+pole was added.)
