@@ -328,7 +328,8 @@ Noise densities                       model_trim,          V-I pair and trim DAC
 The model is held to the extracted core at tt by three figures of the
 model bench, which runs the core's linearity, ac and inl decks in the same
 run. The table below gives them at all four corners (`make model_inl`,
-run of this version before the clean-clone run). Single-ended and
+run of this version before the clean-clone run, as are the records
+below). Single-ended and
 differential probes give the same C_S (338.45 fF) and C_sum (264.69 fF) at
 tt, and the input pole at 9.33 GHz is what brings the model's -3 dB point
 from 3.09 to 2.85 GHz.
@@ -336,9 +337,9 @@ from 3.09 to 2.85 GHz.
 ===================================================  ============  =======  =======  =======  =======
 Agreement with the extracted core                    Limit at tt   tt       ss_cold  ss_hot   ff_hot
 ===================================================  ============  =======  =======  =======  =======
-End-point nonlinearity, difference (model_nl_match)  <= 1 pp       0.032    0.108    0.056    0.015
--3 dB point, difference (model_bandwidth)            <= 10 %       0.40 %   0.13 %   0.09 %   1.11 %
-Per-code INL at +150 mV, worst difference            <= 0.1 LSB    0.0037   0.0071   0.0100   0.0029
+End-point nonlinearity, difference (model_nl_match)  <= 1 pp       0.033    0.109    0.059    0.016
+-3 dB point, difference (model_bandwidth)            <= 10 %       0.39 %   0.13 %   0.08 %   1.10 %
+Per-code INL at +150 mV, worst difference            <= 0.1 LSB    0.0071   0.0100   0.0140   0.0071
 (model_inl_match)
 Model -3 dB point, GHz                               --            2.85     2.75     2.57     2.97
 Model trim step, LSB (model_trim_step)               <= 0.4 LSB    0.228    0.206    0.254    0.234
@@ -375,10 +376,10 @@ and their worst is 0.34 LSB (ff_hot sample 2).
 =========================  =======  =======  =======  =======
 Trimmed INL, 1,000 draws   tt       ss_cold  ss_hot   ff_hot
 =========================  =======  =======  =======  =======
-Nominal, LSB               0.177    0.181    0.168    0.172
-Median, LSB                0.285    0.278    0.286    0.285
-99th percentile, LSB       0.438    0.419    0.450    0.445
-Worst, LSB                 0.465    0.460    0.490    0.470
+Nominal, LSB               0.180    0.183    0.171    0.177
+Median, LSB                0.288    0.281    0.289    0.290
+99th percentile, LSB       0.441    0.422    0.454    0.449
+Worst, LSB                 0.469    0.464    0.494    0.475
 Yield at 0.5 LSB           100 %    100 %    100 %    100 %
 Trim codes                 14-17    14-17    14-17    14-17
 =========================  =======  =======  =======  =======
