@@ -80,7 +80,19 @@ Extraction is capacitance only, so every strap and via array is sized in its scr
 
 ## Model
 
-The Python model in `model/` computes the product as the circuit does. A table of IA and IB against input and source-node level comes from the V-I pair, the source-node level against side current and node voltage and the output share of each side at every code come from the weighting array, and the trim DAC currents, the load resistance, the source-node and summing-node capacitances and the noise of the sources, units and load come from their own blocks. The model bench (`python3 -m model bench`) runs those block decks at the corner that signoff gives, writes `model_parameters.json`, sweeps the extracted core with the linearity deck in the same run, and prints model.nl_diff_pp for row model_nl_match. The two poles of the model (gm_w / C_S and 1 / R_L C_sum) give 3.60 GHz at tt against 2.92 GHz from the ac bench, so the model's bandwidth is used for no figure (design note 35). `make model_inl` writes the weight INL from the model at every input level from -300 to +300 mV and both signs at each corner; its worst is 0.38 LSB at tt, 0.28 at ss_cold and ss_hot and 0.39 at ff_hot, at +-300 mV near codes 21 and 22 (a run of that target before the clean-clone run, on the same design).
+The Python model in `model/` computes the product as the circuit does, from tables that block runs give at the corner in question: IA and IB of both V-I pairs against input and source-node level, the source-node level against side current and summing-node level, and the output share of each array side at every code, side current and node level. The trim currents, the load, the input pole of the V-I pair behind 50 ohm, the source-node and summing-node capacitances (differential probes) and the noise densities come from their own blocks. Its dynamics are three real poles. Mismatch enters as relative errors of the array bits of both sides, the V-I pairs, the load halves and the trim DAC sources, and with every error at zero it gives its nominal figures exactly. A Node sums any number of taps on one load, each side's output share following the node's level. The datasheet (section 6) lists every parameter with its block run.
+
+The model bench (`python3 -m model bench`) runs the block decks at the corner that signoff gives, writes `model_parameters.json`, and runs the core's linearity, ac and inl decks in the same run. It is held to the extracted core at tt by three rows: model_nl_match (locked, end-point nonlinearity within 1 pp), and the project's own model_bandwidth (-3 dB point within 10 % of the ac deck) and model_inl_match (per-code INL at +150 mV within 0.1 LSB of the inl deck). A fourth row of the project, model_trim_step, holds the model's trim step at 0.4 LSB, so that a slip in the trim DAC schematic, which moves the model and the core alike, is caught on the model too. The eye bench (`python3 -m model eye`) builds the same model and runs four taps of it as an equalizer (datasheet, section 3.5).
+
+The records of the model are make targets outside CI. The figures below come from runs of this version before the clean-clone run.
+
+| Record | Command | Figures |
+|---|---|---|
+| Weight INL at every input from -300 to +300 mV, both signs | `make model_inl` | worst 0.378 LSB at tt, 0.284 at ss_cold, 0.280 at ss_hot, 0.390 at ff_hot, each at +300 mV and code +22 |
+| Transfer surface, every input and code | `make model_surface` | full scale 222.2, 228.0, 203.1 and 203.2 mV; largest departure from the ideal product 0.52, 1.42, 1.11 and 0.39 LSB (tt, ss_cold, ss_hot, ff_hot) |
+| Trimmed weight INL at +150 mV over 1,000 draws | `make model_draws` | yield at 0.5 LSB 100 % at every corner; worst 0.469, 0.464, 0.494 and 0.475 LSB, 99th percentile 0.441, 0.422, 0.454 and 0.449 LSB; beside it the 80 transistor runs of CI give 0.34 LSB at worst, with the trim at its mid code |
+
+`make model_draws` first runs each block's own bench with 40 fixed-seed samples at tt, with the kit's mismatch on that block alone, and writes the sigmas of the model's errors to `build/model/statistics.json` (array bits 3.4 % for bit 0 down to 0.6 % for bit 4, V-I pair 0.59 %, load 0.27 %, trim sources 0.7 % to 0.1 %). The draws are independent and Gaussian, and each draw is trimmed by the model's own search with an ideal comparator. Over 1,000 draws the model reaches further into the tail than the 80 transistor runs do, and its worst draw, 0.494 LSB at ss_hot, lies 0.006 LSB inside the limit.
 
 ## Trim logic flow
 
@@ -106,7 +118,7 @@ The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` 
 
 ### Four taps on one node
 
-`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench, rerun on this version with every figure below unchanged at the printed digits). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
+`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench, run on the circuits of the previous version, which this one leaves unchanged; `make model_four_taps` reran its tt column on this version with the same figures). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
 
 | Codes | Sum abs(w) | Compression tt / ss_cold / ff_hot, % | Unit margin tt / ss_cold / ff_hot, mV |
 |---|---|---|---|
@@ -118,6 +130,19 @@ The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` 
 | 16 16 16 14 | 62 | 9.01 / 9.00 / 9.21 | 55 / 116 / 5 |
 | 31 31 31 0 | 93 | 3.94 / 7.63 / 2.10 | -191 / -113 / -230 |
 | 31 31 31 31 | 124 | 13.05 / 19.91 / 6.53 | -328 / -223 / -390 |
+
+`make model_four_taps` builds the model at tt, sums four taps on its one load, and prints its compression beside the four_tap bench's at every code set (about 4 minutes on two cores). Up to a sum of abs(w) of 62 the model is within 0.31 pp of the transistors. The sets at 93 and 124 lie outside the model's tables, where the summing node passes 0.6 V and the source nodes pass the 0.9 V of the V-I table, with the MSB output unit already out of saturation (design note 45).
+
+| Codes | Sum abs(w) | Transistors, % | Model, % | Difference, pp |
+|---|---|---|---|---|
+| 31 15 0 0 | 46 | 2.14 | 2.22 | +0.08 |
+| 31 23 0 0 | 54 | 1.93 | 1.93 | +0.00 |
+| 31 27 0 0 | 58 | 1.51 | 1.45 | -0.06 |
+| 31 31 0 0 | 62 | 0.81 | 0.87 | +0.06 |
+| 14 14 14 12 | 54 | 8.03 | 8.33 | +0.31 |
+| 16 16 16 14 | 62 | 9.01 | 9.05 | +0.04 |
+| 31 31 31 0 | 93 | 3.94 | outside the model | |
+| 31 31 31 31 | 124 | 13.05 | outside the model | |
 
 `make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, about 13 minutes on one core, rerun on this version with the figures below unchanged), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap.
 
