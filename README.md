@@ -166,6 +166,10 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | `make layout` | draws the summing load, the V-I pair and the weighting array in Magic and writes their GDS under `build/layout/` |
 | `make flow` | runs the trim logic through the stock OpenROAD flow and prints its violations and slacks |
 | `make model_inl` | the weight INL from the model at every input level and both signs, at each corner |
+| `make model_surface` | the transfer surface from the model over every input and code, at each corner, into `build/model/` |
+| `make model_draws` | block runs with 40 mismatch samples each at tt, their sigmas, and the trimmed weight INL over 1,000 draws at each corner (about 10 CPU minutes) |
+| `make model_four_taps` | the model's compression of four taps on one node beside the four_tap bench at tt |
+| `make eye_plot` | runs the eye bench at tt and draws the equalized and unequalized eyes into `doc/eye.png` |
 | `make test` | builds everything, runs the unit tests and the trim-logic testbench, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `make bench BENCH=inl CORNER=ss_hot` runs one bench at one corner while designing, and `make bench BENCH=currents CORNER=ff_hot` prints the peak DC current of every drawn net.
@@ -180,12 +184,12 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | `rtl/` | `trim_ctrl.sv`, `trim_ctrl4.sv` (four controllers for the four-tap bench) and the self-checking testbench |
 | `benches/` | ngspice decks of the sign-off benches; the whole-IP stimuli are typed out by `stimulus.py` |
 | `measure/` | the figures computed from bench output (end-point line, INL, -3 dB point, product error, gain ratio) |
-| `model/` | the Python model of the tap and the model bench that builds it from block simulations |
+| `model/` | the Python model of a tap (`tap.py`) and of taps on one node (`node.py`), the model bench that builds it from block simulations, its records (`record.py`, `draws.py`) and the eye bench (`eye.py`) |
 | `flow/` | the stock OpenROAD flow of the trim logic and its timing script |
 | `scripts/` | `run_minutes.py`, which prints the minutes of every bench of a sign-off run |
 | `signoff/` | sign-off configurations (`gustapweight.toml` for the IP, `sum_load.toml` for the drawn load alone), the locked limits and the open items |
 | `tests/` | unit tests of the measurements, the model, the flow script and the trim logic, the planted faults in `tests/faults/`, and in `tests/cases/` the trim-logic smoke deck and three reset slips that the logic testbench must fail |
-| `doc/` | datasheet, design review, design notes, and `curves.py`, which draws the datasheet curves from a sign-off run (`make curves`) |
+| `doc/` | datasheet, design review, design notes, `curves.py`, which draws the datasheet curves from a sign-off run (`make curves`), and `eye.py`, which draws the eye from the eye bench (`make eye_plot`) |
 
 ## Not done yet
 
