@@ -5,7 +5,6 @@
 import cmath
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -222,10 +221,3 @@ def test_eye_opening_fails_on_a_short_wave_or_one_bit_value(output, bits):
     with pytest.raises(MeasureError):
         eye.eye_opening(output, bits, 8)
 
-
-def test_eye_bench_fails_outside_signoff():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "model", "eye"], cwd=ROOT, env=environment, capture_output=True,
-                          text=True)
-    assert done.returncode == 1
-    assert " = " not in done.stdout

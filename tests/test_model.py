@@ -253,9 +253,10 @@ def test_record_command_fails_on_a_garbled_file(tmp_path):
 # Bench plumbing
 # ------------------------------------------------------------------------------
 
-def test_bench_fails_outside_signoff():
+@pytest.mark.parametrize("command", ["bench", "eye"])
+def test_bench_fails_outside_signoff(command):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "model", "bench"], cwd=ROOT, env=environment, capture_output=True,
+    done = subprocess.run([sys.executable, "-m", "model", command], cwd=ROOT, env=environment, capture_output=True,
                           text=True)
     assert done.returncode == 1
     assert " = " not in done.stdout
