@@ -11,14 +11,15 @@ CORNER    ?= tt
 PYTHON    ?= python3
 CROSSINGS := ff_low_hot,ff_high_cold,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := fullscale linearity ac inl trimdac comparator_offset trim testmode
-MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+CORNERS   := tt,ss_cold,ss_hot,ff_hot
 JOBS      ?= $(shell nproc)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT   := klayout -zz
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl test logic flow signoff curves clean
+.PHONY: all netlists symbols layout rtl main bench four_taps four_tap_trim crossings model_inl operating_conditions \
+        operating_edges dynamics test logic flow signoff curves clean
 
 all: netlists layout rtl
 
@@ -125,12 +126,33 @@ crossings: all
 	signoff sim signoff/crossings/gustapweight.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/signoff/crossings
 
+# outside CI: the core rows with the input common mode 20 mV off VCM and
+# IBIAS 10 % off, alone and combined, at every corner. A row that fails is
+# marked in the table, which fails only where a run gave no figure.
+operating_conditions: all
+	-signoff sim $(CONFIG) fullscale inl linearity --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	  --at cm_offset=-0.02,0,0.02 --at ibias_scale=0.9,1,1.1 --out build/signoff/operating_conditions
+	$(PYTHON) scripts/operating_window.py build/signoff/operating_conditions/spec/values.csv $(CORNERS)
+
+# outside CI: the edges where full_scale still holds at every corner with
+# the other setting at its worst, five bisection steps each
+operating_edges: all
+	$(PYTHON) scripts/operating_edge.py full_scale cm_offset 0 0.02 --at ibias_scale=0.9 --corners $(CORNERS) \
+	  -j $(JOBS) --out build/signoff/operating_edges/cm_offset
+	$(PYTHON) scripts/operating_edge.py full_scale ibias_scale 1 0.9 --at cm_offset=0.02 --corners $(CORNERS) \
+	  -j $(JOBS) --out build/signoff/operating_edges/ibias_scale
+
+# outside CI: settling after a weight change and the output change for a
+# supply step, at every corner
+dynamics: all
+	signoff sim $(CONFIG) settling supply --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/dynamics
+
 # outside CI: weight INL at every input level and both signs, from the model
 # built at each corner
 model_inl: all
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_inl
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model_inl
 	@mkdir -p build/model
-	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	  $(PYTHON) -m model inl build/signoff/model_inl/spec/model/$$corner/model_parameters.json \
 	    > build/model/inl_$$corner.txt || exit 1; \
 	  tail -n 1 build/model/inl_$$corner.txt; \

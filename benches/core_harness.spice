@@ -1,27 +1,24 @@
 * ============================================================================
 * core_harness.spice    core on its summing node, with its surroundings
 * ============================================================================
-* Static benches alter the level sources from .control. The tester pins
-* carry their 1 Mohm and 10 pF although test mode is off, and the
-* comparator is isolated.
+* Static benches alter the level sources from .control.
 
-.include $ROOT/netlist/gustapweight_core.spice
-.include $ROOT/netlist/gustapweight_node.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-.param vin=0.3 weight=31 trim=16 th=0
+.include core_supply.spice
 
 * ----------------------------------------------------------------------------
-* Supply, bias, preceding stage
+* Preceding stage
 * ----------------------------------------------------------------------------
+* A current of cm_offset / 50 ohm across each source resistor puts the input
+* common mode cm_offset above VCM. A series source would do the same, but
+* its extra node moved the last printed digits of every figure at 0 V.
 
-vsupply   vdd   0     {vdd}
-ibias     vcm   0     140u
 vdiff     vdiff 0     dc {vin} ac 1
 einp      inp   vcm   vdiff 0  0.5
 einn      inn   vcm   vdiff 0 -0.5
 rsourcep  inp   vinp  50
 rsourcen  inn   vinn  50
+icmp      inp   vinp  {cm_offset / 50}
+icmn      inn   vinn  {cm_offset / 50}
 
 * ----------------------------------------------------------------------------
 * Code levels through a buffer's 200 ohm
@@ -63,22 +60,5 @@ rt2  t2s  t2  200
 rt3  t3s  t3  200
 rt4  t4s  t4  200
 rth  ths  th  200
-vclk     clk    0  0
-vcmpreq  cmpreq 0  0
-vtesten  testen 0  0
 
-* ----------------------------------------------------------------------------
-* Device under test
-* ----------------------------------------------------------------------------
-
-xdut  vinp vinn vcm w0 w1 w2 w3 w4 w5 t0 t1 t2 t3 t4 th sump sumn vdd 0
-+     gustapweight_core
-xnode sump sumn clk cmpreq cmpreq testen dec tp tn cmpout vdd 0
-+     gustapweight_node
-
-rtp   tp     0  1meg
-ctp   tp     0  10p
-rtn   tn     0  1meg
-ctn   tn     0  10p
-rcmp  cmpout 0  1meg
-ccmp  cmpout 0  10p
+.include core_node.spice

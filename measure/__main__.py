@@ -9,7 +9,7 @@ from pathlib import Path
 
 from model import simulate
 
-from . import data, figures, four_tap, transient
+from . import data, dynamics, figures, four_tap, transient
 from .figures import MeasureError
 
 # settled level: mean over the last 0.3 ns of a state, two print steps or more
@@ -168,7 +168,7 @@ def currents(folder, vdd):
 
 BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function, "trim": trim,
            "testmode": testmode, "four_tap": four_tap.compression, "four_tap_trim": four_tap.trim,
-           "currents": currents}
+           "currents": currents, "settling": dynamics.settling, "supply": dynamics.supply}
 # command benches, whose decks run before their figures are read
 RUNS = {"testmode": run_testmode}
 

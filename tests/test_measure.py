@@ -368,3 +368,101 @@ def test_currents_bench_fails_on_a_missing_point(tmp_path):
     from measure import __main__ as benches
     with pytest.raises(MeasureError, match="27 points"):
         benches.currents(currents_folder(tmp_path, skip=(0, 0, 0.0)), 1.32)
+
+
+# ------------------------------------------------------------------------------
+# Settling and supply steps
+# ------------------------------------------------------------------------------
+
+def write_wave(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def settling_folder(folder, tau=60e-12, full=0.22, sign=1, vdd=1.2):
+    # the sign pin falls at 3 ns and rises at 8 ns, each mid level 25 ps into a 50 ps edge
+    rows = []
+    for step in range(2601):
+        time = step * 5e-12
+        ramp = 0.5 - (time - 3.025e-9) / 50e-12 if time < 5.5e-9 else 0.5 + (time - 8.025e-9) / 50e-12
+        pin = vdd * min(1.0, max(0.0, ramp))
+        if time < 3.025e-9:
+            vout = -full
+        elif time < 8.025e-9:
+            vout = full - 2 * full * math.exp(-(time - 3.025e-9) / tau)
+        else:
+            vout = -full + 2 * full * math.exp(-(time - 8.025e-9) / tau)
+        rows.append((time, sign * vout, pin))
+    write_wave(folder / "settling_wave.txt", ("time", "vout", "w5"), rows)
+    return folder
+
+
+def test_settling_of_one_pole_known_answer(tmp_path):
+    from measure import dynamics
+    results = dynamics.settling(settling_folder(tmp_path), 1.2)
+    # within half an LSB of a 62 LSB swing after tau * ln(124)
+    assert results["settle_up_ps"] == pytest.approx(60 * math.log(124), abs=0.5)
+    assert results["settle_down_ps"] == pytest.approx(60 * math.log(124), abs=0.5)
+    assert results["lsb_mv"] == pytest.approx(220 / 31)
+
+
+def test_settling_fails_on_an_inverted_output_or_a_missing_wave(tmp_path):
+    from measure import dynamics
+    with pytest.raises(MeasureError):
+        dynamics.settling(settling_folder(tmp_path, sign=-1), 1.2)
+    with pytest.raises(MeasureError, match="missing"):
+        dynamics.settling(tmp_path / "none", 1.2)
+
+
+def test_settling_fails_when_the_hold_is_too_short(tmp_path):
+    from measure import dynamics
+    with pytest.raises(MeasureError):
+        dynamics.settling(settling_folder(tmp_path, tau=800e-12), 1.2)
+
+
+def supply_folder(folder, rise=0.05, peak=-0.004, change=0.0015, dc_change=0.0015, sign=1):
+    for code, base in ((31, 0.22 * sign), (0, 0.0)):
+        rows = []
+        for step in range(2001):
+            time = step * 5e-12
+            rail = 1.175 + rise * min(1.0, max(0.0, (time - 2e-9) / 100e-12))
+            after = max(0.0, time - 2.05e-9)
+            # the change is complete long before the bump peaks at 200 ps
+            vout = base + change * (1 - math.exp(-after / 20e-12)) + \
+                (peak - change) * (after / 200e-12) * math.exp(1 - after / 200e-12)
+            rows.append((time, vout, rail))
+        write_wave(folder / f"supply_{code}.txt", ("time", "vout", "rail"), rows)
+    points = [f"dc {code} {volts} {base + dc_change * (volts - 1.175) / 0.05}"
+              for code, base in ((31, 0.22), (0, 0.0)) for volts in (1.175, 1.225)]
+    (folder / "supply_points.txt").write_text("\n".join(points) + "\n")
+    return folder
+
+
+def test_supply_step_known_answer(tmp_path):
+    from measure import dynamics
+    results = dynamics.supply(supply_folder(tmp_path), 1.2)
+    for code in (31, 0):
+        assert results[f"step_peak_mv_{code}"] == pytest.approx(-4.0, abs=0.02)
+        assert results[f"step_settled_mv_{code}"] == pytest.approx(1.5, abs=0.01)
+        assert results[f"dc_mv_{code}"] == pytest.approx(1.5)
+
+
+def test_supply_step_scales_to_50_mv(tmp_path):
+    from measure import dynamics
+    results = dynamics.supply(supply_folder(tmp_path, rise=0.1, peak=-0.008, change=0.003), 1.2)
+    assert results["step_settled_mv_31"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_supply_step_fails_on_a_falling_supply_or_an_inverted_output(tmp_path):
+    from measure import dynamics
+    with pytest.raises(MeasureError, match="rise once"):
+        dynamics.supply(supply_folder(tmp_path, rise=-0.05), 1.2)
+    with pytest.raises(MeasureError, match="polarity"):
+        dynamics.supply(supply_folder(tmp_path, sign=-1), 1.2)
+
+
+def test_supply_step_fails_on_a_missing_file(tmp_path):
+    from measure import dynamics
+    (supply_folder(tmp_path) / "supply_0.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        dynamics.supply(tmp_path, 1.2)
