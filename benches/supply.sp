@@ -23,8 +23,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Step of 50 mV about the corner's supply, at DC and with a 100 ps edge
 * ----------------------------------------------------------------------------
-* VCM follows the step with a time constant of about 4 ns at tt, so the
-* step is held for 20 ns.
+* The replica's VDD - VCM, which sets the V-I current, recovers from the
+* step with a time constant of about 4 ns at tt, so the step is held for
+* 20 ns.
 let supply = @vsupply[dc]
 let low = supply - 25m
 let high = supply + 25m
