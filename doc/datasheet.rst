@@ -265,6 +265,78 @@ Bandwidth, GHz   2.84   2.74     2.57    2.94
 ===============  =====  =======  ======  ======
 
 
+4.1 Operating conditions
+------------------------
+
+The core meets its full scale, weight INL and end-point nonlinearity at
+every corner within the conditions below. The input common mode is the
+mean level of VINP and VINN, given from VCM, and the preceding stage must
+hold it there without drawing current from VCM. The V-I devices are
+common-source without a tail, so the core's current follows the input
+common mode.
+
+=================================================  =======  =======
+Condition                                          Min      Max
+=================================================  =======  =======
+Input common mode, from VCM                        -20 mV   +20 mV
+IBIAS sunk from VCM                                126 uA   154 uA
+IBIAS with the common mode more than 13 mV above   133 uA   154 uA
+VCM
+=================================================  =======  =======
+
+A common mode above VCM and a low IBIAS both lower the current of the V-I
+devices, so the two limits bind together through the full scale. At
++20 mV and 126 uA the full scale is 175.0 mV at ff_hot, below its limit of
+180 mV. The table below gives the worst figure of each row over the four
+corners at each setting (`make operating_conditions` and `make
+operating_edges`, runs of this version before the clean-clone run).
+
+===================  ====================  =================  ===================
+Common mode, IBIAS   Full scale            Weight INL         End-point NL
+===================  ====================  =================  ===================
+-20 mV, 126 uA       205.4 mV ss_hot       0.177 LSB tt       2.30 % ss_cold
+-20 mV, 140 uA       212.7 mV ss_hot       0.186 LSB tt       2.52 % ss_cold
+-20 mV, 154 uA       218.8 mV ss_hot       0.196 LSB ff_hot   2.72 % ss_cold
+0 mV, 126 uA         192.1 mV ff_hot       0.167 LSB ss_cold  1.94 % ss_cold
+0 mV, 154 uA         209.1 mV ss_hot       0.183 LSB tt       2.37 % ss_cold
++20 mV, 140 uA       185.9 mV ff_hot       0.165 LSB ss_cold  1.80 % ss_cold
++20 mV, 154 uA       196.3 mV ff_hot       0.173 LSB ss_cold  2.02 % ss_cold
++13.75 mV, 126 uA    180.3 mV ff_hot       not run            not run
++20 mV, 132.6 uA     180.2 mV ff_hot       not run            not run
+===================  ====================  =================  ===================
+
+4.2 Dynamic figures
+-------------------
+
+The figures below come from the settling and supply benches at each
+corner (`make dynamics`, run of this version before the clean-clone run),
+with three further taps on the summing node and the weight pins driven by
+the kit's sg13g2_buf_2 from 50 ps edges. Settling is timed from W[5]
+crossing VDD/2 at the core to the output staying within 0.5 LSB of its
+final value, at +300 mV input. The supply step is 50 mV about the corner's
+supply with a 100 ps edge.
+
+=====================================================  =======  =======  =======  =======
+Quantity                                               tt       ss_cold  ss_hot   ff_hot
+=====================================================  =======  =======  =======  =======
+Settling, weight -31 to +31, ns                        1.08     1.32     1.53     0.99
+Settling, weight +31 to -31, ns                        1.17     1.44     1.67     1.09
+Supply step at code +31, peak output change, mV        6.75     14.85    11.43    5.33
+Supply step at code +31, settled output change, mV     3.91     11.62    8.99     1.86
+DC at code +31, output change per 50 mV of VDD, mV     3.90     11.57    8.94     1.86
+Supply step at code 0, peak output change, mV          -0.154   -0.140   -0.134   -0.153
+DC at code 0, output change per 50 mV of VDD, mV       < 1e-6   < 1e-6   < 1e-6   < 1e-6
+=====================================================  =======  =======  =======  =======
+
+The settling is set by the common source node of the V-I pair that the
+sign switch turns off, which discharges through that pair, not by the
+output pole. At code +31 the supply changes the gain by 1.8 % of full
+scale per 50 mV at tt and by 5.1 % at ss_cold, where the V-I device at
+the peak current runs in triode. After a step the replica's VDD - VCM
+recovers with a time constant of about 4 ns, which sets the tail of the
+step response. At code 0 the output does not move at DC.
+
+
 5. Tester procedure
 ===================
 

@@ -714,3 +714,64 @@ which is close to exact because the tail is flat there, and the opening
 moved to 89.4 % (two poles). A linear check in the frequency domain with
 the same codes gave 86.4 %. (Eye bench at tt by hand, before the input
 pole was added.)
+
+47. Full scale binds the operating window
+=========================================
+
+With the input common mode 20 mV above VCM and IBIAS 10 % low at once,
+full_scale fell to 175.0 mV at ff_hot, with ss_hot 0.16 mV inside the
+limit at the same point. Both lower the current of the tail-less V-I
+devices. Each alone keeps at least 5.9 mV of margin (185.9 mV at +20 mV
+and 192.1 mV at 126 uA, both ff_hot). The edges are +13.75 mV at 126 uA
+and 132.6 uA at +20 mV, so the datasheet limits IBIAS to 133 uA and above
+when the common mode is more than 13 mV above VCM. Widening the window
+needs about 2.9 % more full scale at ff_hot. A load 2.9 % larger would
+take the whole 0.07 GHz bandwidth margin at ss_hot, so it would come from
+2.9 % more V-I current with the same replica, at about 4 mV more triode
+at ss_cold, 0.06 pp more end-point nonlinearity there, 45 uA of supply
+and a redraw of the V-I pair. No change was made. (make
+operating_conditions and make operating_edges.)
+
+48. The settling bench kicked VCM
+=================================
+
+The first settling run gave 2.10 ns at tt against 1.08 ns. Its input
+sources floated on VCM as in the static harness, and returned the V-I
+gates' kick at a sign change into VCM, which rose 16 mV and recovered over
+about 10 ns. Fix: the drive harness of the dynamic benches senses VCM
+through a buffer, as a preceding stage does. The whole-IP harness keeps
+the floating sources, so the function bench's products after a sign change
+include this recovery, and its row still holds at 0.41 LSB. (Settling
+bench at tt by hand.)
+
+49. Settling takes twenty output time constants
+===============================================
+
+A weight change across the sign settles in 1 to 1.7 ns, about twenty
+times the output time constant, because the pair that the sign switch
+turns off keeps conducting while its common source node discharges
+through it. At tt that node (CS2) fell from 1.18 V to 0.89 V in the first
+nanosecond and was still at 0.79 V 10 ns later. Pulling the idle node to
+a level that cuts the pair off without reverse conduction from SA and SB
+would shorten it. No row covers settling, so this was not pursued.
+(make dynamics.)
+
+50. Supply sensitivity is worst at ss_cold
+==========================================
+
+At code +31 a 50 mV supply change moves the output by 11.6 mV at ss_cold
+(1.6 LSB) against 3.9 mV at tt and 1.9 mV at ff_hot. The V-I device at the
+peak current is in triode at ss_cold, and its drain voltage, set by the
+array units whose gates sit at VSS, does not follow VDD, so its current
+does. No row covers supply sensitivity, and the datasheet gives the
+figures. (make dynamics.)
+
+51. The flow's derate was lost without a sign
+=============================================
+
+An edit of the flow's timing script while adding the corner RC dropped
+the two set_timing_derate lines, and the flow printed better slack
+(0.3695 and 0.0936 ns in place of 0.3483 and 0.0849 ns) with no error.
+Path reports showed every cell delay exactly 5 % shorter, and the lines
+were restored. Nothing in the flow checks that the derate is set, so a
+lost derate shows only as better slack. (make flow by hand.)
