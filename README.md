@@ -96,7 +96,7 @@ The records of the model are make targets outside CI. The figures below come fro
 
 ## Trim logic flow
 
-The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` (`make flow`, the flow bench). The flow takes the PDK's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and the script times the final database at each corner with OpenSTA, one corner loaded at a time with a 5 % derate, at the 100 MHz trim clock. DEC is timed from the falling edge, and every output must settle 2 ns before the next falling edge, where the comparator evaluates. The logic testbench also checks that every trim code is reached, that opposite comparator answers give the opposite code, and that four taps trim in turn on one shared decision.
+The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` (`make flow`, the flow bench). The flow takes the PDK's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and repairs timing after the clock tree in its own POST_CTS_TCL step (SKIP_CTS_REPAIR_TIMING set). The script then extracts the routed logic again for each corner with the kit's reference OpenRCX rules, scaled to the kit's maximum RC (R x1.23, C x1.13) for the slow corner and to its minimum RC (R x0.77, C x0.86) for the fast one, and times the final database at each corner with OpenSTA, one corner loaded at a time with a 5 % derate, at the 100 MHz trim clock. The factors are the spread of the kit's Magic-derived maximum and minimum rule sets about their own nominal set over Metal1 to Metal5, because those sets sit about twice above the reference capacitance (0.530 against 0.241 pF on this block); `flow/rc_corners.tcl` gives each with its source. DEC is timed from the falling edge, and every output must settle 2 ns before the next falling edge, where the comparator evaluates. The logic testbench also checks that every trim code is reached, that opposite comparator answers give the opposite code, and that four taps trim in turn on one shared decision.
 
 ## Runs outside CI
 
@@ -115,6 +115,10 @@ The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` 
 | residual after trim at +31 / -31, LSB | 0.12 / 0.12 | 0.10 / 0.10 | 0.10 / 0.10 | 0.12 / 0.12 |
 | test-mode gain match | 0.016 | 0.011 | 0.018 | 0.014 |
 | comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.66 | 1.33 |
+
+### Operating window and dynamic figures
+
+`make operating_conditions` runs fullscale, inl and linearity with the input common mode 20 mV on either side of VCM and IBIAS 10 % off, alone and combined, at the four corners, and prints one table (108 runs, about 17 CPU minutes). `make operating_edges` bisects the full-scale edge in five steps each, in common mode at 126 uA and in IBIAS at +20 mV (about 3.5 CPU minutes). Each setting alone holds every row at every corner, and both together at +20 mV and 126 uA give a full scale of 175.0 mV at ff_hot, so the datasheet (operating conditions) limits IBIAS to 133 uA and above when the common mode is more than 13 mV above VCM (design note 47). `make dynamics` runs the settling and supply benches at the four corners (8 runs, about 12 CPU minutes): a weight change across the sign settles to 0.5 LSB in 0.99 to 1.67 ns, and 50 mV of supply moves the output at code +31 by 1.9 to 11.6 mV at DC. All three ran on this version before the clean-clone run.
 
 ### Four taps on one node
 
