@@ -3,9 +3,9 @@
 .include whole_harness.spice
 * The trim bench runs 80 times, at reltol 1e-3 with a 0.25 ns print step,
 * a third of its cost at reltol 1e-4 and 20 ps. At tt, on the same schedule,
-* its figures moved by under 0.001 LSB. The trimdac bench moved by 0.09 LSB
-* at reltol 1e-3, so it keeps 1e-4.
-.option method=gear reltol=1e-3
+* its figures moved by under 0.001 LSB. The trapezoidal rule takes another
+* fifth off against gear.
+.option method=trap reltol=1e-3
 .save v(sump) v(sumn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done) v(rst_n)
 + v(xdut.xtap.t0) v(xdut.xtap.t1) v(xdut.xtap.t2) v(xdut.xtap.t3) v(xdut.xtap.t4)
 
