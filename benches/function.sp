@@ -4,7 +4,9 @@
 * The print step sets the largest time step, and 0.25 ns resolves every
 * edge that the measurement reads. At reltol 1e-3 the worst product error
 * at tt moved by 0.001 LSB against 1e-4, at 60 % of the cost (design note 25).
-.option method=gear reltol=1e-3
+* The trapezoidal rule moved it by at most 0.003 LSB against gear at a
+* quarter less cost (design note 52).
+.option method=trap reltol=1e-3
 .save v(sump) v(sumn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done)
 
 .control

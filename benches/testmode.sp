@@ -1,7 +1,7 @@
 * testmode  start-up trim, then CMP_OUT decisions in test mode with the clock running
 .include testmode_stimulus.spice
 .include whole_harness.spice
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(sump) v(sumn) v(vdiffs) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(trim_done) v(test_en)
 + v(cmpout) v(clk) v(xdut.xtap.t0) v(xdut.xtap.t1) v(xdut.xtap.t2) v(xdut.xtap.t3) v(xdut.xtap.t4)
 

@@ -775,3 +775,19 @@ the two set_timing_derate lines, and the flow printed better slack
 Path reports showed every cell delay exactly 5 % shorter, and the lines
 were restored. Nothing in the flow checks that the derate is set, so a
 lost derate shows only as better slack. (make flow by hand.)
+
+52. The whole-IP transients on the trapezoidal rule
+===================================================
+
+The first clean-clone run with the model's rows, the eye bench and the
+trim DAC fault took 148.7 CPU minutes against the budget of 150. The
+whole-IP transients (trim, function and testmode) ran on gear. On the
+trapezoidal rule the trim bench gave the same residuals and trim codes in
+eight samples over the four corners, with the offset before trim within
+0.0013 LSB, at about a fifth less CPU. The function bench moved its worst
+product error by at most 0.003 LSB at a quarter less, and the testmode
+bench gave the same gain ratios and decisions at a tenth less. Fix: those
+three decks run on the trapezoidal rule. The trimdac staircase was tried
+too and read the largest step 0.017 LSB higher at ss_hot and ss_cold,
+where gear agrees with a dc sweep within 0.003 LSB, so it keeps gear.
+(Each bench at four corners, samples 0 or 2, against the clean-clone run.)
