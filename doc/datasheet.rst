@@ -20,8 +20,9 @@ in Magic, and every figure uses their extracted netlists (capacitance
 only). The sign switch, trim DAC, comparator and test mux are schematics,
 the trim DAC with estimated wire loads. The Python model of section 6 is
 held to the transistors by its end-point nonlinearity, its -3 dB point and
-its INL at every code. No characteristic of section 4 comes from it, while
-the equalizer eye of section 3.5 and the records of section 6 do.
+its INL at every code. Of the characteristics in section 4 only those with
+model as their source come from it, and so do the equalizer eye of section
+3.5 and the records of section 6.
 
 The IP is built in three SPICE levels. gustapweight_core holds the sign
 switch, the V-I pairs, the weighting array and the trim DAC of one tap.
@@ -227,6 +228,9 @@ at each corner. Every figure comes from the clean-clone run of this
 version named in the README, with the summing load, the V-I pairs and the
 weighting array extracted and the other blocks on schematics. RTL in the
 source column means that the trim logic acts through Icarus in the run.
+Limits marked (*) are the project's own and not the specification's. The
+slack is timed at the kit's maximum RC for the slow corner and its minimum
+RC for the fast one.
 
 ==========================================  ==========  ==========  ================  =====================
 Characteristic                              Limit       Worst       Where             Source
@@ -244,9 +248,14 @@ Trim step, mismatch                         <= 0.4 LSB  0.28 LSB    ss_hot sampl
 Test-mode gain match (ratio to its bound)   <= 1        0.022       ss_cold           extracted core, RTL
 Power at 1.2 V                              <= 5 mW     2.38 mW     tt                extracted core, RTL
 Output noise, 1 MHz to 10 GHz (estimate)    --          310 uV rms  ss_hot            extracted core
-Model against transistors, end-point NL     <= 1 pp     0.032 pp    tt                model, extracted core
+Trim DAC alone, largest step / mean - 1     <= 0.5 (*)  0.0006      ss_hot            schematic
+Model against transistors, end-point NL     <= 1 pp     0.033 pp    tt                model, extracted core
+Model against transistors, -3 dB point      <= 10 % (*) 0.39 %      tt                model, extracted cores
+Model against transistors, INL per code     <= 0.1 (*)  0.0071 LSB  tt                model, extracted core
+Model trim step                             <= 0.4 (*)  0.228 LSB   tt                model
+Equalizer eye opening, PRBS7 (printed)      --          85.9 %      tt                model
 Trim logic, routed violations               0           0           --                OpenROAD flow
-Trim logic, worst slack, 5 % derate         >= 0 ns     0.087 ns    fast Liberty      OpenROAD flow
+Trim logic, worst slack, 5 % derate         >= 0 ns     0.085 ns    fast Liberty      OpenROAD flow
 ==========================================  ==========  ==========  ================  =====================
 
 The test-mode gain match is read as operating points of the core and its

@@ -97,7 +97,8 @@ or run that covers it.
      - Taps that share a node and trim together make the same decisions.
      - moderate
      - Taps trim one at a time. See case S3 for how the others are held.
-     - Four taps trimming in turn, not built yet (listed as pending).
+     - four_tap_trim bench (`make four_tap_trim`), four taps trimming in
+       turn on one node at tt.
    * - R9
      - A testmode bench with CLK stopped from the start sees only +31 or 0.
      - moderate

@@ -17,7 +17,7 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Run the trimdac staircase at reltol 1e-3, which its breakpoints allow; note on the spread of CI cost on one machine" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Run the function and testmode transients on the trapezoidal rule too; note 52" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,36 +35,40 @@ The table below holds every row of the specification with the worst figure over 
 | test_gain | at most 1 | 0.022 | ss_cold | 0.98 | extracted core | met |
 | power | at most 5 mW | 2.38 mW | tt | 2.62 mW | extracted core | met |
 | output_noise (printed, estimate from .noise) | 850 uV | 310 uV | ss_hot | | extracted core | printed |
-| model_nl_match | at most 1 pp | 0.032 pp (model 0.828 %, transistors 0.796 %) | tt | 0.97 pp | model against extracted core | met |
+| model_nl_match | at most 1 pp | 0.033 pp (model 0.829 %, transistors 0.796 %) | tt | 0.97 pp | model against extracted core | met |
+| model_bandwidth (the project's row) | at most 10 % | 0.39 % (model 2.849 GHz, core 2.838 GHz) | tt | 9.6 pp | model against extracted core | met |
+| model_inl_match (the project's row) | at most 0.1 LSB | 0.0071 LSB | tt | 0.093 LSB | model against extracted core | met |
+| model_trim_step (the project's row) | at most 0.4 LSB | 0.228 LSB | tt | 0.17 LSB | model | met |
+| trim_dac_dnl (the project's row) | at most 0.5 | 0.0006 | ss_hot | 0.50 | trim DAC schematic alone | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | | RTL | met |
 | flow_violations | 0 | 0 | | | stock OpenROAD flow | met |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.345 ns and 0.087 ns (hold) | slow and fast Liberty, 5 % derate | 0.345 ns and 0.087 ns | routed trim logic | met |
-| ffe_eye (printed) | 50 % | none | | | | not built yet |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.348 ns and 0.085 ns (hold) | slow Liberty at maximum RC and fast Liberty at minimum RC, 5 % derate | 0.348 ns and 0.085 ns | routed trim logic | met |
+| ffe_eye (printed) | 50 % | 85.9 % (unequalized -15.3 %) | tt | | model, four taps, 8 Gb/s over a 12 dB line | printed |
 
-The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The stretch row ffe_eye is printed as not measured, because the eye bench is not built (open item eye_bench). The mismatch figures of the drawn blocks moved because the redrawn layouts order their extracted devices differently, so each device takes another draw of the fixed seed (design note 39). The bandwidth margin fell from 0.15 to 0.07 GHz when the three blocks were redrawn for the kit's current-density limits (design notes 37, 38 and 40). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
+The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The rows model_bandwidth, model_inl_match, model_trim_step and trim_dac_dnl are the project's own, in `signoff/gustapweight.toml`, not rows of the specification. trim_dac_dnl holds the trim DAC alone at 0.5 of its mean step, which keeps trim_step within 0.4 LSB at ss_hot, where the mean step is 0.255 LSB. The stretch row ffe_eye comes from the eye bench on the model (datasheet, section 3.5). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
 
-Four planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.91 to 0.96 LSB at every corner), the load segments drawn 3.9 um long in place of 4.9 um by full_scale (162.8 mV at ss_hot), the straight pair's source switch typed 24 um wide in place of 240 um in its schematic by full_scale (108.5 to 127.2 mV at every corner), and an inverted decision sense in the trim logic by logic_bench (3028 failed checks). A fifth, a SUMP segment of the load drawn on SUMN, is caught by the load's lvs. The circuit fault that must also move a figure of the model is not planted yet (open item model_fault). The logic testbench also fails each of three reset slips kept as test patches in `tests/cases/` (665, 665 and 823 failed checks), which its unit tests apply to a copy.
+Six planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.91 to 0.96 LSB at every corner), the load segments drawn 3.9 um long in place of 4.9 um by full_scale (162.8 mV at ss_hot), the straight pair's source switch typed 24 um wide in place of 240 um in its schematic by full_scale (108.5 to 127.2 mV at every corner), and an inverted decision sense in the trim logic by logic_bench (3028 failed checks). The last unit of trim bit 3 wired to the tail of bit 4 in the trim DAC schematic is one patch under two entries, caught on the transistors by trim_dac_dnl (1.54 to 1.99 at every corner) and in the model by model_trim_step (0.68 LSB at tt). A row that compares the model with the core can't catch it, because it moves both. A SUMP segment of the load drawn on SUMN is caught by the load's lvs. The logic testbench also fails each of three reset slips kept as test patches in `tests/cases/` (665, 665 and 823 failed checks), which its unit tests apply to a copy.
 
 ### CI time
 
-The clean-clone run took 1233 s of wall time on 8 cores and 143.5 CPU minutes (8523 s user and 87 s system) against the budget of 150. The same machine gave very different costs for the same work within two hours. A clean-clone run of the commit before the trimdac reltol change took 117.6 CPU minutes at first and 161.8 an hour later, with every bench slower by about the same factor (design note 43), so the budget is met with little margin when the machine runs slow. The table below gives the minutes of each bench in the clean-clone run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads.
+The clean-clone run took 1159 s of wall time on 8 cores and 131.7 CPU minutes (7810 s user and 90 s system) against the budget of 150. A clean-clone run of the commit before the trapezoidal rule (design note 52), with the same rows, took 148.7. The same machine gave costs a third apart for the same work within two hours in earlier runs (design note 43). The table below gives the minutes of each bench in the clean-clone run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads. The faults row is the span of signoff's own runs in the copies, which wait on the benches listed under them, so it is not CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 80 | 59.2 |
-| trimdac | 80 | 30.0 |
-| inl | 84 | 24.4 |
-| testmode | 4 | 11.3 |
-| function | 4 | 6.7 |
-| power | 1 | 1.8 |
+| trim | 80 | 44.2 |
+| trimdac | 80 | 34.1 |
+| inl | 84 | 21.7 |
+| testmode | 4 | 10.4 |
+| function | 4 | 5.1 |
+| power | 1 | 2.0 |
+| model, eye | 1, 1 | 2.8 |
 | flow | 1 | 1.1 |
-| ac, model | 4, 1 | 1.8 |
-| linearity, noise, fullscale, logic | 4, 4, 4, 1 | 1.1 |
-| planted faults (their inl, fullscale and logic runs) | 13 | 1.7 |
-| weight_array, vi_pair and sum_load block rows | 121 | 2.6 |
-| all ngspice and command runs | 406 | 141.6 |
+| ac, linearity, noise, fullscale, trim_dac_block, logic | 4, 4, 4, 4, 4, 1 | 2.1 |
+| planted faults (their inl, model, trim_dac_block, fullscale and logic runs) | 18 | 4.9 |
+| weight_array, vi_pair and sum_load block rows | 121 | 2.7 |
+| all ngspice and command runs | 416 | 131.1 |
 
-The cost came down from about 200 CPU minutes in the two earlier clean-clone runs mostly in the testmode bench, which now runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points of the core and node at the trim code that the transient ended on (43.8 to about 10 minutes). The trimdac staircase has breakpoints at every code and runs at reltol 1e-3, and the trim bench holds its states after the trim for 6 ns (design note 36). No row, sample or corner was dropped.
+The cost came down from about 200 CPU minutes in the two clean-clone runs before the issue of the drawn core's repairs mostly in the testmode bench, which runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points (design note 36), and in this version in the whole-IP transients, which run on the trapezoidal rule (design note 52). No row, sample or corner was dropped.
 
 ## Layout
 
@@ -197,4 +201,4 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 
 ## Not done yet
 
-The kit's latch-up rule LU.b and the wide-line spacing rules were to be measured by a script of the project's own. For the drawn blocks signoff's drc runs the kit's main and extra rule decks, which hold both rules. The project writes no check that signoff makes, so this item stays open. Every other open item is in `signoff/pending`.
+The kit's latch-up rule LU.b and the wide-line spacing rules were to be measured by a script of the project's own. For the drawn blocks signoff's drc runs the kit's main and extra rule decks, which hold both rules. The project writes no check that signoff makes, so this item stays open (open item rule_scripts). No block limit is set yet for the array's share of the weight INL account (open item array_inl_budget). Both are in `signoff/pending`, and every other part of the specification is built.
