@@ -68,7 +68,7 @@ The clean-clone run took 1159 s of wall time on 8 cores and 131.7 CPU minutes (7
 | weight_array, vi_pair and sum_load block rows | 121 | 2.7 |
 | all ngspice and command runs | 416 | 131.1 |
 
-The cost came down from about 200 CPU minutes in the two clean-clone runs before the issue of the drawn core's repairs mostly in the testmode bench, which runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points (design note 36), and in this version in the whole-IP transients, which run on the trapezoidal rule (design note 52). No row, sample or corner was dropped.
+The cost came down from about 200 CPU minutes in the two clean-clone runs before the drawn core's repairs, mostly in the testmode bench, which runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points (design note 36), and in this version in the whole-IP transients, which run on the trapezoidal rule (design note 52). No row, sample or corner was dropped.
 
 ## Layout
 
