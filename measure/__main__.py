@@ -24,9 +24,8 @@ def trim_code(columns, index, vdd):
 
 
 def inl(folder, vdd):
-    rows = data.points(folder / "inl_points.txt")
-    lsb = figures.lsb_from_fullscale(data.points(folder / "inl_points.txt", "fullscale", 1)[0][0])
-    return {"inl_max_lsb": figures.inl_lsb([row[0] for row in rows], [row[1] for row in rows], lsb), "lsb_mv": lsb * 1e3}
+    codes, outputs, lsb = data.sweep(folder / "inl_points.txt")
+    return {"inl_max_lsb": figures.inl_lsb(codes, outputs, lsb), "lsb_mv": lsb * 1e3}
 
 
 # the linearity sweep, -300 to +300 mV in 10 mV steps
@@ -44,9 +43,7 @@ def linearity(folder, vdd):
 
 
 def trimdac(folder, vdd):
-    rows = data.points(folder / "trimdac_points.txt")
-    lsb = figures.lsb_from_fullscale(data.points(folder / "trimdac_points.txt", "fullscale", 1)[0][0])
-    step, span = figures.trim_steps_lsb([row[0] for row in rows], [row[1] for row in rows], lsb)
+    step, span = figures.trim_steps_lsb(*data.sweep(folder / "trimdac_points.txt"))
     return {"step_max_lsb": step, "range_lsb": span}
 
 

@@ -6,6 +6,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+from . import figures
 from .figures import MeasureError
 
 
@@ -29,6 +30,13 @@ def points(path, tag="point", columns=2):
     if not rows:
         raise MeasureError(f"{path} has no '{tag}' rows")
     return rows
+
+
+def sweep(path):
+    """The 'point' rows of a code sweep as codes and outputs, with the LSB from its 'fullscale' row."""
+    rows = points(path)
+    lsb = figures.lsb_from_fullscale(points(path, "fullscale", 1)[0][0])
+    return [row[0] for row in rows], [row[1] for row in rows], lsb
 
 
 def table(path, wanted=()):

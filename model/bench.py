@@ -159,9 +159,7 @@ def transistor_bandwidth(folder, header, netlist):
 def transistor_inl(folder, header, netlist):
     """Per-code INL at +150 mV in LSB, from the deck of the inl bench."""
     simulate.run("inl", folder, header, netlist, None, ["inl_points.txt"])
-    rows = data.points(folder / "inl_points.txt")
-    lsb = figures.lsb_from_fullscale(data.points(folder / "inl_points.txt", "fullscale", 1)[0][0])
-    return figures.inl_errors_lsb([row[0] for row in rows], [row[1] for row in rows], lsb)
+    return figures.inl_errors_lsb(*data.sweep(folder / "inl_points.txt"))
 
 
 # ------------------------------------------------------------------------------

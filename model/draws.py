@@ -62,8 +62,9 @@ def sigmas(folders):
         found = [folder for folder in folders if list(Path(folder).glob(f"spec/{bench}/*_sample_*"))]
         if len(found) != 1:
             raise DrawError(f"{bench} samples are in {len(found)} of the given folders, not one")
-        rows = [printed(log) for log in sample_logs(found[0], bench)]
-        for log, row in zip(sample_logs(found[0], bench), rows):
+        logs = sample_logs(found[0], bench)
+        rows = [printed(log) for log in logs]
+        for log, row in zip(logs, rows):
             missing = [key for key in keys if key not in row]
             if missing:
                 raise DrawError(f"{log} prints no {missing[0]}")
