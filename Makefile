@@ -85,17 +85,19 @@ doc/weight_array_layout.png: build/layout/weight_array.gds layout/plot.py
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/trim_ctrl.vvp build/rtl/trim_ctrl4.vvp
+rtl: build/rtl/trim_search.vvp build/rtl/trim_ctrl4.vvp
 
-build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
+# trim_logic co-simulates the search alone and draws the weight override in
+# kit cells
+build/rtl/trim_search.vvp: rtl/trim_search.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -s trim_ctrl -o $@ $<
+	iverilog -g2012 -s trim_search -o $@ $<
 
-build/rtl/trim_ctrl4.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv
+build/rtl/trim_ctrl4.vvp: rtl/trim_search.sv rtl/trim_ctrl.sv rtl/trim_ctrl4.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trim_ctrl4 -o $@ $^
 
-build/rtl/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl4.sv rtl/trim_ctrl_tb.sv
+build/rtl/trim_ctrl_tb.vvp: rtl/trim_search.sv rtl/trim_ctrl.sv rtl/trim_ctrl4.sv rtl/trim_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

@@ -9,7 +9,9 @@
 * ----------------------------------------------------------------------------
 * Each tap has its own bias and an input-referred offset given in LSB at
 * code +31, which is what its trim must remove. The kit's buffers drive the
-* core from the bridged outputs of its controller, as in trim_logic.
+* core from the bridged outputs of its controller. Unlike trim_logic, the
+* weight override runs inside the image (design note 53), which holds here
+* because every pin changes after the clock has stopped, all bits at once.
 
 .subckt buffered_tap VDIFF WC5 WC4 WC3 WC2 WC1 WC0 T4 T3 T2 T1 T0 REQ DONE
 + SUMP SUMN CMP_REQ TRIM_DONE VDD VSS offset_lsb=0

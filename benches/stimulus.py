@@ -2,10 +2,9 @@
 # ==============================================================================
 # stimulus.py    schedules and PWL sources of the whole-IP benches
 # ==============================================================================
-# Running it types out function_stimulus.spice, trim_stimulus.spice and
-# testmode_stimulus.spice beside itself. The measurement imports the same
-# schedules, so a deck and its figures agree on every state. Levels are
-# fractions of {vdd}, and edges are 50 ps.
+# Running it types out the stimulus file of each schedule beside itself. The
+# measurement imports the same schedules, so a deck and its figures agree on
+# every state. Levels are fractions of {vdd}, and edges are 50 ps.
 
 from collections import namedtuple
 from pathlib import Path
@@ -17,8 +16,9 @@ TRIM_END = 130e-9
 
 # clocked marks a state whose CMP_OUT decisions are judged
 State    = namedtuple("State", "time volts code test_en clocked", defaults=(0, False))
-# clock holds (first rising edge, count) bursts, or None for a free-running clock
-Schedule = namedtuple("Schedule", "title states clock stop")
+# clock holds (first rising edge, count) bursts, or None for a free-running clock;
+# buffered puts the weight sources on w0d to w5d, ahead of the deck's own drivers
+Schedule = namedtuple("Schedule", "title states clock stop buffered", defaults=(False,))
 
 
 # ------------------------------------------------------------------------------
@@ -34,6 +34,20 @@ def function_schedule():
             states.append(State(TRIM_END + hold * (len(states) - 1), volts, code))
     return Schedule("function stimulus: 32 products of 5 ns after the trim",
                     states, None, TRIM_END + hold * (len(states) - 1))
+
+
+# Changes whose rising and falling bits both meet a CLK edge, falling and
+# rising in turn, each held 5 ns.
+FOLLOW_CODES = (28, 12, 5, 21, -28, -14, 26, 0, -23, -24, 20, -10, 14, 31, -1, 5, 1, 19, 13, -10)
+
+
+def weight_follow_schedule():
+    hold = 5e-9
+    states = [State(0.0, 0.0, 31)]
+    for code in FOLLOW_CODES:
+        states.append(State(TRIM_END + hold * (len(states) - 1), 0.15, code))
+    return Schedule("weight_follow stimulus: 20 weight changes on CLK edges after the trim, pins from kit buffers",
+                    states, None, TRIM_END + hold * (len(states) - 1), True)
 
 
 def trim_schedule():
@@ -68,7 +82,8 @@ def testmode_schedule():
                     states, clock, time)
 
 
-SCHEDULES = {"function": function_schedule, "trim": trim_schedule, "testmode": testmode_schedule}
+SCHEDULES = {"function": function_schedule, "weight_follow": weight_follow_schedule, "trim": trim_schedule,
+             "testmode": testmode_schedule}
 
 
 # ------------------------------------------------------------------------------
@@ -104,10 +119,11 @@ def clock(bursts):
 
 def deck_text(schedule):
     states = schedule.states
+    node = "w{}d" if schedule.buffered else "w{}s"
     lines = [pwl("vdiff", "vdiffs", [(state.time, state.volts) for state in states], scale="")]
     for bit in range(5):
-        lines.append(pwl(f"vw{bit}", f"w{bit}s", [(state.time, abs(state.code) >> bit & 1) for state in states]))
-    lines.append(pwl("vw5", "w5s", [(state.time, int(state.code < 0)) for state in states]))
+        lines.append(pwl(f"vw{bit}", node.format(bit), [(state.time, abs(state.code) >> bit & 1) for state in states]))
+    lines.append(pwl("vw5", node.format(5), [(state.time, int(state.code < 0)) for state in states]))
     lines.append(pwl("vrst", "rsts", [(0.0, 0), (RELEASE, 1)]))
     lines.append(clock(schedule.clock))
     if any(state.test_en for state in states):

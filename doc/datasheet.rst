@@ -227,7 +227,8 @@ ff_hot 1.32 V 85 C) and, where marked, over 20 fixed-seed mismatch samples
 at each corner. Every figure comes from the clean-clone run of this
 version named in the README, with the summing load, the V-I pairs and the
 weighting array extracted and the other blocks on schematics. RTL in the
-source column means that the trim logic acts through Icarus in the run.
+source column means that the trim search acts through Icarus in the run,
+with the weight override in kit cells.
 Limits marked (*) are the project's own and not the specification's. The
 slack is timed at the kit's maximum RC for the slow corner and its minimum
 RC for the fast one.
@@ -241,6 +242,7 @@ Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.34 LSB    ff_hot sampl
 End-point nonlinearity, +-300 mV            <= 6 %      2.16 %      ss_cold           extracted core
 -3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.57 GHz    ss_hot            extracted cores
 Product error after trim, whole IP          <= 2 LSB    0.41 LSB    ff_hot            extracted core, RTL
+Weight changes reaching the core wrong      0 (*)       0 of 20     tt                extracted core, RTL
 Residual offset after trim, mismatch        <= 1.5 LSB  0.40 LSB    ff_hot sample 1   extracted core, RTL
 Offset before trim, mismatch (printed)      --          0.13 LSB    tt sample 3       extracted core, RTL
 Offset at code -31 after trim (printed)     --          0.45 LSB    ff_hot sample 2   extracted core, RTL
@@ -260,7 +262,9 @@ Trim logic, worst slack, 5 % derate         >= 0 ns     0.085 ns    fast Liberty
 
 The test-mode gain match is read as operating points of the core and its
 node at the trim code that a whole-IP transient, with the trim logic
-acting, ended on, with the test pins at 1 Mohm. The noise figure is an
+acting, ended on, with the test pins at 1 Mohm. The weight changes are
+made on CLK edges after the trim, each pin driven by its own kit buffer,
+and the code at the core is read 4.9 ns after each. The noise figure is an
 estimate from .noise of the core at code +31 and zero input. ngspice has no periodic noise analysis, so the noise of the
 clocked comparator and logic is not included. The full scale and LSB at
 each corner are listed below.

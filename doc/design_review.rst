@@ -403,3 +403,9 @@ highest current, and the density of every drawn net is in the datasheet
      - pair_match and array_inl run once on the schematic device list
        (notes, entries 39 and 40).
      - Notes.
+   * - R34
+     - Weight changes on CLK edges from buffered pins were lost in the
+       logic's simulation view (13 of 20 at tt).
+     - major
+     - The weight override is drawn in kit cells outside the co-simulation.
+     - Row weight_follow.

@@ -791,3 +791,30 @@ three decks run on the trapezoidal rule. The trimdac staircase was tried
 too and read the largest step 0.017 LSB higher at ss_hot and ss_cold,
 where gear agrees with a dc sweep within 0.003 LSB, so it keeps gear.
 (Each bench at four corners, samples 0 or 2, against the clean-clone run.)
+
+53. Weight changes lost in the logic's simulation view
+======================================================
+
+With each weight pin driven by its own kit buffer and the changes on CLK
+edges after the trim, 13 of 20 changes reached the core wrong for the
+whole 5 ns hold (weight_follow bench at tt on the previous view, pins +5
+read as +4, -28 as +20, +26 as 0 and so on). The RTL was right. trim_ctrl
+passed the pins to the core combinationally, so every pin change made the
+d_cosim instance change an output. The buffers' rising outputs cross VDD/2
+a few picoseconds before their falling ones, and where both groups fell in
+one accepted time step the code model wrote its outputs once for each
+group. By its source, the second write clears the change flags that the
+first one set, so the first group's changes never reached the netlist
+while the model held them as sent. The function bench passed because its
+pins come from ideal sources through 200 ohm, so every bit crosses at the
+same instant and is replayed as one group.
+
+Fix: the search is its own module, trim_search, and is the only part
+co-simulated. The weight override of trim_ctrl is drawn in trim_logic in
+the kit cells that the flow's synthesis maps it to (sg13g2_nand2b_1 and
+sg13g2_and2_1 a magnitude bit, sg13g2_and3_1 for the sign), ahead of the
+same output buffers. The image now sees only CLK, RST_N, DEC and TEST_EN.
+weight_follow, a row at tt, holds the code at the core to the pins after
+every change: 0 of 20 wrong at each of the four corners, and the function
+bench gave the same worst product error as before (0.41 LSB at ff_hot).
+(weight_follow and function by hand at the four corners, samples 0.)

@@ -7,7 +7,7 @@ export DESIGN_NICKNAME = trim_ctrl
 export PLATFORM        = ihp-sg13g2
 
 export PROJECT_DIR        := $(abspath $(dir $(DESIGN_CONFIG))/..)
-export VERILOG_FILES       = $(PROJECT_DIR)/rtl/trim_ctrl.sv
+export VERILOG_FILES       = $(PROJECT_DIR)/rtl/trim_search.sv $(PROJECT_DIR)/rtl/trim_ctrl.sv
 export SDC_FILE            = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND  = slang
 

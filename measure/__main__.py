@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from bisect import bisect_right
 from pathlib import Path
 
 from model import simulate
@@ -60,6 +61,36 @@ def function(folder, vdd):
     transient.match_schedule([(state.volts, state.code) for state in states], wanted, "products after TRIM_DONE")
     points = [(state.volts, state.code, transient.window_mean(columns, "vout", state, WINDOW)) for state in states]
     return {"max_error_lsb": figures.function_error_lsb(points), "products": len(points)}
+
+
+# read 0.1 ns before the next change
+FOLLOW_DELAY = 4.9e-9
+
+
+def weight_follow(folder, vdd):
+    """Changes after TRIM_DONE whose code at the core differs from the pins FOLLOW_DELAY later."""
+    columns = data.table(folder / "weight_follow_wave.txt",
+                         ("time", *transient.WEIGHT, *transient.CORE_WEIGHT, "trim_done"))
+    times = columns["time"]
+    done = transient.first_rise(times, columns["trim_done"], vdd)
+    changes = data.schedule("weight_follow").states[1:]
+    if changes[0].time < done:
+        raise MeasureError(f"the first change at {changes[0].time * 1e9:.4g} ns comes before TRIM_DONE")
+
+    wrong = 0
+    for state in changes:
+        when = state.time + FOLLOW_DELAY
+        if times[-1] < when:
+            raise MeasureError(f"the run stops before {when * 1e9:.4g} ns")
+        index = bisect_right(times, when) - 1
+        pins = transient.weight_code(columns, index, vdd)
+        if pins != state.code:
+            raise MeasureError(f"the pins hold {pins:+d} at {when * 1e9:.4g} ns, where {state.code:+d} is scheduled")
+        core = transient.weight_code(columns, index, vdd, transient.CORE_WEIGHT)
+        if core != pins:
+            wrong += 1
+            print(f"weight_follow: pins {pins:+d} reach the core as {core:+d} at {when * 1e9:.4g} ns", file=sys.stderr)
+    return {"wrong_codes": wrong, "changes": len(changes)}
 
 
 def trim(folder, vdd):
@@ -163,7 +194,8 @@ def currents(folder, vdd):
     return {f"{net}_peak_ua": max(row[3 + index] for row in rows) for index, net in enumerate(CURRENT_NETS)}
 
 
-BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function, "trim": trim,
+BENCHES = {"inl": inl, "linearity": linearity, "trimdac": trimdac, "ac": ac, "function": function,
+           "weight_follow": weight_follow, "trim": trim,
            "testmode": testmode, "four_tap": four_tap.compression, "four_tap_trim": four_tap.trim,
            "currents": currents, "settling": dynamics.settling, "supply": dynamics.supply}
 # command benches, whose decks run before their figures are read

@@ -7,16 +7,19 @@ from collections import Counter, namedtuple
 
 from .figures import MeasureError
 
-BITS   = ("w0", "w1", "w2", "w3", "w4")
-WEIGHT = (*BITS, "w5")
+# weight pins, and the code that trim_logic hands to the core
+WEIGHT      = ("w0", "w1", "w2", "w3", "w4", "w5")
+CORE_WEIGHT = ("wc0", "wc1", "wc2", "wc3", "wc4", "wc5")
 
 # first and last are sample indices, begin and end their times
 State = namedtuple("State", "volts code levels begin end first last")
 
 
-def weight_code(columns, index, vdd):
-    magnitude = sum(1 << bit for bit, name in enumerate(BITS) if columns[name][index] > vdd / 2)
-    return -magnitude if columns["w5"][index] > vdd / 2 else magnitude
+def weight_code(columns, index, vdd, names=WEIGHT):
+    """Sign-magnitude code of the six columns in names, LSB first and the sign last."""
+    high = [columns[name][index] > vdd / 2 for name in names]
+    magnitude = sum(1 << bit for bit in range(5) if high[bit])
+    return -magnitude if high[5] else magnitude
 
 
 def first_rise(times, values, vdd, after=0.0):

@@ -1,9 +1,7 @@
 // ============================================================================
-// trim_ctrl.sv    start-up offset trim sequencer
+// trim_ctrl.sv    trim search and weight override of one tap
 // ============================================================================
 
-// ngspice d_cosim steps Icarus in ticks of this time scale. Without one,
-// Icarus falls back to 1 s and the co-simulation stalls.
 `timescale 1ps/1ps
 
 module trim_ctrl (
@@ -19,65 +17,27 @@ module trim_ctrl (
 );
 
     localparam logic [5:0] WEIGHT_TRIM = 6'b011111;
-    localparam logic [4:0] TRIM_MID    = 5'b10000;
 
-    logic [1:0] release_sync;
-    logic [1:0] settle;
-    logic [4:0] trial;
-    logic       running;
-    logic       settled;
-
-    assign running = release_sync[1];
-    assign settled = &settle;
-
-    // ------------------------------------------------------------------------
-    // Reset release
-    // ------------------------------------------------------------------------
-    // Every flop is cleared by the pin itself. Until the synchroniser has
-    // released, the other flops load their reset values, so a recovery
-    // violation on rst_n can only disturb release_sync[0].
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) release_sync <= 2'b00;
-        else        release_sync <= {release_sync[0], 1'b1};
+    trim_search search (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .dec       (dec),
+        .test_en   (test_en),
+        .trim      (trim),
+        .cmp_req   (cmp_req),
+        .trim_done (trim_done)
+    );
 
     // ------------------------------------------------------------------------
-    // Settle count
+    // Weight override
     // ------------------------------------------------------------------------
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                   settle <= 2'd0;
-        else if (running && !settled) settle <= settle + 2'd1;
-
-    // ------------------------------------------------------------------------
-    // Successive approximation
-    // ------------------------------------------------------------------------
-    // The MSB trial equals the reset code, so the first decision is taken on
-    // the edge after the settle count ends.
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            trial     <= TRIM_MID;
-            trim      <= TRIM_MID;
-            trim_done <= 1'b0;
-        end else if (settled && !trim_done) begin
-            trim      <= (dec ? trim : trim & ~trial) | (trial >> 1);
-            trial     <= trial >> 1;
-            trim_done <= trial[0];
-        end
-
-    // ------------------------------------------------------------------------
-    // Weight and comparator enable
-    // ------------------------------------------------------------------------
-    // Both follow rst_n directly rather than the synchroniser, so the core
-    // starts to settle as soon as the pin rises, and the pins take over
-    // without a clock once the trim is done.
+    // Combinational from rst_n, so the core starts to settle as soon as the
+    // pin rises, and the pins take over without a clock once the trim is
+    // done.
 
     always_comb
         if (!rst_n)         w_core = 6'b000000;
         else if (trim_done) w_core = w_pin;
         else                w_core = WEIGHT_TRIM;
-
-    assign cmp_req = rst_n & (trim_done ? test_en : 1'b1);
 
 endmodule

@@ -131,6 +131,66 @@ def test_function_fails_when_the_print_step_outgrows_the_window(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Weight follow
+# ------------------------------------------------------------------------------
+
+def follow_wave(folder, core=None, states=None, stop=None, step=0.25e-9):
+    """Pins on the schedule and the core's code equal to them, except where core maps a change time to a code."""
+    schedule = data.schedule("weight_follow")
+    states = states or schedule.states
+    times = grid(stop or schedule.stop, step)
+    columns = base_columns(states, times)
+    for name in ("wc0", "wc1", "wc2", "wc3", "wc4", "wc5"):
+        columns[name] = []
+    for time in times:
+        state = state_at(states, time)
+        code = (core or {}).get(state.time, state.code)
+        for bit in range(5):
+            columns[f"wc{bit}"].append(VDD * (abs(code) >> bit & 1))
+        columns["wc5"].append(VDD * (code < 0))
+    write_wave(folder / "weight_follow_wave.txt", columns)
+    return folder
+
+
+def test_weight_follow_known_answer(tmp_path):
+    assert benches.weight_follow(follow_wave(tmp_path), VDD) == {"wrong_codes": 0, "changes": 20}
+
+
+def test_weight_follow_counts_each_lost_change(tmp_path, capsys):
+    changes = data.schedule("weight_follow").states[1:]
+    lost = {changes[5].time: -12, changes[13].time: 21, changes[19].time: 10}
+    assert benches.weight_follow(follow_wave(tmp_path, lost), VDD)["wrong_codes"] == 3
+    assert "pins -14 reach the core as -12" in capsys.readouterr().err
+
+
+def test_weight_follow_reads_the_sign_of_the_core(tmp_path):
+    changes = data.schedule("weight_follow").states[1:]
+    lost = {changes[4].time: 28}
+    assert benches.weight_follow(follow_wave(tmp_path, lost), VDD)["wrong_codes"] == 1
+
+
+def test_weight_follow_fails_on_pins_off_the_schedule(tmp_path):
+    states = list(data.schedule("weight_follow").states)
+    states[7] = states[7]._replace(code=-states[7].code)
+    with pytest.raises(MeasureError, match="the pins hold -26 at 164.9 ns"):
+        benches.weight_follow(follow_wave(tmp_path, states=states), VDD)
+
+
+def test_weight_follow_fails_on_a_run_that_stopped_early(tmp_path):
+    with pytest.raises(MeasureError, match="stops before"):
+        benches.weight_follow(follow_wave(tmp_path, stop=220e-9), VDD)
+
+
+def test_weight_follow_fails_on_a_missing_core_column(tmp_path):
+    path = follow_wave(tmp_path) / "weight_follow_wave.txt"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index("wc3")
+    path.write_text("\n".join(" ".join(words[:column] + words[column + 1:]) for words in lines) + "\n")
+    with pytest.raises(MeasureError, match="no column wc3"):
+        benches.weight_follow(tmp_path, VDD)
+
+
+# ------------------------------------------------------------------------------
 # Trim
 # ------------------------------------------------------------------------------
 # The search leaves 10000 at 65.2 ns and ends at 01111. The output holds
@@ -385,7 +445,7 @@ def test_testmode_run_needs_the_corner_header(tmp_path, monkeypatch):
 # Stimulus files and decks
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["function", "trim", "testmode"])
+@pytest.mark.parametrize("bench", ["function", "weight_follow", "trim", "testmode"])
 def test_stimulus_files_are_current(bench):
     schedule = data.schedule(bench)
     namespace = {}
@@ -393,7 +453,7 @@ def test_stimulus_files_are_current(bench):
     assert (ROOT / "benches" / f"{bench}_stimulus.spice").read_text() == namespace["deck_text"](schedule)
 
 
-@pytest.mark.parametrize("bench", ["function", "trim", "testmode"])
+@pytest.mark.parametrize("bench", ["function", "weight_follow", "trim", "testmode"])
 def test_deck_runs_to_the_end_of_its_schedule(bench):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     stop = re.search(r"^tran\s+\S+\s+(\S+)n", deck, re.MULTILINE)

@@ -12,7 +12,7 @@ import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASE    = ROOT / "tests" / "cases" / "trim_logic_smoke.sp"
-IMAGE   = ROOT / "build" / "rtl" / "trim_ctrl.vvp"
+IMAGE   = ROOT / "build" / "rtl" / "trim_search.vvp"
 STEP    = 2.16
 NAMES   = ("trim_done_ns", "trim_code", "weight_reset", "weight_trim", "weight_pins_a", "weight_pins_b")
 SLIPS   = ("release_sync_without_clear", "release_sync_reset_on_clock", "settle_reset_on_clock")

@@ -23,6 +23,7 @@ The table below holds every row of the specification with the worst figure over 
 |---|---|---|---|---|---|---|
 | function_tt, product error after trim | at most 2 LSB | 0.37 LSB | tt | 1.63 LSB | extracted core | met |
 | function, product error after trim | at most 2 LSB | 0.41 LSB | ff_hot | 1.59 LSB | extracted core | met |
+| weight_follow (the project's row), weight changes on CLK edges that reach the core wrong | 0 of 20 | 0 | tt | | extracted core | met |
 | full_scale | at least 180 mV | 201.8 mV | ss_hot | 21.8 mV | extracted core | met |
 | weight_inl | at most 0.5 LSB | 0.17 LSB | ss_cold | 0.33 LSB | extracted core | met |
 | weight_inl_mismatch | at most 0.5 LSB | 0.34 LSB | ff_hot sample 2 | 0.16 LSB | extracted core | met |
@@ -45,7 +46,7 @@ The table below holds every row of the specification with the worst figure over 
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.348 ns and 0.085 ns (hold) | slow Liberty at maximum RC and fast Liberty at minimum RC, 5 % derate | 0.348 ns and 0.085 ns | routed trim logic | met |
 | ffe_eye (printed) | 50 % | 85.9 % (unequalized -15.3 %) | tt | | model, four taps, 8 Gb/s over a 12 dB line | printed |
 
-The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The rows model_bandwidth, model_inl_match, model_trim_step and trim_dac_dnl are the project's own, in `signoff/gustapweight.toml`, not rows of the specification. trim_dac_dnl holds the trim DAC alone at 0.5 of its mean step, which keeps trim_step within 0.4 LSB at ss_hot, where the mean step is 0.255 LSB. The stretch row ffe_eye comes from the eye bench on the model (datasheet, section 3.5). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
+The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The rows weight_follow, model_bandwidth, model_inl_match, model_trim_step and trim_dac_dnl are the project's own, in `signoff/gustapweight.toml`, not rows of the specification. weight_follow drives each weight pin from its own kit buffer and changes the weight 20 times on CLK edges after the trim, and the code that reaches the core must equal the pins 4.9 ns after each change. trim_dac_dnl holds the trim DAC alone at 0.5 of its mean step, which keeps trim_step within 0.4 LSB at ss_hot, where the mean step is 0.255 LSB. The stretch row ffe_eye comes from the eye bench on the model (datasheet, section 3.5). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
 
 Six planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.91 to 0.96 LSB at every corner), the load segments drawn 3.9 um long in place of 4.9 um by full_scale (162.8 mV at ss_hot), the straight pair's source switch typed 24 um wide in place of 240 um in its schematic by full_scale (108.5 to 127.2 mV at every corner), and an inverted decision sense in the trim logic by logic_bench (3028 failed checks). The last unit of trim bit 3 wired to the tail of bit 4 in the trim DAC schematic is one patch under two entries, caught on the transistors by trim_dac_dnl (1.54 to 1.99 at every corner) and in the model by model_trim_step (0.68 LSB at tt). A row that compares the model with the core can't catch it, because it moves both. A SUMP segment of the load drawn on SUMN is caught by the load's lvs. The logic testbench also fails each of three reset slips kept as test patches in `tests/cases/` (665, 665 and 823 failed checks), which its unit tests apply to a copy.
 
@@ -101,6 +102,8 @@ The records of the model are make targets outside CI. The figures below come fro
 ## Trim logic flow
 
 The trim logic goes through the stock OpenROAD flow of the PDK by `flow/run.py` (`make flow`, the flow bench). The flow takes the PDK's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and repairs timing after the clock tree in its own POST_CTS_TCL step (SKIP_CTS_REPAIR_TIMING set). The script then extracts the routed logic again for each corner with the kit's reference OpenRCX rules, scaled to the kit's maximum RC (R x1.23, C x1.13) for the slow corner and to its minimum RC (R x0.77, C x0.86) for the fast one, and times the final database at each corner with OpenSTA, one corner loaded at a time with a 5 % derate, at the 100 MHz trim clock. The factors are the spread of the kit's Magic-derived maximum and minimum rule sets about their own nominal set over Metal1 to Metal5, because those sets sit about twice above the reference capacitance (0.530 against 0.241 pF on this block); `flow/rc_corners.tcl` gives each with its source. DEC is timed from the falling edge, and every output must settle 2 ns before the next falling edge, where the comparator evaluates. The logic testbench also checks that every trim code is reached, that opposite comparator answers give the opposite code, and that four taps trim in turn on one shared decision.
+
+In the whole-IP benches trim_ctrl acts through `netlist/trim_logic.spice`. Its search (`rtl/trim_search.sv`) runs in Icarus through ngspice's d_cosim, and its weight override, the only combinational path from pins to the core, is simulated in the kit cells that the flow's synthesis maps it to. d_cosim can lose output changes when two groups of input changes fall in one time step, as weight pins from real drivers do on a CLK edge (design note 53).
 
 ## Runs outside CI
 
@@ -187,9 +190,9 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols; `vi_pair.sch`, `weight_array.sch`, `trim_dac.sch` and `comparator.sch` are typed out by the script of the same name beside them |
-| `netlist/` | `gustapweight_core` (analog blocks of one tap), `trim_logic` (trim_ctrl co-simulated in Icarus), `gustapweight_tap` (a tap with its logic), `gustapweight_node` (load, comparator, test mux) and `gustapweight` (one tap on one node), as SPICE subcircuits |
+| `netlist/` | `gustapweight_core` (analog blocks of one tap), `trim_logic` (trim_ctrl with its search co-simulated in Icarus and its weight override in kit cells), `gustapweight_tap` (a tap with its logic), `gustapweight_node` (load, comparator, test mux) and `gustapweight` (one tap on one node), as SPICE subcircuits |
 | `layout/` | one Magic script per drawn block, the EXTBlock step that the rppd GDS needs, and the plot script for `doc/` |
-| `rtl/` | `trim_ctrl.sv`, `trim_ctrl4.sv` (four controllers for the four-tap bench) and the self-checking testbench |
+| `rtl/` | `trim_search.sv` (the search), `trim_ctrl.sv` (the search and the weight override of one tap), `trim_ctrl4.sv` (four controllers for the four-tap bench) and the self-checking testbench |
 | `benches/` | ngspice decks of the sign-off benches; the whole-IP stimuli are typed out by `stimulus.py` |
 | `measure/` | the figures computed from bench output (end-point line, INL, -3 dB point, product error, gain ratio) |
 | `model/` | the Python model of a tap (`tap.py`) and of taps on one node (`node.py`), the model bench that builds it from block simulations, its records (`record.py`, `draws.py`) and the eye bench (`eye.py`) |
