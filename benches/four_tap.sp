@@ -54,10 +54,10 @@ set num_threads=1
 * unit at the MSB of side B carries the peak current into SUMP, so its
 * saturation margin is the one that bounds the sum of abs(w).
 
-compose first  values 0 12 14 15 16 23 27 31 31 31 31 31 14 16 31 31
-compose second values 0  0  0  0  0  0  0  0 15 23 27 31 14 16 31 31
-compose third  values 0  0  0  0  0  0  0  0  0  0  0  0 14 16 31 31
-compose fourth values 0  0  0  0  0  0  0  0  0  0  0  0 12 14  0 31
+compose first  values 0 12 14 15 16 23 27 31 31 31 31 31 31 16 14 16 31 31
+compose second values 0  0  0  0  0  0  0  0 15 16 23 27 31 16 14 16 31 31
+compose third  values 0  0  0  0  0  0  0  0  0  0  0  0  0 15 14 16 31 31
+compose fourth values 0  0  0  0  0  0  0  0  0  0  0  0  0  0 12 14  0 31
 let index = 0
 while index lt length(first)
   alter vweight  dc = first[index]

@@ -9,7 +9,7 @@
 * The output units sit at the summing-node level and the dump units at
 * VSS, so the shares move with the node and, through the source level,
 * with the side current. The steps span both at code +31 from -300 to
-* +300 mV. The node levels reach 0.6 V, above the high node of four taps
+* +300 mV. The node levels reach 0.75 V, above the high node of four taps
 * whose sum of abs(w) is 62.
 
 xarray    sa sb d0 d1 d2 d3 d4 oa ob vdd 0 0  weight_array
@@ -41,10 +41,10 @@ rd4  d4s  d4  200
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach side 0.1e-3 0.4e-3 0.9e-3 1.6e-3 2.8e-3
+foreach side 0.1e-3 0.4e-3 0.9e-3 1.6e-3 2.4e-3 3.2e-3
   alter isa dc = $side
   alter isb dc = $side
-  dc vcode 0 31 1 vnode 0 0.6 0.15
+  dc vcode 0 31 1 vnode 0 0.75 0.15
   let current = 0 * v(node) + $side
   let level = v(node)
   let output_a = i(voa)

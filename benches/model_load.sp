@@ -19,7 +19,7 @@ gsumn     0      sumn   level 0  1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vlevel 0 2.6 0.05
+dc vlevel 0 3.2 0.05
 let current = v(level) * 1e-3
 let node_p = v(sump)
 let node_n = v(sumn)

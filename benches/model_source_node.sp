@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * vlevel sets 1 mA per volt into SA and into SB. The outputs are held at a
 * swept level, because a higher summing node lifts the source nodes and so
-* takes drain voltage from the V-I devices. The node levels reach 0.6 V,
+* takes drain voltage from the V-I devices. The node levels reach 0.75 V,
 * as in the array deck.
 
 xarray    sa sb vdd vdd vdd vdd vdd oa ob vdd 0 0  weight_array
@@ -24,7 +24,7 @@ vob       ob     node   0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vlevel 0.05 2.6 0.05 vnode 0 0.6 0.15
+dc vlevel 0.05 3.2 0.05 vnode 0 0.75 0.15
 let side = v(level) * 1e-3
 let node = v(node)
 let source_a = v(sa)

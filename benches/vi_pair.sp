@@ -9,10 +9,10 @@
 
 vsupply  vdd  0    {vdd}
 ibias    vcm  0    140u
-xsw1     cs1  0    vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 m=1
-+        as=48.6p ad=45.6p ps=269.7u pd=249.1u
-xsw2     cs2  vdd  vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 m=1
-+        as=48.6p ad=45.6p ps=269.7u pd=249.1u
+xsw1     cs1  0    vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48 m=1
++        as=94.2p ad=91.2p ps=518.8u pd=498.2u
+xsw2     cs2  vdd  vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48 m=1
++        as=94.2p ad=91.2p ps=518.8u pd=498.2u
 vsa      sa   0    0.65
 vsb      sb   0    0.65
 

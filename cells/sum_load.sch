@@ -8,7 +8,7 @@ T {sum_load  rppd summing load, shared by the taps} 0 -420 0 0 0.4 0.4 {}
 T {12 um by 4.9 um a side, about eight times the first cut's area, so the sides
 match to about 0.27 % sigma instead of 0.84 %} 0 -380 0 0 0.25 0.25 {}
 T {load_l sets full scale against the output pole: 4.9 um gives about 112 ohm at tt
-and near 198 mV full scale at ss_hot with IA at 770 uA} 0 -340 0 0 0.25 0.25 {}
+and near 224 mV full scale at ss_hot with IA near 960 uA} 0 -340 0 0 0.25 0.25 {}
 T {each side is two 6 um segments in parallel, drawn D P N N P D about one centre} 0 -290 0 0 0.25 0.25 {}
 T {dummies are segments too, at both ends of the row and tied to VSS} 0 -265 0 0 0.25 0.25 {}
 T {wide body keeps the 2 mA peak well under the kit's current density} 0 -240 0 0 0.25 0.25 {}

@@ -7,12 +7,13 @@
 
 from pathlib import Path
 
-UNIT_WIDTH   = 11.76   # um, two fingers of 5.88 um, W/L 49 keeps Vov near 0.2 V
-UNIT_LENGTH  = 0.24    # um, 1.44 times the gate area at 0.2 um against Vth mismatch
-UNITS        = 11      # per V-I device, 129.4 um in all
-REPLICA      = 2       # units in the replica, 1:5.5 for 140 uA against IA
-SWITCH_WIDTH = 21.8    # um, MSR, 1:11 copy of a 240 um source switch
-Z1, Z2       = 0.34, 0.38
+UNIT_WIDTH    = 11.76   # um, two fingers of 5.88 um, W/L 49 keeps Vov near 0.2 V
+UNIT_LENGTH   = 0.24    # um, 1.44 times the gate area at 0.2 um against Vth mismatch
+UNITS         = 11      # per V-I device, 129.4 um in all
+REPLICA       = 2       # units in the replica
+REPLICA_WIDTH = 9.26    # um, 1:6.98 for 140 uA against IA, full scale at ss, 85 C with bcs passives
+SWITCH_WIDTH  = 34.36   # um, MSR, 1:13.97 copy of a 480 um source switch
+Z1, Z2        = 0.34, 0.38
 
 FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"'
 
@@ -70,7 +71,7 @@ for index, (kind, net) in enumerate((("ipin", "GA"), ("ipin", "GB"), ("iopin", "
 # V-I devices, one row of units each
 # ------------------------------------------------------------------------------
 
-DEVICES = (("MA1", "SA", "GA", "CS1", "770 uA at Vov 0.2 V, L 0.24 um for gate area against Vth mismatch"),
+DEVICES = (("MA1", "SA", "GA", "CS1", "960 uA at tt, L 0.24 um for gate area against Vth mismatch"),
            ("MB1", "SB", "GB", "CS1", "matched to MA1"),
            ("MA2", "SA", "GB", "CS2", "crossed copy for negative weights"),
            ("MB2", "SB", "GA", "CS2", "crossed copy for negative weights"))
@@ -85,10 +86,10 @@ for row, (name, drain, gate, source, reason) in enumerate(DEVICES):
 # ------------------------------------------------------------------------------
 
 y = 100 + 200 * len(DEVICES)
-text(f"replica: {REPLICA} units, 1:5.5 of MA at 140 uA, sets VCM", 200, y - 80)
+text(f"replica: {REPLICA} units of {number(REPLICA_WIDTH)}u/{number(UNIT_LENGTH)}u, 1:6.98 of MA at 140 uA, sets VCM", 200, y - 80)
 for unit in range(REPLICA):
-    pmos(f"MREP_{unit}", 200 + 150 * unit, y, "VCM", "VCM", "CSR", UNIT_WIDTH, UNIT_LENGTH, 2)
-text("MSR: 1:11 copy of a source switch, which carries IA + IB, so VCM holds the whole switch drop", 600, y - 80)
+    pmos(f"MREP_{unit}", 200 + 150 * unit, y, "VCM", "VCM", "CSR", REPLICA_WIDTH, UNIT_LENGTH, 2)
+text("MSR: 1:13.97 copy of a source switch, which carries IA + IB, so VCM holds the whole switch drop", 600, y - 80)
 pmos("MSR", 600, y, "CSR", "VSS", "VDD", SWITCH_WIDTH, 0.13, 4)
 text("row-end dummies, beyond the array on the left and beyond the replica on the right", 1000, y - 80)
 for index in range(4):

@@ -113,9 +113,9 @@ trim corrects about half the range either way.
 =========================  =====  =======  ======  ======
 Trim range                 tt     ss_cold  ss_hot  ff_hot
 =========================  =====  =======  ======  ======
-Output, LSB                7.06   6.33     7.82    7.23
-Referred to the input, mV  68.4   61.2     75.7    70.0
-Largest step, LSB          0.230  0.208    0.255   0.235
+Output, LSB                7.33   6.14     7.64    7.62
+Referred to the input, mV  71.0   59.4     73.9    73.7
+Largest step, LSB          0.238  0.203    0.251   0.247
 =========================  =====  =======  ======  ======
 
 If RST_N rises within a setup time of a clock edge, TRIM_DONE may come one
@@ -148,33 +148,35 @@ Four taps trimmed in turn on one node at tt with input offsets of +1.4,
 -0.8, 0 and +0.6 LSB ended with trim codes 22, 12, 16 and 18 and offsets
 at code +31 within 0.12 LSB (four_tap_trim bench, `make four_tap_trim`).
 
-The sum of abs(w) over the taps sharing one load must not exceed 54. With
-one tap at code 31 and +300 mV the high summing node sits near 0.22 V, and
+The sum of abs(w) over the taps sharing one load must not exceed 47. With
+one tap at code 31 and +300 mV the high summing node sits near 0.27 V, and
 every further 31 of the sum lifts it by about as much again, which the MSB
 output unit at the peak current loses from its Vsd. Its saturation margin
-with one tap at code 31 is 184 mV at ff_hot, the lowest of the corners, so
-the margin falls to zero near a sum of 58. At 54 the margin is 30 mV at
-ff_hot, 82 mV at tt and 146 mV at ss_cold. The table below gives the
+with one tap at code 31 is 153 mV at ff_hot, the lowest of the corners, so
+the margin falls to zero near a sum of 50. At 47 the margin is 32 mV at
+ff_hot, 85 mV at tt and 157 mV at ss_cold. The table below gives the
 compression of the summed output against the sum of the taps alone, four
 taps of equal polarity at +300 mV (four_tap bench, `make four_taps`).
 
 =================  ==========  =========  =========  =========
 Codes of the taps  Sum abs(w)  tt         ss_cold    ff_hot
 =================  ==========  =========  =========  =========
-31 15 0 0          46          2.1 %      2.5 %      2.1 %
-31 23 0 0          54          1.9 %      2.5 %      1.8 %
-14 14 14 12        54          8.0 %      8.1 %      8.1 %
-31 31 0 0          62          0.8 %      2.0 %      0.5 %
-16 16 16 14        62          9.0 %      9.0 %      9.2 %
-31 31 31 31        124         13.1 %     19.9 %     6.5 %
+31 15 0 0          46          2.7 %      3.1 %      2.6 %
+31 16 0 0          47          2.8 %      3.2 %      2.7 %
+16 16 15 0         47          6.7 %      6.7 %      6.8 %
+31 23 0 0          54          2.7 %      3.5 %      2.5 %
+14 14 14 12        54          9.8 %      9.6 %      10.1 %
+31 31 0 0          62          1.6 %      3.3 %      0.8 %
+16 16 16 14        62          11.4 %     11.0 %     11.8 %
+31 31 31 31        124         22.5 %     28.2 %     12.9 %
 =================  ==========  =========  =========  =========
 
 Most of the compression comes from the output resistance of the 0.15 um
 array units, not from saturation. At a code below 31 the source node splits
 its current between output units, whose drains sit at the summing node, and
 dump units at VSS, so a higher node takes a smaller share to the output.
-Taps at mid codes therefore compress by about 8 % at a sum of 54, and sets
-led by a tap at code 31, which dumps nothing, by about 2 %.
+Taps at mid codes therefore compress by about 7 % at a sum of 47, and sets
+led by a tap at code 31, which dumps nothing, by about 3 %.
 
 3.4 Test mode
 -------------
@@ -191,15 +193,16 @@ The eye bench forms a four-tap T-spaced equalizer from the Python model at
 tt and runs PRBS7 NRZ at 8 Gb/s through a modelled line (`python3 -m model
 eye`, stretch row ffe_eye). The line is a skin-effect line, H(s) =
 exp(-a sqrt(s)), with 12 dB of loss at the 4 GHz Nyquist frequency, which
-lies above the model's -3 dB point of 2.85 GHz. It is driven at +-300 mV,
+lies above the model's -3 dB point of 2.95 GHz. It is driven at +-300 mV,
 so every tap input stays within the full-scale input. Tap k takes the line
 output delayed by k unit intervals through a delay line outside the IP,
 which the bench takes as ideal, and the four taps share one load as in
 section 3.3. The codes come from zero-forcing on the sampled pulse
 response of the line and the tap's poles, with one pre-cursor, the main
-cursor and two post-cursors, scaled so that the main tap sits at +31, and
-rounded within the bound of 54 on the sum of abs(w). The tap's three
-poles act on the summed output of the node's static model. The opening is
+cursor and two post-cursors, scaled so that the main tap sits at +31 or
+the sum of abs(w) at its bound of 47, whichever is reached first, and
+rounded. The tap's three poles act on the summed output of the node's
+static model. The opening is
 the vertical opening at the best sampling phase over twice the main
 cursor. It is a figure of the model, not of the transistors, and holds for
 PRBS7, whose runs of seven bits do not reach the worst pattern of the
@@ -211,9 +214,9 @@ Quantity                                 Value
 =======================================  ================
 Data rate                                8 Gb/s
 Line loss at Nyquist                     12.0 dB
-Codes (pre-cursor, main, post, post)     -4, +31, -15, +1
-Eye opening, equalized                   85.9 %
-Eye opening, main tap alone at +31       -15.3 % (closed)
+Codes (pre-cursor, main, post, post)     -4, +28, -14, +1
+Eye opening, equalized                   87.0 %
+Eye opening, main tap alone at +31       -12.8 % (closed)
 =======================================  ================
 
 .. image:: eye.png
@@ -293,29 +296,27 @@ Condition                                          Min      Max
 =================================================  =======  =======
 Input common mode, from VCM                        -20 mV   +20 mV
 IBIAS sunk from VCM                                126 uA   154 uA
-IBIAS with the common mode more than 13 mV above   133 uA   154 uA
-VCM
 =================================================  =======  =======
 
 A common mode above VCM and a low IBIAS both lower the current of the V-I
-devices, so the two limits bind together through the full scale. At
-+20 mV and 126 uA the full scale is 175.0 mV at ff_hot, below its limit of
-180 mV. The table below gives the worst figure of each row over the four
-corners at each setting (`make operating_conditions` and `make
-operating_edges`, runs of this version before the clean-clone run).
+devices, so the full scale is least with both at once: 201.8 mV at ff_hot
+at +20 mV and 126 uA, 21.8 mV above its limit. The table below gives the
+worst figure of each row over the four corners at each setting (`make
+operating_conditions`, run of this version before the clean-clone run).
+`make operating_edges` finds no edge inside these conditions, because
+full_scale holds at both ends of each of its two searches.
 
 ===================  ====================  =================  ===================
 Common mode, IBIAS   Full scale            Weight INL         End-point NL
 ===================  ====================  =================  ===================
--20 mV, 126 uA       205.4 mV ss_hot       0.177 LSB tt       2.30 % ss_cold
--20 mV, 140 uA       212.7 mV ss_hot       0.186 LSB tt       2.52 % ss_cold
--20 mV, 154 uA       218.8 mV ss_hot       0.196 LSB ff_hot   2.72 % ss_cold
-0 mV, 126 uA         192.1 mV ff_hot       0.167 LSB ss_cold  1.94 % ss_cold
-0 mV, 154 uA         209.1 mV ss_hot       0.183 LSB tt       2.37 % ss_cold
-+20 mV, 140 uA       185.9 mV ff_hot       0.165 LSB ss_cold  1.80 % ss_cold
-+20 mV, 154 uA       196.3 mV ff_hot       0.173 LSB ss_cold  2.02 % ss_cold
-+13.75 mV, 126 uA    180.3 mV ff_hot       not run            not run
-+20 mV, 132.6 uA     180.2 mV ff_hot       not run            not run
+-20 mV, 126 uA       226.9 mV ss_hot       0.198 LSB ff_hot   2.42 % ss_cold
+-20 mV, 140 uA       233.2 mV ss_hot       0.211 LSB ff_hot   2.66 % ss_cold
+-20 mV, 154 uA       238.0 mV ss_hot       0.223 LSB ff_hot   2.86 % ss_cold
+0 mV, 126 uA         216.2 mV ss_hot       0.183 LSB tt       2.02 % ss_cold
+0 mV, 154 uA         230.3 mV ss_hot       0.207 LSB ff_hot   2.52 % ss_cold
++20 mV, 126 uA       201.8 mV ff_hot       0.171 LSB ss_cold  1.60 % ss_cold
++20 mV, 140 uA       212.7 mV ss_hot       0.180 LSB tt       1.87 % ss_cold
++20 mV, 154 uA       220.4 mV ss_hot       0.191 LSB tt       2.12 % ss_cold
 ===================  ====================  =================  ===================
 
 4.2 Dynamic figures
@@ -332,19 +333,19 @@ supply with a 100 ps edge.
 =====================================================  =======  =======  =======  =======
 Quantity                                               tt       ss_cold  ss_hot   ff_hot
 =====================================================  =======  =======  =======  =======
-Settling, weight -31 to +31, ns                        1.08     1.32     1.53     0.99
-Settling, weight +31 to -31, ns                        1.17     1.44     1.67     1.09
-Supply step at code +31, peak output change, mV        6.75     14.85    11.43    5.33
-Supply step at code +31, settled output change, mV     3.91     11.62    8.99     1.86
-DC at code +31, output change per 50 mV of VDD, mV     3.90     11.57    8.94     1.86
-Supply step at code 0, peak output change, mV          -0.154   -0.140   -0.134   -0.153
+Settling, weight -31 to +31, ns                        1.18     1.43     1.68     1.10
+Settling, weight +31 to -31, ns                        1.31     1.60     1.87     1.21
+Supply step at code +31, peak output change, mV        7.18     18.26    14.31    5.29
+Supply step at code +31, settled output change, mV     5.30     15.38    12.23    2.25
+DC at code +31, output change per 50 mV of VDD, mV     5.29     15.33    12.18    2.24
+Supply step at code 0, peak output change, mV          -0.154   -0.135   -0.130   -0.156
 DC at code 0, output change per 50 mV of VDD, mV       < 1e-6   < 1e-6   < 1e-6   < 1e-6
 =====================================================  =======  =======  =======  =======
 
 The settling is set by the common source node of the V-I pair that the
 sign switch turns off, which discharges through that pair, not by the
-output pole. At code +31 the supply changes the gain by 1.8 % of full
-scale per 50 mV at tt and by 5.1 % at ss_cold, where the V-I device at
+output pole. At code +31 the supply changes the gain by 2.1 % of full
+scale per 50 mV at tt and by 6.1 % at ss_cold, where the V-I device at
 the peak current runs in triode. After a step the replica's VDD - VCM
 recovers with a time constant of about 4 ns, which sets the tail of the
 step response. At code 0 the output does not move at DC.
@@ -394,7 +395,7 @@ Parameter                             Deck                 Conditions
 IA, IB against input and SA/SB level  model_vi             sign switch and V-I pair, SA and SB held at
                                                            0.4 to 0.9 V, -300 to +300 mV, both signs
 SA/SB level against side current      model_source_node    array at code +31, summing node held at
-                                                           0 to 0.6 V
+                                                           0 to 0.75 V
 Output share of each side             model_array          array at every code, side current and
                                                            summing-node level swept
 Trim currents into SA and SB          model_trim           V-I pair and trim DAC, SA and SB held at the
@@ -414,20 +415,19 @@ The model is held to the extracted core at tt by three figures of the
 model bench, which runs the core's linearity, ac and inl decks in the same
 run. The table below gives them at all four corners (`make model_inl`,
 run of this version before the clean-clone run, as are the records
-below). Single-ended and
-differential probes give the same C_S (338.45 fF) and C_sum (264.69 fF) at
-tt, and the input pole at 9.33 GHz is what brings the model's -3 dB point
-from 3.09 to 2.85 GHz.
+below). At tt the differential probes give C_S = 345.9 fF and C_sum =
+268.3 fF, and the input pole lies at 8.97 GHz (design note 44 gives its
+share of the -3 dB point).
 
 ===================================================  ============  =======  =======  =======  =======
 Agreement with the extracted core                    Limit at tt   tt       ss_cold  ss_hot   ff_hot
 ===================================================  ============  =======  =======  =======  =======
-End-point nonlinearity, difference (model_nl_match)  <= 1 pp       0.033    0.109    0.059    0.016
--3 dB point, difference (model_bandwidth)            <= 10 %       0.39 %   0.13 %   0.08 %   1.10 %
-Per-code INL at +150 mV, worst difference            <= 0.1 LSB    0.0071   0.0100   0.0140   0.0071
+End-point nonlinearity, difference (model_nl_match)  <= 1 pp       0.018    0.059    0.020    0.009
+-3 dB point, difference (model_bandwidth)            <= 10 %       0.23 %   0.84 %   0.44 %   0.44 %
+Per-code INL at +150 mV, worst difference            <= 0.1 LSB    0.0034   0.0118   0.0044   0.0058
 (model_inl_match)
-Model -3 dB point, GHz                               --            2.85     2.75     2.57     2.97
-Model trim step, LSB (model_trim_step)               <= 0.4 LSB    0.228    0.206    0.254    0.234
+Model -3 dB point, GHz                               --            2.95     2.82     2.67     3.09
+Model trim step, LSB (model_trim_step)               <= 0.4 LSB    0.237    0.200    0.248    0.246
 ===================================================  ============  =======  =======  =======  =======
 
 Mismatch enters the model as relative errors of each bit's units on both
@@ -443,30 +443,31 @@ Error                               Sigma, % (bit 0 to bit 4)                   
 ==================================  ===========================================  ==================
 Array units, side A                 3.44, 2.29, 2.22, 0.99, 0.60                 unit_weights
 Array units, side B                 3.10, 2.46, 1.52, 1.11, 0.64                 unit_weights
-V-I pair, (IA - IB) / mean          0.59                                         vi_pair
+V-I pair, (IA - IB) / mean          0.53                                         vi_pair
 Load, (R_SUMP - R_SUMN) / mean      0.27                                         load
 Trim DAC sources                    0.68, 0.47, 0.34, 0.18, 0.12                 trim_dac_block
 ==================================  ===========================================  ==================
 
 Three records come from the model. The weight INL at every input level
-from -300 to +300 mV and both signs is worst at +-300 mV near codes 21 and
-22, with 0.38 LSB at tt, 0.28 at ss_cold and ss_hot and 0.39 at ff_hot
-(`make model_inl`). The transfer surface over every input and code is
-written at each corner (`make model_surface`). The trimmed weight INL at
+from -300 to +300 mV and both signs is worst at +-250 to +-300 mV near
+code 22, with 0.39 LSB at tt, 0.28 at ss_cold, 0.26 at ss_hot and 0.44 at
+ff_hot (`make model_inl`). The transfer surface over every input and code
+is written at each corner (`make model_surface`). The trimmed weight INL at
 +150 mV over 1,000 draws, each trimmed by the model's own search with an
-ideal comparator, is given below (`make model_draws`). The CI rows run the
-transistors over 20 samples at each corner, with the trim at its mid code,
-and their worst is 0.34 LSB (ff_hot sample 2).
+ideal comparator, is given below (`make model_draws`). At ff_hot 2 of the
+1,000 draws exceed the limit of 0.5 LSB, the worst at 0.509 LSB. The CI
+rows run the transistors over 20 samples at each corner, with the trim at
+its mid code (weight_inl_mismatch in section 4).
 
 =========================  =======  =======  =======  =======
 Trimmed INL, 1,000 draws   tt       ss_cold  ss_hot   ff_hot
 =========================  =======  =======  =======  =======
-Nominal, LSB               0.180    0.183    0.171    0.177
-Median, LSB                0.288    0.281    0.289    0.290
-99th percentile, LSB       0.441    0.422    0.454    0.449
-Worst, LSB                 0.469    0.464    0.494    0.475
-Yield at 0.5 LSB           100 %    100 %    100 %    100 %
-Trim codes                 14-17    14-17    14-17    14-17
+Nominal, LSB               0.194    0.192    0.166    0.197
+Median, LSB                0.306    0.290    0.285    0.315
+99th percentile, LSB       0.465    0.436    0.455    0.479
+Worst, LSB                 0.494    0.479    0.499    0.509
+Yield at 0.5 LSB           100 %    100 %    100 %    99.8 %
+Trim codes                 15-16    14-17    14-17    14-16
 =========================  =======  =======  =======  =======
 
 
@@ -521,40 +522,41 @@ the written GDS. Shares of a unit or a row assume equal units.
 =============  ==============================  ========  =====================  ============  =====
 Block          Net and element                 Peak, mA  Narrowest drawn        Density       Share
 =============  ==============================  ========  =====================  ============  =====
-weight_array   SA, SB spine, Metal5            2.36      1.58 um                1.49 mA/um    75 %
-               OA, OB spine, Metal4            2.36      1.58 um                1.49 mA/um    75 %
-               OA, OB row strap, Metal3        0.61      0.41 um                1.48 mA/um    74 %
-               OA, OB landing, via3            0.61      4 cuts                 0.15 mA/cut   38 %
-               SA, SB row strap, Metal5        0.61      0.41 um                1.48 mA/um    74 %
-               SA, SB stack, via2 to via4      0.30      2 cuts a level         0.15 mA/cut   38 %
-               SA, SB row strap, Metal2        0.31      0.22 um                1.39 mA/um    70 %
-               Unit source, via1               0.076     1 cut                  0.076 mA/cut  19 %
-               Unit stripe, Metal1             0.076     0.26 um                0.29 mA/um    29 %
-               Unit risers, via1 and via2      0.076     1 cut                  0.076 mA/cut  19 %
-               VSSD channel strap, Metal3      0.61      0.41 um                1.48 mA/um    74 %
-               VSSD to the bus, via3 and via4  1.22      6 cuts                 0.20 mA/cut   51 %
-               VSSD bus, Metal5                2.51      1.68 um                1.49 mA/um    75 %
-vi_pair        SA, SB join, Metal4             2.13      1.5 um                 1.42 mA/um    71 %
-               SA, SB row tap, via3            1.16      5 cuts                 0.23 mA/cut   58 %
-               SA, SB strap by the join        0.77      0.6 um Metal3          1.29 mA/um    64 %
-               SA, SB strap                    0.39      0.4 um Metal3          0.97 mA/um    49 %
-               Unit drain, via1 and via2       0.19      1 cut                  0.19 mA/cut   48 %
-               Unit drain strip, Metal1        0.19      0.26 um                0.74 mA/um    74 %
-               CS1, CS2 tie, Metal5            1.20      0.9 um                 1.33 mA/um    67 %
-               CS1, CS2 tie, via4              1.20      6 cuts                 0.20 mA/cut   50 %
-               CS1, CS2 join, Metal4           0.75      1.0 um                 0.75 mA/um    38 %
-               CS1, CS2 join, via3 and via2    0.75      5 cuts                 0.15 mA/cut   38 %
-               CS1, CS2 strap, Metal2          0.54      0.55 um                0.98 mA/um    49 %
-               Unit source, via1               0.10      1 cut                  0.10 mA/cut   24 %
+weight_array   SA, SB spine, Metal5            2.77      1.85 um                1.50 mA/um    75 %
+               OA, OB spine, Metal4            2.77      1.85 um                1.50 mA/um    75 %
+               OA, OB row strap, Metal3        0.71      0.48 um                1.49 mA/um    74 %
+               OA, OB landing, via3            0.71      4 cuts                 0.18 mA/cut   45 %
+               SA, SB row strap, Metal5        0.71      0.48 um                1.49 mA/um    74 %
+               SA, SB stack, via2 to via4      0.37      2 cuts a level         0.18 mA/cut   46 %
+               SA, SB stack links, Metal3, 4   0.37      0.30 um                1.22 mA/um    61 %
+               SA, SB row strap, Metal2        0.45      0.30 um                1.49 mA/um    74 %
+               Unit source, via1               0.089     1 cut                  0.089 mA/cut  22 %
+               Unit stripe, Metal1             0.089     0.26 um                0.34 mA/um    34 %
+               Unit risers, via1 and via2      0.089     1 cut                  0.089 mA/cut  22 %
+               VSSD channel strap, Metal3      0.71      0.48 um                1.49 mA/um    74 %
+               VSSD to the bus, via3 and via4  1.43      6 cuts                 0.24 mA/cut   60 %
+               VSSD bus, Metal5                2.99      2.00 um                1.50 mA/um    75 %
+vi_pair        SA, SB join, Metal4             2.50      1.67 um                1.49 mA/um    75 %
+               SA, SB row tap, via3            1.36      5 cuts                 0.27 mA/cut   68 %
+               SA, SB strap by the join        0.91      0.61 um Metal3         1.49 mA/um    74 %
+               SA, SB strap                    0.46      0.4 um Metal3          1.14 mA/um    57 %
+               Unit drain, via1 and via2       0.23      1 cut                  0.23 mA/cut   57 %
+               Unit drain strip, Metal1        0.23      0.31 um                0.73 mA/um    73 %
+               CS1, CS2 tie, Metal5            1.43      0.96 um                1.49 mA/um    75 %
+               CS1, CS2 tie, via4              1.43      6 cuts                 0.24 mA/cut   60 %
+               CS1, CS2 join, Metal4           0.90      1.0 um                 0.90 mA/um    45 %
+               CS1, CS2 join, via3 and via2    0.90      5 cuts                 0.18 mA/cut   45 %
+               CS1, CS2 strap, Metal2          0.65      0.55 um                1.17 mA/um    59 %
+               Unit source, via1               0.11      1 cut                  0.11 mA/cut   28 %
                VCM, Metal3                     0.14      0.4 um                 0.35 mA/um    18 %
                CSR, via2                       0.14      1 cut                  0.14 mA/cut   35 %
                VDD to the switch copy, Metal2  0.14      0.3 um, 1 via1         0.47 mA/um    35 %
-sum_load       SUMP, SUMN leg and run, M2, M3  1.18      2.0 um                 0.59 mA/um    30 %
-               SUMP, SUMN corner, via2         1.18      16 cuts                0.074 mA/cut  18 %
-               SUMP, SUMN head, via1           1.18      14 cuts                0.084 mA/cut  21 %
-               SUMP, SUMN pin, Metal3          2.36      2.0 um, both ends      0.59 mA/um    30 %
-               VSS plate at the pin, Metal2    2.50      2.4 um, both sides     0.52 mA/um    26 %
-               VSS segment ends, via1          1.18      14 cuts                0.084 mA/cut  21 %
+sum_load       SUMP, SUMN leg and run, M2, M3  1.38      2.0 um                 0.69 mA/um    35 %
+               SUMP, SUMN corner, via2         1.38      16 cuts                0.087 mA/cut  22 %
+               SUMP, SUMN head, via1           1.38      14 cuts                0.099 mA/cut  25 %
+               SUMP, SUMN pin, Metal3          2.77      2.0 um, both ends      0.69 mA/um    35 %
+               VSS plate at the pin, Metal2    2.99      2.4 um, both sides     0.62 mA/um    31 %
+               VSS segment ends, via1          1.38      14 cuts                0.099 mA/cut  25 %
 =============  ==============================  ========  =====================  ============  =====
 
 The substrate-tie rings of all three blocks carry no DC current. The dump

@@ -391,8 +391,8 @@ highest current, and the density of every drawn net is in the datasheet
    * - R32
      - The three analog planted faults were all edits of layout scripts.
      - moderate
-     - A circuit fault in the sign switch schematic (MS1 typed 24 um in
-       place of 240 um), caught by full_scale, and one in the trim DAC
+     - A circuit fault in the sign switch schematic (MS1 typed 48 um in
+       place of 480 um), caught by full_scale, and one in the trim DAC
        schematic (one unit of bit 3 on the tail of bit 4), caught by the
        DAC's own row trim_dac_dnl and by the model's trim step.
      - [[fault]] entries.
@@ -409,3 +409,10 @@ highest current, and the density of every drawn net is in the datasheet
      - major
      - The weight override is drawn in kit cells outside the co-simulation.
      - Row weight_follow.
+   * - R35
+     - Full scale at ss, 1.08 V, 85 C with best-case passives was
+       167.1 mV.
+     - major
+     - 27 % more V-I current from a narrower replica, source switches of
+       480 um.
+     - Row full_scale_bcs; make crossings.

@@ -818,3 +818,68 @@ weight_follow, a row at tt, holds the code at the core to the pins after
 every change: 0 of 20 wrong at each of the four corners, and the function
 bench gave the same worst product error as before (0.41 LSB at ff_hot).
 (weight_follow and function by hand at the four corners, samples 0.)
+
+54. Full scale at slow transistors against the low load
+=======================================================
+
+At ss, 1.08 V and 85 C with the passives at their best-case corner, the
+full scale was 167.1 mV against the limit of 180 mV (fullscale at the
+crossing ss_hot_bcs, make crossings on the previous version). The same
+deck gave 184.5 mV with typical passives and 201.8 mV at ss_hot, whose
+passives are at their worst case. Full scale is the output swing times the
+rppd load, and the best-case load is about 17 % below the worst-case one.
+The V-I device at the peak current was 43 mV into triode there, because
+SA sits 0.79 V up, the Vsg of the array units with their wells at VDD.
+Raising VDD to 1.20 V at the same corner gave 180.1 mV with the device 53
+mV in saturation, so headroom alone was worth about 8 %.
+
+Attempts, each on the schematics at ss_hot_bcs, ss_hot and ss_cold
+(fullscale, ac and linearity by hand, samples 0):
+
+==============================================  ==============  ==============
+Change                                          Full scale, mV  -3 dB, ss_hot
+==============================================  ==============  ==============
+none                                            167.1           2.83 GHz
+V-I current +10 % (narrower replica)            173.1           +2.1 %
+V-I current +20 %                               178.2           +3.9 %
+V-I current +35 %                               184.5           +6.0 %
+V-I devices 10 % wider, same current            173.8           -4.8 %
+12 units a V-I device                           179.3           -2.4 %
+source switches 480 um                          169.0           -0.6 %
+array units 0.13 um long                        170.0           +5.6 %
+array units 3.2 um wide                         171.2           -2.5 %
+==============================================  ==============  ==============
+
+More current raises the source-node pole with the array's gm, so it buys
+full scale and bandwidth at once, while more V-I width loads the 50 ohm
+source. Shorter array units free headroom but add unit mismatch to a row
+(array_inl) with little margin, and were not taken. Fix: the replica units
+are 9.26 um wide in place of 11.76 um, so the V-I devices carry 1:6.98 of
+IBIAS (27 % more current), the source switches are 480 um with their
+drivers doubled, the switch copy follows the new ratio, and the straps of
+the V-I pair and the array were widened for the higher peaks. Full scale at
+the crossing is now 185.7 mV and the bandwidth at ss_hot 2.68 GHz (fullscale
+and ac, extracted core). The same change raises the full scale at ff_hot
+by 14 % to 232 mV, so the summing node rises further with every tap and the
+bound on the sum of abs(w) of taps sharing a load falls from 54 to 47
+(four_tap bench). Power at tt rises from 2.38 to 2.89 mW, and the model's
+trimmed weight INL over 1,000 draws now has 2 draws above 0.5 LSB at ff_hot
+(worst 0.509 LSB, nominal 0.197 against 0.177 LSB before), where it had
+none (make model_draws).
+
+The crossing stays in the crossing runs, and the row full_scale_bcs holds
+it in CI: the fullscale deck with the rppd sheet set to the kit's
+best-case value, at ss_hot. The planted short load segments (3.9 um in
+place of 4.9 um) now leave full_scale at 180.9 mV at ss_hot, inside the
+limit, and fail full_scale_bcs at 150.2 mV.
+
+55. A source strap of the array counted one unit short
+======================================================
+
+While the array's straps were resized for the higher current, the Metal2
+source strap at the far via stack of each row turned out to carry five
+units, not four, because the stack's own unit also feeds its cuts from the
+far side. At the previous currents that was 0.38 mA on 0.22 um, 86 % of
+the kit's average limit against the 75 % that the project allows, while
+the datasheet gave 70 %. The strap is now sized per stretch from the units
+that pass through it (0.45 mA on 0.30 um at the new peaks).

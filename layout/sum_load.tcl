@@ -10,8 +10,8 @@ set segment_width   [expr {$load_width / $segments}]
 set row             {VSS SUMP SUMN SUMN SUMP VSS}
 set resistor_gap    0.48
 set head_length     0.43
-set strap_width     2.0   ;# 1.18 mA a segment: 0.59 mA/um, 16 Via2 cuts at 0.074 mA
-set head_cap        0.6   ;# 0.39 mA across 0.97 um of Metal2 with the head: 0.40 mA/um
+set strap_width     2.0   ;# 1.38 mA a segment: 0.69 mA/um, 16 Via2 cuts at 0.087 mA
+set head_cap        0.6   ;# 0.46 mA across 0.97 um of Metal2 with the head: 0.47 mA/um
 set leg_base        1.0
 set dummy_strap     1.0   ;# no current, both ends on the plate
 set ring_width      1.0
@@ -102,7 +102,7 @@ for {set index 0} {$index < [llength $row]} {incr index} {
 set ring_bottom  [expr {-$half_body - $ring_gap_bottom}]
 set plate_bottom [expr {$ring_bottom - $ring_width}]
 set plate_edge   [expr {abs([segment_x 0]) + $half_pad}]
-rect metal2 [expr {-$plate_edge}] $plate_bottom $plate_edge [expr {-$pad_inner}] ;# 1.25 mA a half: 0.52 mA/um over 2.4 um
+rect metal2 [expr {-$plate_edge}] $plate_bottom $plate_edge [expr {-$pad_inner}] ;# 1.50 mA a half: 0.62 mA/um over 2.4 um
 
 for {set index 0} {$index < [llength $row]} {incr index} {
     if {[lindex $row $index] ne "VSS"} continue
@@ -163,9 +163,9 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-pin SUMP metal3 -$half_wire $bar_bottom(SUMP) $half_wire $bar_top(SUMP) ;# 2.36 mA, half each way
-pin SUMN metal3 -$half_wire $bar_bottom(SUMN) $half_wire $bar_top(SUMN) ;# 2.36 mA, half each way
-pin VSS  metal2 -1.0 $plate_bottom 1.0 [expr {-$pad_inner}]             ;# 2.5 mA, half each way
+pin SUMP metal3 -$half_wire $bar_bottom(SUMP) $half_wire $bar_top(SUMP) ;# 2.77 mA, half each way
+pin SUMN metal3 -$half_wire $bar_bottom(SUMN) $half_wire $bar_top(SUMN) ;# 2.77 mA, half each way
+pin VSS  metal2 -1.0 $plate_bottom 1.0 [expr {-$pad_inner}]             ;# 2.99 mA, half each way
 
 # ------------------------------------------------------------------------------
 # Output

@@ -30,29 +30,31 @@ array set gate   {MA1 GA  MB1 GB  MA2 GB  MB2 GA}
 # widened over the gates only, between the columns given, near their join.
 #
 # Peak DC currents are from the extracted core at ff_hot (+-300 mV, codes
-# +-31 and 0), against 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and
-# 0.4 mA a via cut.
-#   SA, SB    Metal3 0.4 um    0.39 mA   0.97 mA/um
-#             widened 0.6 um   0.77 mA   1.29 mA/um
-#   CS1, CS2  Metal2 0.55 um   0.54 mA   0.98 mA/um
+# +-31 and 0, trim 0, 16 and 31). Every strap and via array is held to 75 %
+# of the kit's average limits: 0.75 mA/um on Metal1, 1.5 mA/um on Metal2 to
+# Metal5 and 0.3 mA a via cut. A V-I unit carries 0.227 mA, an eleventh of
+# the 2.50 mA peak of SA.
+#   SA, SB    Metal3 0.4 um    0.46 mA   1.14 mA/um
+#             widened 0.61 um  0.91 mA   1.49 mA/um
+#   CS1, CS2  Metal2 0.55 um   0.65 mA   1.17 mA/um
 array set band       {SA {1.495 1.895} CS1 {0.15 0.7} CS2 {-0.7 -0.15} SB {-1.895 -1.495}}
 array set band_layer {SA metal3 CS1 metal2 CS2 metal2 SB metal3}
 array set gate_band  {GA {3.08 3.36} GB {-3.36 -3.08}}
-array set widening   {SA {1.895 2.095 9 15} SB {-2.095 -1.895 8 14}}
+array set widening   {SA {1.895 2.105 9 15} SB {-2.105 -1.895 8 14}}
 
 # Vertical Metal4 joins between the rows, by column, side of the column and,
 # for the source joins, the direction of the step down to Metal2
 array set join {SA {10 0.29} SB {13 -0.29} GA {8 0.29} GB {15 -0.29}}
 set source_joins {{CS1 5 0.29 1} {CS1 18 -0.29 -1} {CS2 3 0.29 -1} {CS2 20 -0.29 1}}
-set signal_join_width 1.5   ;# 2.13 mA, a whole device: 1.42 mA/um
-set source_join_width 1.0   ;# 0.75 mA, one row: 0.75 mA/um
+set signal_join_width 1.67   ;# 2.50 mA, a whole device: 1.49 mA/um
+set source_join_width 1.0    ;# 0.90 mA, one row: 0.90 mA/um
 
 # Source ties on Metal5, clear of the Metal4 pins on the centre line. The
 # source straps share the current between the two joins of their net only
-# through the tie, and a row fed from one join would carry 1.22 mA on its
+# through the tie, and a row fed from one join would carry 1.46 mA on its
 # 0.55 um strap. CS2 reaches 14.84 um a side against 11.28 um for CS1, so
 # its tie is wider in that ratio and both ties have the same resistance.
-array set tie {CS1 {0.35 1.25} CS2 {-1.535 -0.35}}   ;# 1.20 mA a side: 1.33 and 1.01 mA/um
+array set tie {CS1 {0.35 1.31} CS2 {-1.61 -0.35}}   ;# 1.43 mA a side: 1.49 and 1.14 mA/um
 
 random seed 1
 drc off
@@ -78,7 +80,8 @@ proc column_x {index} {
 # so one Metal1 strap above the row and one below can each reach their own
 # units. Dummy and replica units keep the generator's vias for local wiring.
 
-set unit_parameters {w 5.88 l 0.24 nf 2 m 1 guard 0 doports 0}
+set unit_parameters    {w 5.88 l 0.24 nf 2 m 1 guard 0 doports 0}
+set replica_parameters {w 4.63 l 0.24 nf 2 m 1 guard 0 doports 0}
 set cell_offset 0.095
 
 proc unit_cell {name parameters} {
@@ -92,9 +95,10 @@ proc unit_cell {name parameters} {
 
 set cell_top    [unit_cell top    [concat $unit_parameters topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 diffcov 50]]
 set cell_bottom [unit_cell bottom [concat $unit_parameters topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 diffcov 50]]
-set cell_end    [unit_cell end    [concat $unit_parameters topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
-set cell_switch [unit_cell switch {w 5.45 l 0.13 nf 4 m 1 guard 0 doports 0 topc 0 botc 1 \
-                                   viasrc 100 viadrn 100 viagate 0 conn_gates 1}]
+set cell_end     [unit_cell end     [concat $unit_parameters topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
+set cell_replica [unit_cell replica [concat $replica_parameters topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
+set cell_switch  [unit_cell switch {w 8.59 l 0.13 nf 4 m 1 guard 0 doports 0 topc 0 botc 1 \
+                                    viasrc 100 viadrn 100 viagate 0 conn_gates 1}]
 
 proc place {def name x y offset} {
     box [expr {$x}]um [expr {$y + $offset}]um [expr {$x}]um [expr {$y + $offset}]um
@@ -138,17 +142,21 @@ for {set row 0} {$row < 2} {incr row} {
         }
         incr count($device)
 
-        # sources, one via1 cut a strip at 0.10 mA
+        # sources, one via1 cut a strip at 0.11 mA
         foreach dx {-0.62 0.62} {
             lassign $band($source($device)) low high
             rect via1 [expr {$x + $dx - 0.1}] [expr {$y + $low + 0.05}] \
                 [expr {$x + $dx + 0.1}] [expr {$y + $high - 0.05}]
         }
 
-        # drain pad, via1 on the strip end and via2 under the strap, one cut
-        # each at 0.19 mA, 0.74 mA/um on the unit's 0.26 um strip
+        # Drain strip and pad. The generator's 0.26 um drain strip would carry
+        # 0.87 mA/um where it meets the pad, so it is widened to 0.31 um
+        # (0.73 mA/um) beside its last two contacts. Below them it carries at
+        # most the share of six contacts, 0.17 mA (0.65 mA/um). Via1 on the
+        # strip end and via2 under the strap take one cut each at 0.23 mA.
         set sign [expr {$drain($device) eq "SA" ? 1 : -1}]
-        foreach {layer inner outer half} {metal2 1.165 1.845 0.15 via1 1.18 1.39 0.1 via2 1.545 1.745 0.1} {
+        foreach {layer inner outer half} {metal1 0.6 1.435 0.155 metal2 1.165 1.845 0.15 \
+                                          via1 1.18 1.39 0.1 via2 1.545 1.745 0.1} {
             set low  [expr {$y + $sign * $inner}]
             set high [expr {$y + $sign * $outer}]
             rect $layer [expr {$x - $half}] [expr {min($low, $high)}] [expr {$x + $half}] [expr {max($low, $high)}]
@@ -194,7 +202,7 @@ proc signal_join {column side band} {
     rect metal4 [expr {$x - $half}] [expr {-$row_y + $low}] [expr {$x + $half}] [expr {$row_y + $high}]
     foreach y [list $row_y -$row_y] {
         rect metal4 [expr {$x - 1.0}] [expr {$y + $low}] [expr {$x + 1.0}] [expr {$y + $high}]
-        via via3 $x $y $low $high 0.95   ;# 5 cuts, 1.16 mA a row: 0.23 mA a cut
+        via via3 $x $y $low $high 0.95   ;# 5 cuts, 1.36 mA a row: 0.27 mA a cut
     }
     return $x
 }
@@ -215,10 +223,10 @@ proc source_join {column side band direction} {
     rect metal4 [expr {$x - $half}] [expr {-$row_y + $low}] [expr {$x + $half}] [expr {$row_y + $high}]
     foreach y [list $row_y -$row_y] {
         rect metal4 [expr {$x - 1.0}] [expr {$y + $low}] [expr {$x + 1.0}] [expr {$y + $high}]
-        via via3 $x $y $low $high 0.95   ;# 5 cuts, 0.75 mA: 0.15 mA a cut
+        via via3 $x $y $low $high 0.95   ;# 5 cuts, 0.90 mA: 0.18 mA a cut
         rect metal3 [expr {min($x - $direction, $far)}] [expr {$y + $pad_low}] \
-            [expr {max($x - $direction, $far)}] [expr {$y + $pad_high}]   ;# 1.0 um: 0.75 mA/um
-        via via2 [expr {$x + $direction * 2.1}] $y $low $high 0.95   ;# 5 cuts: 0.15 mA a cut
+            [expr {max($x - $direction, $far)}] [expr {$y + $pad_high}]   ;# 1.0 um: 0.90 mA/um
+        via via2 [expr {$x + $direction * 2.1}] $y $low $high 0.95   ;# 5 cuts: 0.18 mA a cut
     }
     return $x
 }
@@ -244,7 +252,7 @@ foreach net {CS1 CS2} {
     rect metal5 [expr {$left - 0.75}] $low [expr {$right + 0.75}] $high
     foreach x [list $left $right] {
         rect metal4 [expr {$x - 0.75}] $low [expr {$x + 0.75}] $high
-        rect via4 [expr {$x - 0.7}] [expr {$middle - 0.4}] [expr {$x + 0.7}] [expr {$middle + 0.4}]   ;# 6 cuts, 1.20 mA: 0.20 mA a cut
+        rect via4 [expr {$x - 0.7}] [expr {$middle - 0.4}] [expr {$x + 0.7}] [expr {$middle + 0.4}]   ;# 6 cuts, 1.43 mA: 0.24 mA a cut
     }
 }
 
@@ -313,55 +321,55 @@ for {set row 0} {$row < 2} {incr row} {
         rect metal2 $end_x [expr {$y + 3.015}] [expr {$switch_x - 0.92}] [expr {$y + 3.34}]
     }
 
-    place $cell_end MREP_$replica $replica_x $y $cell_offset
-    rect metal1 [expr {$replica_x - 0.525}] [expr {$y + 3.055}] [expr {$replica_x + 0.525}] [expr {$y + 3.265}]
+    place $cell_replica MREP_$replica $replica_x $y $cell_offset
+    rect metal1 [expr {$replica_x - 0.525}] [expr {$y + 2.43}] [expr {$replica_x + 0.525}] [expr {$y + 2.64}]
     incr replica
-    rect metal2 [expr {$replica_x - 0.41}] [expr {$y + 3.015}] [expr {$replica_x + 0.41}] [expr {$y + 3.34}]
-    rect metal2 [expr {$replica_x - 0.1}] [expr {$y + 2.69}] [expr {$replica_x + 0.1}] [expr {$y + 3.09}]
-    rect via2 [expr {$replica_x - 0.1}] [expr {$y + 3.08}] [expr {$replica_x + 0.1}] [expr {$y + 3.28}]
+    rect metal2 [expr {$replica_x - 0.41}] [expr {$y + 2.39}] [expr {$replica_x + 0.41}] [expr {$y + 2.715}]
+    rect metal2 [expr {$replica_x - 0.1}] [expr {$y + 2.065}] [expr {$replica_x + 0.1}] [expr {$y + 2.465}]
+    rect via2 [expr {$replica_x - 0.1}] [expr {$y + 2.455}] [expr {$replica_x + 0.1}] [expr {$y + 2.655}]
     foreach dx {-0.62 0.62} {
-        rect metal2 [expr {$replica_x + $dx - 0.1}] [expr {$y - 3.19}] [expr {$replica_x + $dx + 0.1}] [expr {$y - 2.79}]
+        rect metal2 [expr {$replica_x + $dx - 0.1}] [expr {$y - 2.565}] [expr {$replica_x + $dx + 0.1}] [expr {$y - 2.165}]
     }
-    rect metal2 [expr {$replica_x - 0.72}] [expr {$y - 3.39}] [expr {$replica_x + 0.72}] [expr {$y - 3.09}]
-    rect via2 [expr {$replica_x + 0.5}] [expr {$y - 3.34}] [expr {$replica_x + 0.7}] [expr {$y - 3.14}]
+    rect metal2 [expr {$replica_x - 0.72}] [expr {$y - 2.765}] [expr {$replica_x + 0.72}] [expr {$y - 2.465}]
+    rect via2 [expr {$replica_x + 0.5}] [expr {$y - 2.715}] [expr {$replica_x + 0.7}] [expr {$y - 2.515}]
 }
 
 # VCM between the replica drains, and CSR from their sources beside it on
 # Metal3, because the dummy beyond the replica takes the Metal2 track. Both
 # carry 0.14 mA (0.35 and 0.47 mA/um) and each replica unit 0.07 mA a cut.
-set vcm_bottom [expr {-$row_y + 3.03}]
-set vcm_top    [expr {$row_y + 3.33}]
+set vcm_bottom [expr {-$row_y + 2.405}]
+set vcm_top    [expr {$row_y + 2.705}]
 rect metal3 [expr {$replica_x - 0.2}] $vcm_bottom [expr {$replica_x + 0.2}] $vcm_top
-rect metal3 [expr {$replica_x + 0.45}] [expr {-$row_y - 3.39}] [expr {$replica_x + 0.75}] [expr {$row_y - 3.09}]
+rect metal3 [expr {$replica_x + 0.45}] [expr {-$row_y - 2.765}] [expr {$replica_x + 0.75}] [expr {$row_y - 2.465}]
 
 # ------------------------------------------------------------------------------
 # Switch copy
 # ------------------------------------------------------------------------------
 # MSR drains (second and fourth strips) go to CSR below, its sources to the
 # well tie above, and its gate to VSS over the tie on Metal2. Its 0.14 mA
-# passes one via2 cut to CSR and one via1 cut to the tie (0.35 mA a cut).
+# passes one via2 cut to CSR and one via1 cut to the tie.
 
 place $cell_switch MSR $switch_x 0 -$cell_offset
 foreach dx {-1.02 0 1.02} {
-    rect metal2 [expr {$switch_x + $dx - 0.1}] 2.6 [expr {$switch_x + $dx + 0.1}] 3.3
+    rect metal2 [expr {$switch_x + $dx - 0.1}] 4.17 [expr {$switch_x + $dx + 0.1}] 4.87
 }
-rect metal2 [expr {$switch_x - 1.12}] 3.0 $inner_right 3.3
-rect metal1 [expr {$inner_right - 0.5}] 3.0 [expr {$inner_right + 0.1}] 3.3
-rect via1 [expr {$inner_right - 0.45}] 3.05 [expr {$inner_right - 0.1}] 3.25
+rect metal2 [expr {$switch_x - 1.12}] 4.57 $inner_right 4.87
+rect metal1 [expr {$inner_right - 0.5}] 4.57 [expr {$inner_right + 0.1}] 4.87
+rect via1 [expr {$inner_right - 0.45}] 4.62 [expr {$inner_right - 0.1}] 4.82
 
 foreach dx {-0.51 0.51} {
-    rect metal2 [expr {$switch_x + $dx - 0.1}] -3.3 [expr {$switch_x + $dx + 0.1}] -2.6
+    rect metal2 [expr {$switch_x + $dx - 0.1}] -4.87 [expr {$switch_x + $dx + 0.1}] -4.17
 }
-rect metal2 [expr {$switch_x - 0.95}] -3.3 [expr {$switch_x + 0.61}] -3.0
-rect metal3 [expr {$replica_x + 0.45}] -3.3 [expr {$switch_x - 0.6}] -3.0
-rect via2 [expr {$switch_x - 0.9}] -3.25 [expr {$switch_x - 0.7}] -3.05
+rect metal2 [expr {$switch_x - 0.95}] -4.87 [expr {$switch_x + 0.61}] -4.57
+rect metal3 [expr {$replica_x + 0.45}] -4.87 [expr {$switch_x - 0.6}] -4.57
+rect via2 [expr {$switch_x - 0.9}] -4.82 [expr {$switch_x - 0.7}] -4.62
 
-rect metal1 [expr {$switch_x + 0.9}] -3.025 [expr {$switch_x + 1.9}] -2.865
-rect metal1 [expr {$switch_x + 1.3}] -3.3 [expr {$switch_x + 1.9}] -2.865
-rect via1 [expr {$switch_x + 1.4}] -3.2 [expr {$switch_x + 1.8}] -2.95
-rect metal2 [expr {$switch_x + 1.35}] -3.3 $sub_right -2.865
-rect metal1 [expr {$sub_right - 0.6}] -3.3 [expr {$sub_right + 0.1}] -2.865
-rect via1 [expr {$sub_right - 0.5}] -3.2 [expr {$sub_right - 0.1}] -2.95
+rect metal1 [expr {$switch_x + 0.9}] -4.595 [expr {$switch_x + 1.9}] -4.435
+rect metal1 [expr {$switch_x + 1.3}] -4.87 [expr {$switch_x + 1.9}] -4.435
+rect via1 [expr {$switch_x + 1.4}] -4.77 [expr {$switch_x + 1.8}] -4.52
+rect metal2 [expr {$switch_x + 1.35}] -4.87 $sub_right -4.435
+rect metal1 [expr {$sub_right - 0.6}] -4.87 [expr {$sub_right + 0.1}] -4.435
+rect via1 [expr {$sub_right - 0.5}] -4.77 [expr {$sub_right - 0.1}] -4.52
 
 # ------------------------------------------------------------------------------
 # Well tie and substrate ring

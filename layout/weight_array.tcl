@@ -219,11 +219,31 @@ for {set j 0} {$j <= 7} {incr j} {
 # SA, OA and OB costs bandwidth, and only the ends nearest the spines are
 # wide.
 
-# Peak DC current at ff_hot and +-300 mV: a side carries up to 2.36 mA
-# (2.12 mA from its V-I device and the whole 0.24 mA of the trim DAC at trim
-# code 0 or 31), which is 76 uA a unit and 0.61 mA a row of eight. Straps
-# are sized for 1.5 mA/um, 75 % of the kit's 2 mA/um, on a 0.01 um grid.
-set unit_peak    0.076
+# Peak DC current at ff_hot, +-300 mV, codes +-31 and 0 and trim codes 0,
+# 16 and 31: a side carries up to 2.767 mA (its V-I device's current and, at
+# trim code 0 or 31, the whole trim DAC current), which is 89.3 uA a unit and
+# 0.714 mA a row of eight. The dump carries up to 2.994 mA at code 0. Metal
+# is sized for 1.5 mA/um and each cut for 0.3 mA, 75 % of the kit's average
+# DC limits, on a 0.01 um grid.
+#
+#   element                      layer      peak mA   drawn     load
+#   source and output spines     Metal5/4    2.767    1.85 um   1.496 mA/um
+#   output row strap             Metal3      0.714    0.48 um   1.488 mA/um
+#   output landing               Via3        0.714    4 cuts    0.179 mA
+#   source row strap             Metal5      0.714    0.48 um   1.488 mA/um
+#   source strap to far stack    Metal5      0.357    0.30 um   1.190 mA/um
+#   source stack                 Via2-4      0.366    2 cuts    0.183 mA
+#   source stack links           Metal3/4    0.366    0.30 um   1.220 mA/um
+#   source strap at far stack    Metal2      0.446    0.30 um   1.488 mA/um
+#   source strap across centre   Metal2      0.357    0.24 um   1.488 mA/um
+#   source strap elsewhere       Metal2      0.312    0.22 um   1.420 mA/um
+#   unit stripe                  Metal1      0.089    0.26 um   0.343 mA/um
+#   unit vias                    Via1/2      0.089    1 cut     0.089 mA
+#   VSSD channel strap           Metal3      0.714    0.48 um   1.488 mA/um
+#   VSSD landing                 Via3/4      1.428    6 cuts    0.238 mA
+#   VSSD bus                     Metal5      2.994    2.00 um   1.497 mA/um
+set unit_peak    0.0893
+set dump_peak    2.994
 set density      1.5
 
 # output spine on Metal4 beside the array, source spine on Metal5 beyond it
@@ -232,7 +252,6 @@ set spine_layer  [dict create SA metal5 OA metal4 OB metal4 SB metal5]
 set spine_least  0.2
 set strap_rise   0.70
 set stack_ranks  {1 3}
-set dump_width   0.41
 
 # Width for a peak current in mA, rounded up to 0.01 um
 proc sized {current least} {
@@ -245,7 +264,7 @@ proc sized {current least} {
 proc riser {x y side end_y} {
     global band strap_rise
     via via1 $x [expr {$y + $side * $band}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y + $side * ($band - 0.11)}] \
+    rect metal2 [expr {$x - 0.15}] [expr {$y + $side * ($band - 0.10)}] \
         [expr {$x + 0.15}] [expr {$y + $side * 0.81}]
     set via2_y [expr {$y + $side * $strap_rise}]
     via via2 $x $via2_y
@@ -319,9 +338,9 @@ for {set r 0} {$r <= 7} {incr r} {
         lappend output_vias $output_x
         dict lappend dump_span $vss_y $dump_x
 
-        # via stack from the Metal2 to the Metal5 source strap, half the row
-        # each (0.31 mA): two cuts a layer, 0.15 mA a cut. It reaches out
-        # from the dump stripe, away from the VSSD bus over the centre.
+        # via stack from the Metal2 to the Metal5 source strap, about half
+        # the row each. It reaches out from the dump stripe, away from the
+        # VSSD bus over the centre.
         set rank [expr {$near > 0 ? $j : 7 - $j}]
         if {$rank in $ranks} {
             set pitch [expr {-$inner * 0.41}]
@@ -330,12 +349,26 @@ for {set r 0} {$r <= 7} {incr r} {
                 via via3 [expr {$dump_x + (2 + $k) * $pitch}] $y
                 via via4 [expr {$dump_x + $k * $pitch}] $y
             }
-            rect metal3 [expr {$dump_x + $inner * 0.15}] [expr {$y - 0.12}] \
-                [expr {$dump_x + 3 * $pitch - $inner * 0.15}] [expr {$y + 0.12}]
+            rect metal3 [expr {$dump_x + $inner * 0.15}] [expr {$y - 0.15}] \
+                [expr {$dump_x + 3 * $pitch - $inner * 0.15}] [expr {$y + 0.15}]
             rect metal4 [expr {$dump_x + $inner * 0.1}] [expr {$y - 0.15}] \
                 [expr {$dump_x + 3 * $pitch - $inner * 0.1}] [expr {$y + 0.15}]
             lappend stacks [expr {$near > 0 ? max($dump_x, $dump_x + $pitch) \
                                             : min($dump_x, $dump_x + $pitch)}]
+
+            # The far stack's own unit and the four of the far half reach its
+            # cuts from the far side, so the Metal2 strap carries five units
+            # up to the unit's middle source, four and a half on to its outer
+            # one and four across the centre. Up to the outer source it is
+            # widened to 0.3 um on the side away from each riser.
+            if {$rank == [lindex $ranks end]} {
+                set crossing [expr {$near * ([column_x 4] - 2 * $finger_pitch + 0.15)}]
+                rect metal2 [expr {$x - $inner * 0.68}] [expr {$y - 0.12}] $crossing [expr {$y + 0.12}]
+                rect metal2 [expr {$x - $inner * 0.68}] [expr {$y + $f * 0.12}] \
+                    [expr {$x + $inner * 0.17}] [expr {$y + $f * 0.18}]
+                rect metal2 [expr {$x - $inner * 0.17}] [expr {$y - $f * 0.12}] \
+                    [expr {$x + $inner * 1.21}] [expr {$y - $f * 0.18}]
+            }
         }
 
         # gate bars on both sides, joining each unit's two fingers
@@ -350,23 +383,21 @@ for {set r 0} {$r <= 7} {incr r} {
     }
     set row_peak [expr {$units * $unit_peak}]
 
-    # Metal2 source strap, 0.21 um from the risers. The stacks share the
-    # row nearly equally, because their cuts outweigh the strap between them,
-    # so it carries at most the four units beyond the second stack
-    # (0.31 mA on 0.22 um, 1.39 mA/um).
+    # Metal2 source strap, 0.21 um or more from the risers. The stacks share
+    # the row nearly equally, because their cuts outweigh the strap between
+    # them.
     rect metal2 [expr {[column_x 0] - 2 * $finger_pitch - 0.15}] [expr {$y - 0.11}] \
         [expr {[column_x 7] + 2 * $finger_pitch + 0.15}] [expr {$y + 0.11}]
 
-    # Metal5 source strap, its OA-side edge kept at the source strap's edge:
-    # 0.61 mA on 0.41 um to the first stack (1.48 mA/um), then 0.30 mA on
-    # 0.3 um, which the Via4 cuts of the far stack need for their enclosure
+    # Metal5 source strap, its OA-side edge kept at the source strap's edge.
+    # Beyond the first stack it stays 0.3 um, which the Via4 cuts of the far
+    # stack need for their enclosure.
     set spine [dict get $spine_x $source]
     set width [tapered metal5 $spine $stacks $row_peak 0.3 $y [expr {$f * 0.15}] [expr {-$f}]]
     dict lappend spine_taps $source [list $row_peak [expr {$y + $f * 0.15}] \
         [expr {$y + $f * (0.15 - $width)}] ""]
 
-    # Metal3 output strap, one unit less a cell: 0.61 mA on 0.41 um at the
-    # spine, down to 0.25 um (1.48 mA/um at most)
+    # Metal3 output strap, one unit less at each cell, down to 0.25 um
     set spine [dict get $spine_x $output]
     tapered metal3 $spine $output_vias $row_peak 0.25 $y [expr {$f * 0.55}] $f
     dict lappend spine_taps $output [list $row_peak [expr {$y + $f * 0.55}] \
@@ -379,10 +410,9 @@ for {set r 0} {$r <= 7} {incr r} {
 # Side A's pins are at the top and side B's at the bottom, so the point
 # reflection maps every source and output path of side A, pins included, onto
 # its side B twin. A spine widens at the near edge of each strap's landing, so
-# every segment is sized for the rows it carries: 0.61, 1.22, 1.75 and
-# 2.36 mA on 0.41, 0.82, 1.17 and 1.58 um (1.49 mA/um at most). An output
-# strap lands on its spine through four via3 cuts, 0.15 mA a cut, and a source
-# strap joins its spine on Metal5.
+# every segment is sized for the rows it carries: 0.71, 1.43, 2.05 and
+# 2.77 mA on 0.48, 0.96, 1.37 and 1.85 um. An output strap lands on its spine
+# through four via3 cuts, and a source strap joins its spine on Metal5.
 
 set pin_top    [expr {$array_top + 0.2}]
 set pin_bottom [expr {-$pin_top}]
@@ -422,22 +452,21 @@ dict for {net x} $spine_x {
 # array, which stays two layers above the output straps it crosses.
 
 set stack_half     0.65
-set dump_bus_half  0.84
+set dump_width     [sized [expr {8 * $unit_peak}] 0.2]
+set dump_bus_half  [expr {[sized $dump_peak 0.2] / 2.0}]
 dict for {vss_y xs} $dump_span {
-    # two rows' dump, 1.22 mA at code 0, splits to both halves: 0.61 mA on
-    # 0.41 um (1.48 mA/um)
+    # two rows' dump, at most 16 units of one side, splits to both halves
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$vss_y - $dump_width / 2.0}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$vss_y + $dump_width / 2.0}]
 
-    # 1.22 mA through a via3 and a via4 array side by side, six cuts each
-    # (0.20 mA a cut)
+    # via3 and via4 arrays side by side, six cuts each
     rect metal3 -$dump_bus_half [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
     rect metal4 -$dump_bus_half [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
     rect via3 -$dump_bus_half [expr {$vss_y - $stack_half}] -0.05 [expr {$vss_y + $stack_half}]
     rect via4 0.05 [expr {$vss_y - $stack_half}] $dump_bus_half [expr {$vss_y + $stack_half}]
 }
 
-# whole dump, 2.505 mA at code 0, on 1.68 um of Metal5 (1.49 mA/um)
+# whole dump on Metal5
 set dump_low [expr {[tcl::mathfunc::min {*}[dict keys $dump_span]] - $stack_half}]
 rect metal5 -$dump_bus_half $dump_low $dump_bus_half $pin_top
 pin VSSD metal5 -$dump_bus_half [expr {$pin_top - 0.4}] $dump_bus_half $pin_top

@@ -14,7 +14,7 @@ from . import parameters, simulate
 from .tap import ModelError, Tap, interpolate2
 
 VI_LEVELS   = 11
-NODE_LEVELS = 5
+NODE_LEVELS = 6
 CODES       = 32
 
 

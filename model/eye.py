@@ -156,7 +156,7 @@ def _rounded(value):
 
 
 def quantised(weights):
-    """Codes of -31 to +31 in the ratio of the weights, the largest at 31 unless the sum of abs(w) exceeds 54."""
+    """Codes of -31 to +31 in the ratio of the weights, the largest at 31 unless the sum of abs(w) exceeds its bound."""
     largest = max(abs(weight) for weight in weights)
     if not largest > 0:
         raise ModelError("every weight is zero")
@@ -222,7 +222,7 @@ def run_eye(node, poles_hz, line, pulse_line, codes, bits, samples, step):
 
     Every pole of the tap is applied after the static node, to the sum of
     the taps. That order is exact only while the node is linear, and the
-    node compresses by up to 8 % within the bound on the sum of abs(w).
+    node compresses by up to 7 % within the bound on the sum of abs(w).
     """
     output = filtered(node_output(node, line, codes, samples), poles_hz, step)
     opening, offset = eye_opening(output, bits, samples)

@@ -15,7 +15,7 @@ NodePoint = namedtuple("NodePoint", "taps sumn sump")
 
 FOUR_TAP_VOLTS = 0.3
 AGREEMENT_PP   = 1.0
-SUM_BOUND      = 54
+SUM_BOUND      = 47
 
 
 class Node:

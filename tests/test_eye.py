@@ -188,16 +188,16 @@ def test_zero_forcing_fails_on_a_pulse_of_zeros():
 
 
 @pytest.mark.parametrize("weights, expected", [([-0.1, 1.0, -0.4, 0.0], [-3, 31, -12, 0]),
-                                               ([-1.0, 2.0, -1.5, 0.8], [-10, 20, -15, 8])])
+                                               ([-1.0, 2.0, -1.5, 0.8], [-9, 18, -13, 7])])
 def test_quantisation_scales_to_the_main_tap_or_the_bound(weights, expected):
     assert eye.quantised(weights) == expected
 
 
-def test_quantisation_keeps_the_sum_of_abs_w_within_54_after_rounding():
+def test_quantisation_keeps_the_sum_of_abs_w_within_47_after_rounding():
     codes = eye.quantised([0.5, 1.0, -0.5, 0.5])
-    assert sum(abs(code) for code in codes) <= 54 and max(abs(code) for code in codes) <= 31
+    assert sum(abs(code) for code in codes) <= 47 and max(abs(code) for code in codes) <= 31
     assert [code > 0 for code in codes] == [True, True, False, True]
-    assert sum(abs(code) for code in codes) >= 52
+    assert sum(abs(code) for code in codes) >= 45
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 gustapweight is a 5-bit-plus-sign tap-weight multiplier for the linear feed-forward equalizer of a chip-to-chip link receiver, on IHP SG13G2 with sg13_lv devices. It multiplies a differential input sample by a sign-magnitude weight from -31 to +31 and delivers the product as a differential current into an rppd summing load that further taps share. An offset trim runs at start-up and a test mode serves production testers. Supply is 1.08 to 1.32 V and temperature -20 to 85 C.
 
-The core uses code-select binary weighting. A pseudo-differential pair of short-channel PMOS devices converts the input to two currents, each of which enters a source node (SA, SB) and is split by five binary-weighted groups of PMOS units (1 to 16 units a side) between the summing node and a dump at VSS. Every unit conducts at every code, so the source-node time constant does not depend on the weight. The sign selects one of two V-I pairs, one with straight and one with crossed inputs, through PMOS source switches, which keeps every switch out of the signal path. A replica diode at VCM carries the bench bias current and gives the input common mode to the preceding stage. Each V-I device is 11 unit instances of 11.76 um by 0.24 um and the replica 2, so the kit's per-instance length error averages out, and the 0.24 um length sets the threshold mismatch that the pair's match needs.
+The core uses code-select binary weighting. A pseudo-differential pair of short-channel PMOS devices converts the input to two currents, each of which enters a source node (SA, SB) and is split by five binary-weighted groups of PMOS units (1 to 16 units a side) between the summing node and a dump at VSS. Every unit conducts at every code, so the source-node time constant does not depend on the weight. The sign selects one of two V-I pairs, one with straight and one with crossed inputs, through PMOS source switches, which keeps every switch out of the signal path. A replica diode at VCM carries the bench bias current and gives the input common mode to the preceding stage. Each V-I device is 11 unit instances of 11.76 um by 0.24 um, so the kit's per-instance length error averages out, and the 0.24 um length sets the threshold mismatch that the pair's match needs. The replica is two units of 9.26 um, so each V-I device carries 6.98 times the bench bias current, which full scale needs with slow transistors against the load at its best-case resistance (design note 54).
 
 The IP has three SPICE levels. gustapweight_core is the analog part of one tap and puts only array drains on SUMP and SUMN. gustapweight_tap adds the trim logic. gustapweight_node holds what the taps on one node share: the summing load, the comparator, the test mux and the OR of the comparator requests. gustapweight is one tap on one node, and further taps join it as gustapweight_tap through SUMP, SUMN, DEC and CMP_REQ_IN.
 
@@ -93,11 +93,11 @@ The records of the model are make targets outside CI. The figures below come fro
 
 | Record | Command | Figures |
 |---|---|---|
-| Weight INL at every input from -300 to +300 mV, both signs | `make model_inl` | worst 0.378 LSB at tt, 0.284 at ss_cold, 0.280 at ss_hot, 0.390 at ff_hot, each at +300 mV and code +22 |
-| Transfer surface, every input and code | `make model_surface` | full scale 222.2, 228.0, 203.1 and 203.2 mV; largest departure from the ideal product 0.52, 1.42, 1.11 and 0.39 LSB (tt, ss_cold, ss_hot, ff_hot) |
-| Trimmed weight INL at +150 mV over 1,000 draws | `make model_draws` | yield at 0.5 LSB 100 % at every corner; worst 0.469, 0.464, 0.494 and 0.475 LSB, 99th percentile 0.441, 0.422, 0.454 and 0.449 LSB; beside it the 80 transistor runs of CI give 0.34 LSB at worst, with the trim at its mid code |
+| Weight INL at every input from -300 to +300 mV, both signs | `make model_inl` | worst 0.392 LSB at tt, 0.279 at ss_cold, 0.257 at ss_hot, 0.438 at ff_hot, each at +-250 or +-300 mV and code 22 |
+| Transfer surface, every input and code | `make model_surface` | full scale 252.7, 254.6, 225.4 and 232.3 mV; largest departure from the ideal product 0.47, 1.47, 1.20 and 0.44 LSB (tt, ss_cold, ss_hot, ff_hot) |
+| Trimmed weight INL at +150 mV over 1,000 draws | `make model_draws` | yield at 0.5 LSB 100 % at tt, ss_cold and ss_hot and 99.8 % at ff_hot (2 draws over); worst 0.494, 0.479, 0.499 and 0.509 LSB, 99th percentile 0.465, 0.436, 0.455 and 0.479 LSB |
 
-`make model_draws` first runs each block's own bench with 40 fixed-seed samples at tt, with the kit's mismatch on that block alone, and writes the sigmas of the model's errors to `build/model/statistics.json` (array bits 3.4 % for bit 0 down to 0.6 % for bit 4, V-I pair 0.59 %, load 0.27 %, trim sources 0.7 % to 0.1 %). The draws are independent and Gaussian, and each draw is trimmed by the model's own search with an ideal comparator. Over 1,000 draws the model reaches further into the tail than the 80 transistor runs do, and its worst draw, 0.494 LSB at ss_hot, lies 0.006 LSB inside the limit.
+`make model_draws` first runs each block's own bench with 40 fixed-seed samples at tt, with the kit's mismatch on that block alone, and writes the sigmas of the model's errors to `build/model/statistics.json` (array bits 3.4 % for bit 0 down to 0.6 % for bit 4, V-I pair 0.53 %, load 0.27 %, trim sources 0.7 % to 0.1 %). The draws are independent and Gaussian, and each draw is trimmed by the model's own search with an ideal comparator. Over 1,000 draws the model reaches further into the tail than the 80 transistor runs do. At ff_hot 2 of its 1,000 draws lie above the limit, the worst at 0.509 LSB, where the previous version's worst draw over the four corners was 0.494 LSB. With the higher V-I current the nominal INL of the model at ff_hot rose from 0.177 to 0.197 LSB (design note 54).
 
 ## Trim logic flow
 
@@ -109,51 +109,55 @@ In the whole-IP benches trim_ctrl acts through `netlist/trim_logic.spice`. Its s
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the ranges, with the three drawn blocks extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all four (run of this version after the clean-clone run, 17.9 CPU minutes of ngspice runs). The test-mode gain match is now read as operating points at the trim code (design note 36), and the bandwidth carries the current-density redraw of the three drawn blocks. The V-I device at the peak current is 35 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.12 %) absorbs, and the full scale there is the lowest of all runs (188.5 mV against the limit of 180).
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, with the three drawn blocks extracted and without mismatch. The corners are defined in `signoff/crossings/gustapweight.toml`, which CI does not run. Every row that these benches judge was met at all five (run of this version before the clean-clone run). The crossing of slow transistors at 1.08 V and 85 C with best-case passives gave 167.1 mV of full scale on the previous version, below the limit of 180 mV, which the 27 % higher V-I current now meets (design note 54); CI holds it in the row full_scale_bcs. The V-I device at the peak current is up to 75 mV into triode at ss with bcs passives, which the end-point nonlinearity (2.22 %) absorbs, and the full scale at ss, 85 C with bcs passives is the lowest of all runs (185.7 mV against the limit of 180).
 
-| Figure | ff 1.08 V 85 C bcs | ff 1.32 V -20 C bcs | ss 1.08 V -20 C bcs | ff 1.32 V 85 C wcs |
-|---|---|---|---|---|
-| full scale, mV | 190.5 | 231.2 | 188.5 | 245.6 |
-| weight INL, LSB | 0.16 | 0.18 | 0.14 | 0.21 |
-| end-point nonlinearity, % | 0.72 | 0.47 | 2.12 | 0.32 |
-| Vsd - Vdsat of the V-I device at the peak, mV | 55 | 256 | -35 | 255 |
-| bandwidth with three further taps, GHz | 2.85 | 3.12 | 2.96 | 2.72 |
-| largest trim step, LSB | 0.25 | 0.19 | 0.20 | 0.24 |
-| residual after trim at +31 / -31, LSB | 0.12 / 0.12 | 0.10 / 0.10 | 0.10 / 0.10 | 0.12 / 0.12 |
-| test-mode gain match | 0.016 | 0.011 | 0.018 | 0.014 |
-| comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.66 | 1.33 |
+| Figure | ff 1.08 V 85 C bcs | ff 1.32 V -20 C bcs | ss 1.08 V -20 C bcs | ss 1.08 V 85 C bcs | ff 1.32 V 85 C wcs |
+|---|---|---|---|---|---|
+| full scale, mV | 215.7 | 264.2 | 210.2 | 185.7 | 280.7 |
+| weight INL, LSB | 0.18 | 0.20 | 0.15 | 0.14 | 0.24 |
+| end-point nonlinearity, % | 0.77 | 0.31 | 2.22 | 1.83 | 0.24 |
+| Vsd - Vdsat of the V-I device at the peak, mV | 19 | 220 | -62 | -75 | 214 |
+| bandwidth with three further taps, GHz | 2.99 | 3.24 | 3.09 | 2.90 | 2.83 |
+| largest trim step, LSB | 0.26 | 0.20 | 0.20 | 0.25 | 0.25 |
+| residual after trim at +31 / -31, LSB | 0.13 / 0.13 | 0.10 / 0.10 | 0.09 / 0.09 | 0.12 / 0.12 | 0.12 / 0.12 |
+| test-mode gain match | 0.017 | 0.012 | 0.020 | 0.020 | 0.015 |
+| comparator decision at 0.5 mV, ns | 1.75 | 1.15 | 2.66 | 2.67 | 1.33 |
 
 ### Operating window and dynamic figures
 
-`make operating_conditions` runs fullscale, inl and linearity with the input common mode 20 mV on either side of VCM and IBIAS 10 % off, alone and combined, at the four corners, and prints one table (108 runs, about 17 CPU minutes). `make operating_edges` bisects the full-scale edge in five steps each, in common mode at 126 uA and in IBIAS at +20 mV (about 3.5 CPU minutes). Each setting alone holds every row at every corner, and both together at +20 mV and 126 uA give a full scale of 175.0 mV at ff_hot, so the datasheet (operating conditions) limits IBIAS to 133 uA and above when the common mode is more than 13 mV above VCM (design note 47). `make dynamics` runs the settling and supply benches at the four corners (8 runs, about 12 CPU minutes): a weight change across the sign settles to 0.5 LSB in 0.99 to 1.67 ns, and 50 mV of supply moves the output at code +31 by 1.9 to 11.6 mV at DC. All three ran on this version before the clean-clone run.
+`make operating_conditions` runs fullscale, inl and linearity with the input common mode 20 mV on either side of VCM and IBIAS 10 % off, alone and combined, at the four corners, and prints one table (108 runs, about 17 CPU minutes). `make operating_edges` bisects the full-scale edge in five steps each, in common mode at 126 uA and in IBIAS at +20 mV (about 3.5 CPU minutes). Every setting holds every row at every corner, both together too: +20 mV and 126 uA give the least full scale, 201.8 mV at ff_hot. `make operating_edges` therefore finds no edge inside the window and stops with that message, since full_scale holds at both ends of each search. `make dynamics` runs the settling and supply benches at the four corners (8 runs, about 12 CPU minutes): a weight change across the sign settles to 0.5 LSB in 1.10 to 1.87 ns, and 50 mV of supply moves the output at code +31 by 2.2 to 15.3 mV at DC. All three ran on this version before the clean-clone run.
 
 ### Four taps on one node
 
-`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench, run on the circuits of the previous version, which this one leaves unchanged; `make model_four_taps` reran its tt column on this version with the same figures). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 54, and its derivation are in the datasheet (taps sharing a load) and design note 17.
+`make four_taps` runs four taps of equal polarity at +300 mV on one load at tt, ss_cold and ff_hot (four_tap bench, run on this version before the clean-clone run). The compression of the summed output against the sum of the taps alone, and the saturation margin of a conducting output unit of side B of the first tap (a probe unit held at its source and drain, because the extracted array renumbers its devices), are below. The bound on the sum of abs(w) that follows, 47, and its derivation are in the datasheet (taps sharing a load) and design notes 17 and 54.
 
 | Codes | Sum abs(w) | Compression tt / ss_cold / ff_hot, % | Unit margin tt / ss_cold / ff_hot, mV |
 |---|---|---|---|
-| 31 15 0 0 | 46 | 2.14 / 2.48 / 2.06 | 142 / 206 / 86 |
-| 31 23 0 0 | 54 | 1.93 / 2.52 / 1.80 | 82 / 146 / 30 |
-| 31 27 0 0 | 58 | 1.51 / 2.32 / 1.31 | 50 / 115 / 0 |
-| 31 31 0 0 | 62 | 0.81 / 1.95 / 0.47 | 15 / 82 / -32 |
-| 14 14 14 12 | 54 | 8.03 / 8.08 / 8.13 | 106 / 168 / 52 |
-| 16 16 16 14 | 62 | 9.01 / 9.00 / 9.21 | 55 / 116 / 5 |
-| 31 31 31 0 | 93 | 3.94 / 7.63 / 2.10 | -191 / -113 / -230 |
-| 31 31 31 31 | 124 | 13.05 / 19.91 / 6.53 | -328 / -223 / -390 |
+| 31 15 0 0 | 46 | 2.73 / 3.14 / 2.62 | 93 / 165 / 40 |
+| 31 16 0 0 | 47 | 2.77 / 3.22 / 2.66 | 85 / 157 / 32 |
+| 16 16 15 0 | 47 | 6.67 / 6.70 / 6.76 | 102 / 171 / 48 |
+| 31 23 0 0 | 54 | 2.73 / 3.50 / 2.49 | 25 / 99 / -24 |
+| 31 27 0 0 | 58 | 2.37 / 3.48 / 1.95 | -12 / 64 / -59 |
+| 31 31 0 0 | 62 | 1.61 / 3.30 / 0.84 | -52 / 28 / -98 |
+| 14 14 14 12 | 54 | 9.84 / 9.56 / 10.09 | 57 / 124 / 6 |
+| 16 16 16 14 | 62 | 11.44 / 10.97 / 11.81 | 1 / 68 / -45 |
+| 31 31 31 0 | 93 | 8.78 / 13.27 / 4.30 | -259 / -159 / -313 |
+| 31 31 31 31 | 124 | 22.49 / 28.16 / 12.91 | -369 / -249 / -464 |
 
-`make model_four_taps` builds the model at tt, sums four taps on its one load, and prints its compression beside the four_tap bench's at every code set (about 4 minutes on two cores). Up to a sum of abs(w) of 62 the model is within 0.31 pp of the transistors. The sets at 93 and 124 lie outside the model's tables, where the summing node passes 0.6 V and the source nodes pass the 0.9 V of the V-I table, with the MSB output unit already out of saturation (design note 45).
+`make model_four_taps` builds the model at tt, sums four taps on its one load, and prints its compression beside the four_tap bench's at every code set (about 4 minutes on two cores, run of this version before the clean-clone run). Within the bound of 47 the model is within 0.18 pp of the transistors, and up to a sum of abs(w) of 62 within 0.55 pp. The sets at 93 and 124 lie outside the model's tables, where the summing node passes the 0.75 V of the array tables, with the MSB output unit already out of saturation (design note 45).
 
 | Codes | Sum abs(w) | Transistors, % | Model, % | Difference, pp |
 |---|---|---|---|---|
-| 31 15 0 0 | 46 | 2.14 | 2.22 | +0.08 |
-| 31 23 0 0 | 54 | 1.93 | 1.93 | +0.00 |
-| 31 27 0 0 | 58 | 1.51 | 1.45 | -0.06 |
-| 31 31 0 0 | 62 | 0.81 | 0.87 | +0.06 |
-| 14 14 14 12 | 54 | 8.03 | 8.33 | +0.31 |
-| 16 16 16 14 | 62 | 9.01 | 9.05 | +0.04 |
-| 31 31 31 0 | 93 | 3.94 | outside the model | |
-| 31 31 31 31 | 124 | 13.05 | outside the model | |
+| 31 15 0 0 | 46 | 2.73 | 2.80 | +0.07 |
+| 31 16 0 0 | 47 | 2.77 | 2.83 | +0.05 |
+| 16 16 15 0 | 47 | 6.67 | 6.85 | +0.18 |
+| 31 23 0 0 | 54 | 2.73 | 2.82 | +0.09 |
+| 31 27 0 0 | 58 | 2.37 | 2.43 | +0.06 |
+| 31 31 0 0 | 62 | 1.61 | 1.63 | +0.02 |
+| 14 14 14 12 | 54 | 9.84 | 9.75 | -0.09 |
+| 16 16 16 14 | 62 | 11.44 | 12.00 | +0.55 |
+| 31 31 31 0 | 93 | 8.78 | outside the model | |
+| 31 31 31 31 | 124 | 22.49 | outside the model | |
 
 `make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, about 13 minutes on one core, rerun on this version with the figures below unchanged), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap.
 
