@@ -251,7 +251,7 @@ Offset before trim, mismatch (printed)      --          0.13 LSB    tt sample 3 
 Offset at code -31 after trim (printed)     --          0.45 LSB    ff_hot sample 2   extracted core, RTL
 Trim step, mismatch                         <= 0.4 LSB  0.28 LSB    ss_hot sample 4   extracted core
 Test-mode gain match (ratio to its bound)   <= 1        0.022       ss_cold           extracted core, RTL
-Power at 1.2 V                              <= 5 mW     2.38 mW     tt                extracted core, RTL
+Power at 1.2 V, zero input                  <= 5 mW     2.38 mW     tt                extracted core, RTL
 Output noise, 1 MHz to 10 GHz (estimate)    --          310 uV rms  ss_hot            extracted core
 Trim DAC alone, largest step / mean - 1     <= 0.5 (*)  0.0006      ss_hot            schematic
 Model against transistors, end-point NL     <= 1 pp     0.033 pp    tt                model, extracted core
@@ -262,6 +262,14 @@ Equalizer eye opening, PRBS7 (printed)      --          85.9 %      tt          
 Trim logic, routed violations               0           0           --                OpenROAD flow
 Trim logic, worst slack, 5 % derate         >= 0 ns     0.085 ns    fast Liberty      OpenROAD flow
 ==========================================  ==========  ==========  ================  =====================
+
+The product error after trim is taken against the product at code +31
+and the same input, scaled by w / 31, over the function bench's 32
+products (codes +31, +21, +10, +1, 0, -5, -16 and -31 at +-150 and +-300
+mV). It therefore leaves out the input nonlinearity of the V-I pair, which
+the end-point nonlinearity row gives. Power is taken at code +31 with zero
+input and CLK running. It rises with the input amplitude and is highest at
+full-scale input, because the V-I devices have no tail.
 
 The test-mode gain match is read as operating points of the core and its
 node at the trim code that a whole-IP transient, with the trim logic

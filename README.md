@@ -21,8 +21,8 @@ The table below holds every row of the specification with the worst figure over 
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, product error after trim | at most 2 LSB | 0.37 LSB | tt | 1.63 LSB | extracted core | met |
-| function, product error after trim | at most 2 LSB | 0.41 LSB | ff_hot | 1.59 LSB | extracted core | met |
+| function_tt, product error after trim against the code +31 product scaled by w / 31 | at most 2 LSB | 0.37 LSB | tt | 1.63 LSB | extracted core | met |
+| function, product error after trim against the code +31 product scaled by w / 31 | at most 2 LSB | 0.41 LSB | ff_hot | 1.59 LSB | extracted core | met |
 | weight_follow (the project's row), weight changes on CLK edges that reach the core wrong | 0 of 20 | 0 | tt | | extracted core | met |
 | full_scale | at least 180 mV | 201.8 mV | ss_hot | 21.8 mV | extracted core | met |
 | weight_inl | at most 0.5 LSB | 0.17 LSB | ss_cold | 0.33 LSB | extracted core | met |
@@ -34,7 +34,7 @@ The table below holds every row of the specification with the worst figure over 
 | offset_before_trim (printed) | 6 LSB | 0.13 LSB | tt sample 3 | | extracted core | printed |
 | offset_code_m31 (printed) | 1.5 LSB | 0.45 LSB | ff_hot sample 2 | | extracted core | printed |
 | test_gain | at most 1 | 0.022 | ss_cold | 0.98 | extracted core | met |
-| power | at most 5 mW | 2.38 mW | tt | 2.62 mW | extracted core | met |
+| power, at 1.2 V and zero input | at most 5 mW | 2.38 mW | tt | 2.62 mW | extracted core | met |
 | output_noise (printed, estimate from .noise) | 850 uV | 310 uV | ss_hot | | extracted core | printed |
 | model_nl_match | at most 1 pp | 0.033 pp (model 0.829 %, transistors 0.796 %) | tt | 0.97 pp | model against extracted core | met |
 | model_bandwidth (the project's row) | at most 10 % | 0.39 % (model 2.849 GHz, core 2.838 GHz) | tt | 9.6 pp | model against extracted core | met |
@@ -45,6 +45,8 @@ The table below holds every row of the specification with the worst figure over 
 | flow_violations | 0 | 0 | | | stock OpenROAD flow | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.348 ns and 0.085 ns (hold) | slow Liberty at maximum RC and fast Liberty at minimum RC, 5 % derate | 0.348 ns and 0.085 ns | routed trim logic | met |
 | ffe_eye (printed) | 50 % | 85.9 % (unequalized -15.3 %) | tt | | model, four taps, 8 Gb/s over a 12 dB line | printed |
+
+The product error of the function rows is taken against the product at code +31 and the same input, scaled by w / 31, over the function bench's 32 products (codes +31, +21, +10, +1, 0, -5, -16 and -31 at +-150 and +-300 mV), so it leaves out the input nonlinearity of the V-I pair, which endpoint_nl gives. Power is taken at code +31 with zero input and CLK running. It rises with the input amplitude and is highest at full-scale input, because the V-I devices have no tail.
 
 The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The rows weight_follow, model_bandwidth, model_inl_match, model_trim_step and trim_dac_dnl are the project's own, in `signoff/gustapweight.toml`, not rows of the specification. weight_follow drives each weight pin from its own kit buffer and changes the weight 20 times on CLK edges after the trim, and the code that reaches the core must equal the pins 4.9 ns after each change. trim_dac_dnl holds the trim DAC alone at 0.5 of its mean step, which keeps trim_step within 0.4 LSB at ss_hot, where the mean step is 0.255 LSB. The stretch row ffe_eye comes from the eye bench on the model (datasheet, section 3.5). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
 
