@@ -36,8 +36,8 @@ def function_schedule():
                     states, None, TRIM_END + hold * (len(states) - 1))
 
 
-# Changes whose rising and falling bits both meet a CLK edge, falling and
-# rising in turn, each held 5 ns.
+# Changes on CLK edges, falling and rising in turn, each held 5 ns. Most
+# carry rising and falling bits at once.
 FOLLOW_CODES = (28, 12, 5, 21, -28, -14, 26, 0, -23, -24, 20, -10, 14, 31, -1, 5, 1, 19, 13, -10)
 
 

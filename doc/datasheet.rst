@@ -146,7 +146,9 @@ and read DEC.
 
 Four taps trimmed in turn on one node at tt with input offsets of +1.4,
 -0.8, 0 and +0.6 LSB ended with trim codes 22, 12, 16 and 18 and offsets
-at code +31 within 0.12 LSB (four_tap_trim bench, `make four_tap_trim`).
+at code +31 within 0.12 LSB (four_tap_trim bench, `make four_tap_trim`, on
+the previous version of the core). The run on this version was stopped
+unfinished and is not recorded.
 
 The sum of abs(w) over the taps sharing one load must not exceed 47. With
 one tap at code 31 and +300 mV the high summing node sits near 0.27 V, and
@@ -236,32 +238,33 @@ Limits marked (*) are the project's own and not the specification's. The
 slack is timed at the kit's maximum RC for the slow corner and its minimum
 RC for the fast one.
 
-==========================================  ==========  ==========  ================  =====================
-Characteristic                              Limit       Worst       Where             Source
-==========================================  ==========  ==========  ================  =====================
-Full scale, +300 mV at code +31             >= 180 mV   201.8 mV    ss_hot            extracted core
-Weight INL at +150 mV                       <= 0.5 LSB  0.17 LSB    ss_cold           extracted core
-Weight INL at +150 mV, mismatch             <= 0.5 LSB  0.34 LSB    ff_hot sample 2   extracted core
-End-point nonlinearity, +-300 mV            <= 6 %      2.16 %      ss_cold           extracted core
--3 dB bandwidth, four taps on the load      >= 2.5 GHz  2.57 GHz    ss_hot            extracted cores
-Product error after trim, whole IP          <= 2 LSB    0.41 LSB    ff_hot            extracted core, RTL
-Weight changes reaching the core wrong      0 (*)       0 of 20     tt                extracted core, RTL
-Residual offset after trim, mismatch        <= 1.5 LSB  0.40 LSB    ff_hot sample 1   extracted core, RTL
-Offset before trim, mismatch (printed)      --          0.13 LSB    tt sample 3       extracted core, RTL
-Offset at code -31 after trim (printed)     --          0.45 LSB    ff_hot sample 2   extracted core, RTL
-Trim step, mismatch                         <= 0.4 LSB  0.28 LSB    ss_hot sample 4   extracted core
-Test-mode gain match (ratio to its bound)   <= 1        0.022       ss_cold           extracted core, RTL
-Power at 1.2 V, zero input                  <= 5 mW     2.38 mW     tt                extracted core, RTL
-Output noise, 1 MHz to 10 GHz (estimate)    --          310 uV rms  ss_hot            extracted core
-Trim DAC alone, largest step / mean - 1     <= 0.5 (*)  0.0006      ss_hot            schematic
-Model against transistors, end-point NL     <= 1 pp     0.033 pp    tt                model, extracted core
-Model against transistors, -3 dB point      <= 10 % (*) 0.39 %      tt                model, extracted cores
-Model against transistors, INL per code     <= 0.1 (*)  0.0071 LSB  tt                model, extracted core
-Model trim step                             <= 0.4 (*)  0.228 LSB   tt                model
-Equalizer eye opening, PRBS7 (printed)      --          85.9 %      tt                model
-Trim logic, routed violations               0           0           --                OpenROAD flow
-Trim logic, worst slack, 5 % derate         >= 0 ns     0.085 ns    fast Liberty      OpenROAD flow
-==========================================  ==========  ==========  ================  =====================
+==========================================  ===========  ==========  ================  =====================
+Characteristic                              Limit        Worst       Where             Source
+==========================================  ===========  ==========  ================  =====================
+Full scale, +300 mV at code +31             >= 180 mV    223.9 mV    ss_hot            extracted core
+Full scale, rppd at its best-case sheet     >= 180 (*)   185.7 mV    ss_hot            extracted core
+Weight INL at +150 mV                       <= 0.5 LSB   0.20 LSB    ff_hot            extracted core
+Weight INL at +150 mV, mismatch             <= 0.5 LSB   0.39 LSB    ff_hot sample 9   extracted core
+End-point nonlinearity, +-300 mV            <= 6 %       2.28 %      ss_cold           extracted core
+-3 dB bandwidth, four taps on the load      >= 2.5 GHz   2.68 GHz    ss_hot            extracted cores
+Product error after trim, whole IP          <= 2 LSB     0.45 LSB    ff_hot            extracted core, RTL
+Weight changes reaching the core wrong      0 (*)        0 of 20     tt                extracted core, RTL
+Residual offset after trim, mismatch        <= 1.5 LSB   0.34 LSB    ff_hot sample 10  extracted core, RTL
+Offset before trim, mismatch (printed)      --           0.19 LSB    ss_hot sample 12  extracted core, RTL
+Offset at code -31 after trim (printed)     --           0.48 LSB    ff_hot sample 10  extracted core, RTL
+Trim step, mismatch                         <= 0.4 LSB   0.28 LSB    ss_hot sample 18  extracted core
+Test-mode gain match (ratio to its bound)   <= 1         0.026       ss_cold           extracted core, RTL
+Power at 1.2 V, zero input                  <= 5 mW      2.89 mW     tt                extracted core, RTL
+Output noise, 1 MHz to 10 GHz (estimate)    --           322 uV rms  ss_hot            extracted core
+Trim DAC alone, largest step / mean - 1     <= 0.5 (*)   0.0006      ss_hot            schematic
+Model against transistors, end-point NL     <= 1 pp      0.018 pp    tt                model, extracted core
+Model against transistors, -3 dB point      <= 10 % (*)  0.23 %      tt                model, extracted cores
+Model against transistors, INL per code     <= 0.1 (*)   0.0034 LSB  tt                model, extracted core
+Model trim step                             <= 0.4 (*)   0.237 LSB   tt                model
+Equalizer eye opening, PRBS7 (printed)      --           87.0 %      tt                model
+Trim logic, routed violations               0            0           --                OpenROAD flow
+Trim logic, worst slack, 5 % derate         >= 0 ns      0.083 ns    fast Liberty      OpenROAD flow
+==========================================  ===========  ==========  ================  =====================
 
 The product error after trim is taken against the product at code +31
 and the same input, scaled by w / 31, over the function bench's 32
@@ -283,9 +286,9 @@ each corner are listed below.
 ===============  =====  =======  ======  ======
 Quantity         tt     ss_cold  ss_hot  ff_hot
 ===============  =====  =======  ======  ======
-Full scale, mV   221.9  227.3    201.8   203.0
-LSB, mV          7.16   7.33     6.51    6.55
-Bandwidth, GHz   2.84   2.74     2.57    2.94
+Full scale, mV   252.4  253.1    223.9   232.2
+LSB, mV          8.14   8.17     7.22    7.49
+Bandwidth, GHz   2.96   2.85     2.68    3.08
 ===============  =====  =======  ======  ======
 
 

@@ -883,3 +883,18 @@ far side. At the previous currents that was 0.38 mA on 0.22 um, 86 % of
 the kit's average limit against the 75 % that the project allows, while
 the datasheet gave 70 %. The strap is now sized per stretch from the units
 that pass through it (0.45 mA on 0.30 um at the new peaks).
+
+56. The four-tap trim bench did not finish
+==========================================
+
+On the core of entry 54 the four_tap_trim bench (four taps, four trim
+controllers in one Icarus image, 665 ns at tt) ran for 47 CPU minutes
+alone on this machine without finishing, and was stopped. A first attempt
+under full load was stopped after 45 CPU minutes. The previous version
+took about 13 minutes on the machine of its run, and one function run of
+that version took 1.56 times as long here as there, so about 20 minutes
+were expected. The whole-IP function run of the new core takes 1.27 times
+that of the previous one (152 s against 120 s at tt), which does not
+account for the rest. The cause was not found, and the four-tap trim
+figures in the README and datasheet are those of the previous version.
+(make four_tap_trim, twice.)

@@ -17,61 +17,63 @@ VINN ─┴─ MA2/MB2 (CS2) ─┴─ SA, SB ─────┤                
 
 ## Results
 
-The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "Run the function and testmode transients on the trapezoidal rule too; note 52" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
+The table below holds every row of the specification with the worst figure over its corners and mismatch samples. The figures come from one run of `.ci/run` on a clean clone of commit "State the conditions of the power and product-error figures" (the clean-clone run), which passed. The summing load, the V-I pair and the weighting array are drawn and every row simulates their extracted netlists (capacitance only), so the source column says extracted, although signoff's own table words every transistor row as met on the schematic. The sign switch, trim DAC, comparator and test mux are schematics. Corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with the passives at their matching corners. Mismatch rows run 20 fixed-seed samples at each corner. The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, product error after trim against the code +31 product scaled by w / 31 | at most 2 LSB | 0.37 LSB | tt | 1.63 LSB | extracted core | met |
-| function, product error after trim against the code +31 product scaled by w / 31 | at most 2 LSB | 0.41 LSB | ff_hot | 1.59 LSB | extracted core | met |
+| function_tt, product error after trim against the code +31 product scaled by w / 31 | at most 2 LSB | 0.39 LSB | tt | 1.61 LSB | extracted core | met |
+| function, product error after trim against the code +31 product scaled by w / 31 | at most 2 LSB | 0.45 LSB | ff_hot | 1.55 LSB | extracted core | met |
 | weight_follow (the project's row), weight changes on CLK edges that reach the core wrong | 0 of 20 | 0 | tt | | extracted core | met |
-| full_scale | at least 180 mV | 201.8 mV | ss_hot | 21.8 mV | extracted core | met |
-| weight_inl | at most 0.5 LSB | 0.17 LSB | ss_cold | 0.33 LSB | extracted core | met |
-| weight_inl_mismatch | at most 0.5 LSB | 0.34 LSB | ff_hot sample 2 | 0.16 LSB | extracted core | met |
-| endpoint_nl | at most 6 % | 2.16 % | ss_cold | 3.84 pp | extracted core | met |
-| bandwidth | at least 2.5 GHz | 2.57 GHz | ss_hot | 0.07 GHz | extracted core, three further extracted tap cores | met |
-| trim_residual | at most 1.5 LSB | 0.40 LSB | ff_hot sample 1 | 1.10 LSB | extracted core | met |
-| trim_step | at most 0.4 LSB | 0.28 LSB | ss_hot sample 4 | 0.12 LSB | extracted core | met |
-| offset_before_trim (printed) | 6 LSB | 0.13 LSB | tt sample 3 | | extracted core | printed |
-| offset_code_m31 (printed) | 1.5 LSB | 0.45 LSB | ff_hot sample 2 | | extracted core | printed |
-| test_gain | at most 1 | 0.022 | ss_cold | 0.98 | extracted core | met |
-| power, at 1.2 V and zero input | at most 5 mW | 2.38 mW | tt | 2.62 mW | extracted core | met |
-| output_noise (printed, estimate from .noise) | 850 uV | 310 uV | ss_hot | | extracted core | printed |
-| model_nl_match | at most 1 pp | 0.033 pp (model 0.829 %, transistors 0.796 %) | tt | 0.97 pp | model against extracted core | met |
-| model_bandwidth (the project's row) | at most 10 % | 0.39 % (model 2.849 GHz, core 2.838 GHz) | tt | 9.6 pp | model against extracted core | met |
-| model_inl_match (the project's row) | at most 0.1 LSB | 0.0071 LSB | tt | 0.093 LSB | model against extracted core | met |
-| model_trim_step (the project's row) | at most 0.4 LSB | 0.228 LSB | tt | 0.17 LSB | model | met |
+| full_scale | at least 180 mV | 223.9 mV | ss_hot | 43.9 mV | extracted core | met |
+| full_scale_bcs (the project's row), full scale with the rppd at its best-case sheet resistance | at least 180 mV | 185.7 mV | ss_hot | 5.7 mV | extracted core | met |
+| weight_inl | at most 0.5 LSB | 0.20 LSB | ff_hot | 0.30 LSB | extracted core | met |
+| weight_inl_mismatch | at most 0.5 LSB | 0.39 LSB | ff_hot sample 9 | 0.11 LSB | extracted core | met |
+| endpoint_nl | at most 6 % | 2.28 % | ss_cold | 3.72 pp | extracted core | met |
+| bandwidth | at least 2.5 GHz | 2.68 GHz | ss_hot | 0.18 GHz | extracted core, three further extracted tap cores | met |
+| trim_residual | at most 1.5 LSB | 0.34 LSB | ff_hot sample 10 | 1.16 LSB | extracted core | met |
+| trim_step | at most 0.4 LSB | 0.28 LSB | ss_hot sample 18 | 0.12 LSB | extracted core | met |
+| offset_before_trim (printed) | 6 LSB | 0.19 LSB | ss_hot sample 12 | | extracted core | printed |
+| offset_code_m31 (printed) | 1.5 LSB | 0.48 LSB | ff_hot sample 10 | | extracted core | printed |
+| test_gain | at most 1 | 0.026 | ss_cold | 0.97 | extracted core | met |
+| power, at 1.2 V and zero input | at most 5 mW | 2.89 mW | tt | 2.11 mW | extracted core | met |
+| output_noise (printed, estimate from .noise) | 850 uV | 322 uV | ss_hot | | extracted core | printed |
+| model_nl_match | at most 1 pp | 0.018 pp (model 0.745 %, transistors 0.727 %) | tt | 0.98 pp | model against extracted core | met |
+| model_bandwidth (the project's row) | at most 10 % | 0.23 % (model 2.950 GHz, core 2.957 GHz) | tt | 9.8 pp | model against extracted core | met |
+| model_inl_match (the project's row) | at most 0.1 LSB | 0.0034 LSB | tt | 0.097 LSB | model against extracted core | met |
+| model_trim_step (the project's row) | at most 0.4 LSB | 0.237 LSB | tt | 0.16 LSB | model | met |
 | trim_dac_dnl (the project's row) | at most 0.5 | 0.0006 | ss_hot | 0.50 | trim DAC schematic alone | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | Icarus | | RTL | met |
 | flow_violations | 0 | 0 | | | stock OpenROAD flow | met |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.348 ns and 0.085 ns (hold) | slow Liberty at maximum RC and fast Liberty at minimum RC, 5 % derate | 0.348 ns and 0.085 ns | routed trim logic | met |
-| ffe_eye (printed) | 50 % | 85.9 % (unequalized -15.3 %) | tt | | model, four taps, 8 Gb/s over a 12 dB line | printed |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.346 ns and 0.083 ns (hold) | slow Liberty at maximum RC and fast Liberty at minimum RC, 5 % derate | 0.346 ns and 0.083 ns | routed trim logic | met |
+| ffe_eye (printed) | 50 % | 87.0 % (unequalized -12.8 %) | tt | | model, four taps, 8 Gb/s over a 12 dB line | printed |
 
 The product error of the function rows is taken against the product at code +31 and the same input, scaled by w / 31, over the function bench's 32 products (codes +31, +21, +10, +1, 0, -5, -16 and -31 at +-150 and +-300 mV), so it leaves out the input nonlinearity of the V-I pair, which endpoint_nl gives. Power is taken at code +31 with zero input and CLK running. It rises with the input amplitude and is highest at full-scale input, because the V-I devices have no tail.
 
-The verdict of that run is SIGNOFF PASS for gustapweight, vi_pair (pair_match 0.59 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). The rows weight_follow, model_bandwidth, model_inl_match, model_trim_step and trim_dac_dnl are the project's own, in `signoff/gustapweight.toml`, not rows of the specification. weight_follow drives each weight pin from its own kit buffer and changes the weight 20 times on CLK edges after the trim, and the code that reaches the core must equal the pins 4.9 ns after each change. trim_dac_dnl holds the trim DAC alone at 0.5 of its mean step, which keeps trim_step within 0.4 LSB at ss_hot, where the mean step is 0.255 LSB. The stretch row ffe_eye comes from the eye bench on the model (datasheet, section 3.5). One mismatch sample of the inl bench (tt, sample 11) reached an operating point only by ngspice's transient fallback, with the disabled comparator's bias node singular. Its INL, 0.22 LSB, lies inside the spread of the other 19 samples at tt (0.16 to 0.33 LSB), and the cause was not pursued.
+The verdict of that run is SIGNOFF OPEN for gustapweight, because one planted fault is no longer caught (below, and `signoff/pending`), and SIGNOFF PASS for vi_pair (pair_match 0.53 % against 0.75 % over 40 samples), weight_array (array_inl 0.43 block LSB against 0.5 over 40 samples) and sum_load (load_match 0.27 % against 0.35 %). Every row is met. The rows weight_follow, full_scale_bcs, model_bandwidth, model_inl_match, model_trim_step and trim_dac_dnl are the project's own, in `signoff/gustapweight.toml`, not rows of the specification. weight_follow drives each weight pin from its own kit buffer and changes the weight 20 times on CLK edges after the trim, and the code that reaches the core must equal the pins 4.9 ns after each change. full_scale_bcs runs the fullscale deck at ss_hot with the rppd sheet set to the kit's best-case value, the crossing of the ranges where full scale is least. trim_dac_dnl holds the trim DAC alone at 0.5 of its mean step, which keeps trim_step within 0.4 LSB at ss_hot, where the mean step is 0.251 LSB. The stretch row ffe_eye comes from the eye bench on the model (datasheet, section 3.5).
 
-Six planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.91 to 0.96 LSB at every corner), the load segments drawn 3.9 um long in place of 4.9 um by full_scale (162.8 mV at ss_hot), the straight pair's source switch typed 24 um wide in place of 240 um in its schematic by full_scale (108.5 to 127.2 mV at every corner), and an inverted decision sense in the trim logic by logic_bench (3028 failed checks). The last unit of trim bit 3 wired to the tail of bit 4 in the trim DAC schematic is one patch under two entries, caught on the transistors by trim_dac_dnl (1.54 to 1.99 at every corner) and in the model by model_trim_step (0.68 LSB at tt). A row that compares the model with the core can't catch it, because it moves both. A SUMP segment of the load drawn on SUMN is caught by the load's lvs. The logic testbench also fails each of three reset slips kept as test patches in `tests/cases/` (665, 665 and 823 failed checks), which its unit tests apply to a copy.
+Six planted faults in the IP's configuration are caught: a side-A unit of the array's bit 1 drawn on the bit 0 gates by weight_inl (0.96 to 1.02 LSB at every corner), the straight pair's source switch typed 48 um wide in place of 480 um in its schematic by full_scale (154.2 to 176.6 mV at every corner), and an inverted decision sense in the trim logic by logic_bench (3028 failed checks). The last unit of trim bit 3 wired to the tail of bit 4 in the trim DAC schematic is one patch under two entries, caught on the transistors by trim_dac_dnl (1.54 to 1.99 at every corner) and in the model by model_trim_step (0.70 LSB at tt). A row that compares the model with the core can't catch it, because it moves both. The load segments drawn 3.9 um long in place of 4.9 um are one patch under two entries as well. full_scale_bcs catches it (150.2 mV), but full_scale no longer does: with the V-I current 27 % higher the slip leaves 180.9 mV at ss_hot, inside the limit (design note 54), so that entry is a listed miss in `signoff/pending`. A SUMP segment of the load drawn on SUMN is caught by the load's lvs. The logic testbench also fails each of three reset slips kept as test patches in `tests/cases/` (665, 665 and 823 failed checks), which its unit tests apply to a copy.
 
 ### CI time
 
-The clean-clone run took 1159 s of wall time on 8 cores and 131.7 CPU minutes (7810 s user and 90 s system) against the budget of 150. A clean-clone run of the commit before the trapezoidal rule (design note 52), with the same rows, took 148.7. The same machine gave costs a third apart for the same work within two hours in earlier runs (design note 43). The table below gives the minutes of each bench in the clean-clone run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads. The faults row is the span of signoff's own runs in the copies, which wait on the benches listed under them, so it is not CPU time.
+The clean-clone run took 2174 s of wall time on 8 cores and 248.7 CPU minutes (14802 s user and 139 s system), which misses the budget of 150. Most of the rise comes from the machine. The flow, whose logic this version leaves as it was, took 2.2 minutes against 1.1 in the previous clean-clone run, and one function run of the previous commit took 120 s alone on this machine against 77 s a run in that table. One trim, trimdac, inl and testmode run each at ss_hot cost 396 s in all on the previous commit and 393 s on this one, run side by side here. This version adds the weight_follow row (2.3 minutes), full_scale_bcs with its fault (0.2 minutes), and about a quarter to each function run (152 s against 120 s at tt, alone). The budget stays open in `signoff/pending`. The table below gives the minutes of each bench in the clean-clone run, printed by `scripts/run_minutes.py` after each configuration. Each ngspice run is one thread, so its span stands for its CPU time; the flow runs on four threads.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 80 | 44.2 |
-| trimdac | 80 | 34.1 |
-| inl | 84 | 21.7 |
-| testmode | 4 | 10.4 |
-| function | 4 | 5.1 |
-| power | 1 | 2.0 |
-| model, eye | 1, 1 | 2.8 |
-| flow | 1 | 1.1 |
-| ac, linearity, noise, fullscale, trim_dac_block, logic | 4, 4, 4, 4, 4, 1 | 2.1 |
-| planted faults (their inl, model, trim_dac_block, fullscale and logic runs) | 18 | 4.9 |
-| weight_array, vi_pair and sum_load block rows | 121 | 2.7 |
-| all ngspice and command runs | 416 | 131.1 |
+| trim | 80 | 93.3 |
+| trimdac | 80 | 59.6 |
+| inl | 84 | 35.3 |
+| testmode | 4 | 20.2 |
+| function | 4 | 10.0 |
+| power | 1 | 3.8 |
+| model, eye | 1, 1 | 5.2 |
+| weight_follow | 1 | 2.3 |
+| flow | 1 | 2.2 |
+| ac, linearity, noise, fullscale, fullscale_bcs, trim_dac_block, logic | 4, 4, 4, 4, 1, 4, 1 | 3.9 |
+| planted faults (their inl, model, trim_dac_block, fullscale, fullscale_bcs and logic runs) | 19 | 7.5 |
+| weight_array, vi_pair and sum_load block rows | 121 | 4.5 |
+| all ngspice and command runs | 426 | 253.8 |
 
-The cost came down from about 200 CPU minutes in the two clean-clone runs before the drawn core's repairs, mostly in the testmode bench, which runs the start-up trim and the CMP_OUT decisions as one short whole-IP transient and reads the tester procedure's DC levels as operating points (design note 36), and in this version in the whole-IP transients, which run on the trapezoidal rule (design note 52). No row, sample or corner was dropped.
+The total of the table is a sum of spans and includes signoff's own waiting on the fault copies (6.2 minutes), so it is not the measured CPU time.
 
 ## Layout
 
@@ -161,7 +163,7 @@ In the whole-IP benches trim_ctrl acts through `netlist/trim_logic.spice`. Its s
 | 31 31 31 0 | 93 | 8.78 | outside the model | |
 | 31 31 31 31 | 124 | 22.49 | outside the model | |
 
-`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, about 13 minutes on one core, rerun on this version with the figures below unchanged), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap.
+`make four_tap_trim` runs four taps trimming in turn on one node through one Icarus image that holds four trim_ctrl instances (four_tap_trim bench at tt, about 13 minutes on one core on the previous version's machine), with input offsets of +1.4, -0.8, 0 and +0.6 LSB on the four taps. Each tap trims while the taps before it hold their codes at W = 0, and the table below gives the final trim codes and the offsets at codes +31 and -31 after all four have trimmed. Every residual at code +31, where the trim acts, is within 0.12 LSB against the limit of 1.5 LSB. The offsets sit at the V-I input, ahead of the sign switch, so at code -31 they return doubled against the trim (design note 28); the offset at code -31 is printed only, as for one tap. The figures below are from the previous version of the core. On this version the run was stopped after 47 CPU minutes on this machine without a result, so the four-tap trim is not recorded for the present core (design note 56).
 
 | Tap | Input offset, LSB | Trim code | Offset at +31, LSB | Offset at -31, LSB |
 |---|---|---|---|---|
@@ -179,7 +181,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 | Command | What it does |
 |---|---|
 | `make main` | builds the cell netlists and the trim logic, then runs the function bench (whole IP with the trim logic acting) at the typical corner |
-| `make four_taps`, `make crossings`, `make four_tap_trim` | the runs outside CI above; the first two take a few minutes on 8 cores, the last about 13 minutes on one |
+| `make four_taps`, `make crossings`, `make four_tap_trim` | the runs outside CI above; the first two take a few minutes on 8 cores, the last did not finish on this version (design note 56) |
 | `make layout` | draws the summing load, the V-I pair and the weighting array in Magic and writes their GDS under `build/layout/` |
 | `make flow` | runs the trim logic through the stock OpenROAD flow and prints its violations and slacks |
 | `make model_inl` | the weight INL from the model at every input level and both signs, at each corner |
@@ -210,4 +212,4 @@ The project needs `signoff`, the sign-off command installed on the chip machine,
 
 ## Not done yet
 
-The kit's latch-up rule LU.b and the wide-line spacing rules were to be measured by a script of the project's own. For the drawn blocks signoff's drc runs the kit's main and extra rule decks, which hold both rules. The project writes no check that signoff makes, so this item stays open (open item rule_scripts). No block limit is set yet for the array's share of the weight INL account (open item array_inl_budget). Both are in `signoff/pending`, and every other part of the specification is built.
+The kit's latch-up rule LU.b and the wide-line spacing rules were to be measured by a script of the project's own. For the drawn blocks signoff's drc runs the kit's main and extra rule decks, which hold both rules. The project writes no check that signoff makes, so this item stays open (open item rule_scripts). No block limit is set yet for the array's share of the weight INL account (open item array_inl_budget). Both are in `signoff/pending`, and every other part of the specification is built. The list also holds two misses: the planted short load segments, which full_scale no longer catches (results above), and the CI budget of 150 CPU minutes, which the clean-clone run missed at 248.7 (CI time).
