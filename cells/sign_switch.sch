@@ -7,7 +7,7 @@ E {}
 T {sign_switch  source switches of the two V-I pairs} 0 -360 0 0 0.4 0.4 {}
 T {SGN low powers the straight pair (CS1), SGN high the crossed pair (CS2).} 0 -310 0 0 0.22 0.22 {}
 T {2 to 3 mA through 5 ohm:} 200 80 0 0 0.2 0.2 {}
-T {about 15 mV of headroom at the peak} 200 100 0 0 0.2 0.2 {}
+T {at most 14 mV of headroom at the peak} 200 100 0 0 0.2 0.2 {}
 T {matched to MS1} 400 80 0 0 0.2 0.2 {}
 T {first inverter, drives MS2} 600 80 0 0 0.2 0.2 {}
 T {drives 640 fF of switch gate in 0.4 ns} 800 80 0 0 0.2 0.2 {}
